@@ -1,0 +1,10 @@
+from riolay.primitives import Mirror, Mos, MosPair
+
+PRIMITIVES = (
+    Mos("nfet_01v8", w=1.0, l=0.5, fingers=2),
+    Mos("pfet_01v8", w=1.0, l=0.5, fingers=2),
+    Mos("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2),
+    Mos("pfet_01v8_lvt", w=1.0, l=0.5, fingers=2),
+    MosPair("nfet_01v8", w=2.0, l=1.0, fingers=4),
+    Mirror("pfet_01v8_lvt", w=2.0, l=1.0, ratios=(1, 2)),
+)

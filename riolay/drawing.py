@@ -1,0 +1,115 @@
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from riolay.tech import DBU_UM, LAYERS, STEP
+
+ROUTING = ("li1", "met1", "met2")
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str | None = None
+
+    def moved(self, dx, dy):
+        return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.net)
+
+
+@dataclass(frozen=True)
+class Label:
+    net: str
+    layer: str
+    x: int
+    y: int
+
+    def moved(self, dx, dy):
+        return Label(self.net, self.layer, self.x + dx, self.y + dy)
+
+
+@dataclass
+class Drawing:
+    """Rectangles in database units, each routing shape tagged with its net."""
+
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        if layer not in LAYERS:
+            raise ValueError(f"unknown layer {layer!r}")
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        for value in (x0, y0, x1, y1):
+            if value % STEP:
+                raise ValueError(f"{layer} edge {value} nm is off the {STEP} nm grid")
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"{layer} rectangle ({x0}, {y0}, {x1}, {y1}) is empty")
+        self.rects.append(Rect(layer, x0, y0, x1, y1, net))
+
+    def square(self, layer, cx, cy, size, net=None):
+        half = size // 2
+        self.rect(layer, cx - half, cy - half, cx - half + size, cy - half + size, net)
+
+    def label(self, net, rect):
+        """Label a port at the middle of one of its metal rectangles."""
+        cx = (rect.x0 + rect.x1) // 2 // STEP * STEP
+        cy = (rect.y0 + rect.y1) // 2 // STEP * STEP
+        self.labels.append(Label(net, rect.layer, cx, cy))
+
+    def add(self, other, dx=0, dy=0):
+        self.rects.extend(r.moved(dx, dy) for r in other.rects)
+        self.labels.extend(t.moved(dx, dy) for t in other.labels)
+
+    def bbox(self, layers=None):
+        chosen = [r for r in self.rects if layers is None or r.layer in layers]
+        if not chosen:
+            raise ValueError("drawing has no shapes on the asked layers")
+        return (min(r.x0 for r in chosen), min(r.y0 for r in chosen),
+                max(r.x1 for r in chosen), max(r.y1 for r in chosen))
+
+    def moved(self, dx, dy):
+        result = Drawing()
+        result.add(self, dx, dy)
+        return result
+
+    def at_origin(self):
+        x0, y0, _, _ = self.bbox()
+        return self.moved(-x0, -y0)
+
+    def net_rects(self, net, layer=None):
+        return [r for r in self.rects if r.net == net and (layer is None or r.layer == layer)]
+
+    def cell(self, layout, name):
+        if abs(layout.dbu - DBU_UM) > 1e-12:
+            raise ValueError(f"layout dbu must be {DBU_UM} um")
+        cell = layout.create_cell(name)
+        for rect in self.rects:
+            index = layout.layer(*LAYERS[rect.layer])
+            cell.shapes(index).insert(kdb.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+        for text in self.labels:
+            index = layout.layer(*LAYERS[text.layer + "_label"])
+            cell.shapes(index).insert(kdb.Text(text.net, kdb.Trans(text.x, text.y)))
+            pins = [r for r in self.net_rects(text.net, text.layer)
+                    if r.x0 <= text.x <= r.x1 and r.y0 <= text.y <= r.y1]
+            pin = layout.layer(*LAYERS[text.layer + "_pin"])
+            cell.shapes(pin).insert(kdb.Box(pins[0].x0, pins[0].y0, pins[0].x1, pins[0].y1))
+        for name in LAYERS:
+            layout.layer(*LAYERS[name])
+        return cell
+
+
+def merged(rects):
+    """Merge rectangles of one layer into a list of (x0, y0, x1, y1) boxes."""
+    region = kdb.Region()
+    for r in rects:
+        region.insert(kdb.Box(r.x0, r.y0, r.x1, r.y1))
+    region.merge()
+    boxes = []
+    for polygon in region.decompose_trapezoids_to_region().each():
+        box = polygon.bbox()
+        boxes.append((box.left, box.bottom, box.right, box.top))
+    return sorted(boxes)

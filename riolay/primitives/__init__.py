@@ -1,0 +1,5 @@
+from riolay.primitives.guard_ring import GuardRing
+from riolay.primitives.mirror import Mirror
+from riolay.primitives.mos import Mos, MosPair
+
+__all__ = ["GuardRing", "Mirror", "Mos", "MosPair"]

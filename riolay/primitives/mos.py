@@ -1,0 +1,204 @@
+from dataclasses import dataclass
+
+from riolay.primitives.base import Primitive, check_count, check_range, size_text
+from riolay.primitives.guard_ring import ring_around
+from riolay.primitives.row import RowPlan, draw_row
+from riolay.tech import LIBRARY, RULES as R, device, nm
+
+
+def finish(drawing, spec, ring, bars, ring_width=0.34, contact_pitch=0.36):
+    """Implants, threshold marker, well and ring around a drawn row."""
+    x0, y0, x1, y1 = drawing.bbox(("diff",))
+    grow = R.implant_enclosure
+    drawing.rect("nsdm" if spec.polarity == "n" else "psdm", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    if spec.threshold == "low":
+        px0, py0, px1, py1 = drawing.bbox(("diff", "poly"))
+        grow = R.lvtn_enclosure
+        drawing.rect("lvtn", px0 - grow, py0 - grow, px1 + grow, py1 + grow)
+    if ring:
+        ring_around(drawing, "n" if spec.polarity == "p" else "p", ring_width, contact_pitch, "B", bars)
+    elif spec.polarity == "p":
+        grow = R.nwell_enclosure
+        drawing.rect("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    return drawing.at_origin()
+
+
+def finger_lines(model, w, l, pairs, start=0, prefix="XM"):
+    lines = []
+    for index, (drain, gate, source, body) in enumerate(pairs, start):
+        lines.append(f"{prefix}{index} {drain} {gate} {source} {body} {model} w={w:g} l={l:g}")
+    return lines
+
+
+def dummy_lines(model, w, l, dummies):
+    if not dummies:
+        return []
+    return [f"XD{index} B B B B {model} w={w:g} l={l:g}" for index in (0, 1)]
+
+
+@dataclass(frozen=True)
+class Mos(Primitive):
+    """One transistor of one or more fingers on shared diffusion.
+
+    Fingers alternate source and drain. The gate is strapped and contacted
+    above the row, the drain bus lies above the gate bus and the source bus
+    below the row.
+    """
+
+    kind: str = "nfet_01v8"
+    w: float = 1.0
+    l: float = 0.15
+    fingers: int = 1
+    dummies: bool = False
+    ring: bool = True
+
+    def __post_init__(self):
+        spec = device(self.kind)
+        check_range("w", self.w, spec.w)
+        check_range("l", self.l, spec.l)
+        check_count("fingers", self.fingers, LIBRARY["fingers"])
+        for flag in ("dummies", "ring"):
+            if not isinstance(getattr(self, flag), bool):
+                raise ValueError(f"{flag} must be True or False, not {getattr(self, flag)!r}")
+
+    @property
+    def spec(self):
+        return device(self.kind)
+
+    @property
+    def name(self):
+        name = f"mos_{self.kind}_w{size_text(self.w)}_l{size_text(self.l)}_f{self.fingers}"
+        return name + ("_dummies" if self.dummies else "") + ("" if self.ring else "_bare")
+
+    @property
+    def ports(self):
+        return ("D", "G", "S", "B")
+
+    def plan(self):
+        strips = tuple("S" if j % 2 == 0 else "D" for j in range(self.fingers + 1))
+        return RowPlan(nm(self.w), nm(self.l), strips, ("G",) * self.fingers,
+                       {"G": "top", "D": "top", "S": "bottom"}, {"G": 0, "D": 1, "S": 0},
+                       self.dummies)
+
+    def drawing(self):
+        drawing, bars = draw_row(self.plan())
+        for net in ("D", "G", "S"):
+            drawing.label(net, drawing.net_rects(net, "met1")[0])
+        return finish(drawing, self.spec, self.ring, bars)
+
+    def subckt_body(self):
+        pairs = [("D", "G", "S", "B")] * self.fingers
+        return (finger_lines(self.spec.model, self.w, self.l, pairs)
+                + dummy_lines(self.spec.model, self.w, self.l, self.dummies))
+
+
+def check_pattern(pattern, letters, counts):
+    if not pattern or any(ch not in letters for ch in pattern):
+        raise ValueError(f"pattern must use only the letters {letters}, not {pattern!r}")
+    for letter, count in zip(letters, counts):
+        if pattern.count(letter) != count:
+            raise ValueError(f"pattern {pattern!r} must hold {letter} {count} times, "
+                             f"one for each two-finger unit")
+
+
+def unit_strips(pattern, drains):
+    """Strips of a row of two-finger units (S, D, S) that share their sources."""
+    strips = ["S"]
+    for letter in pattern:
+        strips += [drains[letter], "S"]
+    return tuple(strips)
+
+
+def unit_gates(pattern, gates):
+    return tuple(g for letter in pattern for g in (gates[letter], gates[letter]))
+
+
+def unit_pairs(pattern, drains, gates):
+    pairs = []
+    for letter in pattern:
+        pairs += [(drains[letter], gates[letter], "S", "B")] * 2
+    return pairs
+
+
+def common_centroid(counts):
+    """A symmetric order of units: even shares mirrored about the middle, odd ones at it."""
+    letters = "ABCDEFGHIJ"[:len(counts)]
+    half = []
+    middle = []
+    for letter, count in sorted(zip(letters, counts), key=lambda item: -item[1]):
+        half += [letter] * (count // 2)
+        if count % 2:
+            middle.append(letter)
+    # interleave the half so that no letter clusters at the ends
+    order = sorted(range(len(half)), key=lambda k: (k % 2, k))
+    left = "".join(half[k] for k in order)
+    return left + "".join(middle) + left[::-1]
+
+
+@dataclass(frozen=True)
+class MosPair(Primitive):
+    """Two matched transistors A and B, interdigitated, with a common source.
+
+    fingers is the count of each device and must be even: the pattern is
+    written in two-finger units (S, D, S), so "ABBA" with four fingers puts
+    two units of each device in the order A B B A. Gate A is contacted above
+    the row and gate B below it.
+    """
+
+    kind: str = "nfet_01v8"
+    w: float = 1.0
+    l: float = 0.15
+    fingers: int = 4
+    pattern: str = ""
+    dummies: bool = True
+    ring: bool = True
+
+    def __post_init__(self):
+        spec = device(self.kind)
+        check_range("w", self.w, spec.w)
+        check_range("l", self.l, spec.l)
+        check_count("fingers", self.fingers, LIBRARY["fingers"])
+        if self.fingers % 2:
+            raise ValueError(f"fingers = {self.fingers} must be even: each unit is two fingers")
+        check_pattern(self.units, "AB", (self.fingers // 2,) * 2)
+        for flag in ("dummies", "ring"):
+            if not isinstance(getattr(self, flag), bool):
+                raise ValueError(f"{flag} must be True or False, not {getattr(self, flag)!r}")
+
+    @property
+    def units(self):
+        return self.pattern or common_centroid((self.fingers // 2,) * 2)
+
+    @property
+    def spec(self):
+        return device(self.kind)
+
+    @property
+    def name(self):
+        name = (f"pair_{self.kind}_w{size_text(self.w)}_l{size_text(self.l)}_f{self.fingers}"
+                f"_{self.units.lower()}")
+        return name + ("" if self.dummies else "_nodummies") + ("" if self.ring else "_bare")
+
+    @property
+    def ports(self):
+        return ("DA", "DB", "GA", "GB", "S", "B")
+
+    drains = {"A": "DA", "B": "DB"}
+    gates = {"A": "GA", "B": "GB"}
+
+    def plan(self):
+        return RowPlan(nm(self.w), nm(self.l), unit_strips(self.units, self.drains),
+                       unit_gates(self.units, self.gates),
+                       {"GA": "top", "DA": "top", "DB": "top", "GB": "bottom", "S": "bottom"},
+                       {"GA": 0, "DA": 1, "DB": 2, "GB": 0, "S": 1}, self.dummies)
+
+    def drawing(self):
+        drawing, bars = draw_row(self.plan())
+        for net in ("DA", "DB", "GA", "GB", "S"):
+            drawing.label(net, drawing.net_rects(net, "met1")[0])
+        return finish(drawing, self.spec, self.ring, bars)
+
+    def subckt_body(self):
+        return (finger_lines(self.spec.model, self.w, self.l,
+                             unit_pairs(self.units, self.drains, self.gates))
+                + dummy_lines(self.spec.model, self.w, self.l, self.dummies))
