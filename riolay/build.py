@@ -8,7 +8,7 @@ from riolay.catalogue import PRIMITIVES
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m riolay.build",
                                      description="Write the GDS, SPICE and LEF views of the catalogue.")
-    parser.add_argument("folder", type=Path, help="folder for NAME.gds, NAME.spice and NAME.lef")
+    parser.add_argument("folder", type=Path, nargs="?", help="folder for NAME.gds, NAME.spice and NAME.lef")
     parser.add_argument("--views", type=Path, help="also copy the SPICE and LEF views here")
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")
     args = parser.parse_args(argv)
@@ -19,6 +19,8 @@ def main(argv=None):
     if args.list:
         print("\n".join(names))
         return 0
+    if args.folder is None:
+        parser.error("the folder is needed unless --list is given")
     for primitive in PRIMITIVES:
         paths = primitive.write(args.folder)
         if args.views:

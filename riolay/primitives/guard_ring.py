@@ -26,8 +26,8 @@ class GuardRing(Primitive):
     def __post_init__(self):
         if self.tap not in TAPS:
             raise ValueError(f"tap must be 'p' (substrate ring) or 'n' (n-well ring), not {self.tap!r}")
-        check_range("inner_width", self.inner_width, (0.5, 1000.0), source="library")
-        check_range("inner_height", self.inner_height, (0.5, 1000.0), source="library")
+        check_range("inner_width", self.inner_width, LIBRARY["ring_inner"], source="library")
+        check_range("inner_height", self.inner_height, LIBRARY["ring_inner"], source="library")
         check_range("width", self.width, LIBRARY["ring_width"], source="library")
         check_range("contact_pitch", self.contact_pitch, LIBRARY["contact_pitch"], source="library")
         if not self.net.isidentifier():
@@ -52,6 +52,7 @@ class GuardRing(Primitive):
         """The ring around the box (x0, y0, x1, y1), in nm."""
         d = Drawing()
         w = nm(self.width)
+        middle = on_step(w // 2)
         pitch = nm(self.contact_pitch)
         sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
                  (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
@@ -71,17 +72,21 @@ class GuardRing(Primitive):
         # contacts stop short of the corners, where licon.7 cannot hold, and the
         # side contacts keep mcon spacing from those of the top and bottom
         half = R.licon_size // 2
-        corner = w // 2 + R.mcon_space
-        for start, stop, fixed, horizontal in ((x0 + half, x1 - half, y0 - w // 2, True),
-                                               (x0 + half, x1 - half, y1 + w // 2, True),
-                                               (y0 + corner, y1 - corner, x0 - w // 2, False),
-                                               (y0 + corner, y1 - corner, x1 + w // 2, False)):
+        corner = middle + R.mcon_space
+        for start, stop, fixed, horizontal in ((x0 + half, x1 - half, y0 - middle, True),
+                                               (x0 + half, x1 - half, y1 + middle, True),
+                                               (y0 + corner, y1 - corner, x0 - middle, False),
+                                               (y0 + corner, y1 - corner, x1 + middle, False)):
             for along in spaced(start, stop, pitch):
                 cx, cy = (along, fixed) if horizontal else (fixed, along)
                 d.square("licon", cx, cy, R.licon_size)
                 d.square("mcon", cx, cy, R.mcon_size)
         d.label(self.net, d.net_rects(self.net, "met1")[0])
         return d
+
+
+def on_step(value):
+    return value - value % 5
 
 
 def spaced(first, last, pitch):
@@ -107,7 +112,7 @@ def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=()):
     x1, y1 = snap_up(x1), snap_up(y1)
     ring = GuardRing(tap, (x1 - x0) / 1000, (y1 - y0) / 1000, width, contact_pitch, net)
     drawing.add(ring.draw(x0, y0, x1, y1))
-    half = nm(width) // 2
+    half = on_step(nm(width) // 2)
     for outward, bar_x0, bar_x1, cy in bars:
         if outward < 0:
             drawing.rect("li1", x0 - half, cy - R.li1_width // 2 - 10, bar_x0 + R.li1_width,

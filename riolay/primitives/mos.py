@@ -123,16 +123,15 @@ def unit_pairs(pattern, drains, gates):
 def common_centroid(counts):
     """A symmetric order of units: even shares mirrored about the middle, odd ones at it."""
     letters = "ABCDEFGHIJ"[:len(counts)]
-    half = []
-    middle = []
-    for letter, count in sorted(zip(letters, counts), key=lambda item: -item[1]):
-        half += [letter] * (count // 2)
-        if count % 2:
-            middle.append(letter)
-    # interleave the half so that no letter clusters at the ends
-    order = sorted(range(len(half)), key=lambda k: (k % 2, k))
-    left = "".join(half[k] for k in order)
-    return left + "".join(middle) + left[::-1]
+    shares = [count // 2 for count in counts]
+    total = sum(shares)
+
+    # each unit goes to its evenly spaced place along the half, so no letter clusters
+    places = sorted(((j + 0.5) * total / share, k) for k, share in enumerate(shares) for j in range(share))
+    half = [letters[k] for _, k in places]
+    middle = "".join(letter for letter, count in zip(letters, counts) if count % 2)
+    left = "".join(half)
+    return left + middle + left[::-1]
 
 
 @dataclass(frozen=True)
@@ -160,6 +159,9 @@ class MosPair(Primitive):
         check_count("fingers", self.fingers, LIBRARY["fingers"])
         if self.fingers % 2:
             raise ValueError(f"fingers = {self.fingers} must be even: each unit is two fingers")
+        if 2 * self.fingers > LIBRARY["fingers"][1]:
+            raise ValueError(f"fingers = {self.fingers} a device gives a row of {2 * self.fingers}, "
+                             f"more than the library range 1 to {LIBRARY['fingers'][1]}")
         check_pattern(self.units, "AB", (self.fingers // 2,) * 2)
         for flag in ("dummies", "ring"):
             if not isinstance(getattr(self, flag), bool):

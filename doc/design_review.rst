@@ -1,0 +1,144 @@
+Design review findings
+======================
+
+This table follows the findings of the design review of the plan (R1 to R12)
+and the cases of the second review (S1 to S3). A finding is closed when the
+test or run named beside it exists and passes. A finding whose part is not
+built yet names the release step that brings it and stays open; its open
+work is also a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - A branch too slow to reach VDD/2 keeps its starting value, so settling
+       against the end-of-hold value reads 0 ns.
+     - high
+     - Reference from a repeated sample of the same code on the same channel,
+       and a full period for an output that ends on the wrong side of VDD/2.
+     - Settling test on a slow RC branch, step 4.
+     - open
+   * - R2
+     - No static state of ``frontend`` has one channel both transparent and
+       selected, so the noise gain is undefined.
+     - high
+     - The noise deck composes the extracted ``track_hold``, ``ladder`` and
+       comparator blocks with DC-held controls and finds each trip point by a
+       DC sweep.
+     - ``noise`` bench and its RC cross-check, step 4.
+     - open
+   * - R3
+     - Steps of 1/4 LSB a channel make each code width uncertain by 1/4 LSB.
+     - high
+     - Samples 1/16 LSB apart, interpolation on the graded ``C[k]``, and a
+       half-step penalty where a branch's linear region holds fewer than two
+       samples.
+     - Linearity script test on an ideal comparator array, step 4.
+     - open
+   * - R4
+     - ``PH`` has no reset, so benches start in an unknown phase and settling
+       sees one channel.
+     - high
+     - Asynchronous ``RST_N``, ``PH`` labelled in the top cell and checked by
+       every bench, and the settling sequence run twice.
+     - Encoder bench, step 5; settling bench, step 4; ``flash4`` benches,
+       step 6.
+     - open
+   * - R5
+     - The locked corners never visit slow and cold, where a transmission gate
+       is ten times more resistive.
+     - medium
+     - Each block's shortest bench at the four crossings, ``make crossings``.
+     - ``doc/crossings.md``, step 7.
+     - open
+   * - R6
+     - The middle tap leaves ``pfet_01v8`` below threshold.
+     - high
+     - ``pfet_01v8_lvt`` in the PMOS form, the NMOS form weighed against it,
+       and the overdrive margin at ff and -40 C in the design note.
+     - Block trip-point rows on the schematic, step 2a.
+     - open
+   * - R7
+     - Switching the holding channel's drain on moves its held gate by up to
+       39 mV.
+     - high
+     - Steering: both input transistors conduct in both phases and each drain
+       moves between the mirror diode and a matched dummy diode.
+     - Hold-edge transient of the held gate, step 2a.
+     - open
+   * - R8
+     - Output noise divided by gain cannot see the sampled kT/C noise, and a
+       1 fF hold node gives 4 mV.
+     - high
+     - Noise figure as the rms sum of the tracking hold-node noise, doubled,
+       and the comparator's own noise; hold capacitance of at least 10 fF.
+     - ``noise`` bench and its RC cross-check, step 4.
+     - open
+   * - R9
+     - A minimum input transistor spreads the middle code by 0.52 LSB.
+     - high
+     - The input transistor sits in a window set by the middle-code DNL under
+       mismatch and by the 50 fF row.
+     - ``trip_mc`` row and the window in the design note, step 2a.
+     - open
+   * - R10
+     - Widening the references for sf settling raises the blocks to 0.95 mW at
+       fs.
+     - medium
+     - One trip current for all branches, a current and power table at every
+       corner on the schematic, and ladder current traded against tap kick.
+     - ``block_settle`` and ``block_power`` rows, step 2a.
+     - open
+   * - R11
+     - ``flash4`` alone needed 150 to 320 CPU minutes.
+     - high
+     - A budget of 120 CPU minutes, settling on ``frontend`` with the
+       encoder's loads, short forms of fixed length and step, and the CPU time
+       of each run printed.
+     - ``.ci/run`` prints the CPU time of each sign-off run from step 1; the
+       bench budget is measured from step 2a.
+     - open
+   * - R12
+     - A 2 V full scale cannot be tapped from a string of equal units.
+     - medium
+     - Full scale of VDD peak to peak differential, so 32 equal units give
+       every tap.
+     - Ladder tap-error row, step 3.
+     - open
+   * - S1
+     - Every input lies within 0.5 LSB of some transition, so the ramp proof
+       lets a thermometer bit trip almost 1 LSB late without a failure.
+     - high
+     - Each ``T[k]`` is compared with the model on its own and may differ only
+       within 0.5 LSB of level k; ``D`` may differ only by the count of such
+       bits.
+     - Ramp proof, step 6; row ``unbuilt:case:ramp_bit_tolerance``.
+     - open
+   * - S2
+     - Each code centre is approached only from the opposite end of full
+       scale, so a near-threshold fall from the high-current end is never run.
+     - medium
+     - Every code centre approached from both ends of full scale on each
+       channel, 32 steps a channel, reporting the longest time.
+     - Settling bench, step 4; row ``unbuilt:case:settling_both_ends``.
+     - open
+   * - S3
+     - ``PH`` driven by an ideal source at the clock edge leaves the encoder's
+       clock-to-``PH`` delay out of the settling figure.
+     - medium
+     - In the front-end benches ``PH`` follows ``CLK`` by the delay measured
+       on the extracted ``flash4`` at the same corner, kept as a checked
+       fixture.
+     - Settling bench, step 4, with the fixture from step 6; row
+       ``unbuilt:case:settling_phase_delay``.
+     - open
+
+The cases S1 to S3 were found by reading the plan. None was simulated,
+because the blocks that would show them are not built yet.

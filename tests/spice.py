@@ -1,0 +1,46 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_bench(deck, stand_in, folder, params=None, models=False):
+    """Run a bench deck on a stand-in for its cell and return its printed figures.
+
+    The deck's own includes are dropped, as sign-off drops them, and the
+    stand-in's subcircuit takes the cell's place.
+    """
+    lines = Path(deck).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    body = [line for line in body if not line.lower().startswith((".include", ".lib"))]
+    head = [title]
+    if models:
+        head.append(f".lib {MODELS} tt")
+    for name, value in (params or {}).items():
+        head.append(f".param {name}={value}")
+    head += Path(stand_in).read_text().splitlines()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "bench.sp").write_text("\n".join(head + body) + "\n")
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300)
+    output = result.stdout + result.stderr
+    if result.returncode or re.search(r"^\s*error", output, re.I | re.M):
+        raise SimulationError(f"ngspice failed on {deck}:\n{output[-2000:]}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise SimulationError(f"{deck} printed no figure:\n{output[-2000:]}")
+    return figures

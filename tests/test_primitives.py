@@ -1,0 +1,264 @@
+import re
+
+import pytest
+
+from riolay.primitives import GuardRing, Mirror, Mos, MosPair
+from riolay.primitives.mos import common_centroid
+
+STEP = 0.005
+
+BASES = {
+    Mos: dict(kind="nfet_01v8", w=1.0, l=0.5, fingers=2),
+    MosPair: dict(kind="nfet_01v8", w=1.0, l=0.5, fingers=4),
+    Mirror: dict(kind="pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1, 2)),
+    GuardRing: dict(tap="p", inner_width=2.0, inner_height=2.0, width=0.34, contact_pitch=0.36),
+}
+TRANSISTORS = (Mos, MosPair, Mirror)
+
+KIT_RANGES = {
+    "nfet_01v8": {"w": (0.42, 1000.0), "l": (0.15, 20.0)},
+    "nfet_01v8_lvt": {"w": (0.42, 1000.0), "l": (0.15, 20.0)},
+    "pfet_01v8": {"w": (0.42, 1000.0), "l": (0.15, 20.0)},
+    "pfet_01v8_lvt": {"w": (0.42, 1000.0), "l": (0.35, 20.0)},
+}
+RING_RANGES = {"width": (0.34, 2.0), "contact_pitch": (0.36, 2.0),
+               "inner_width": (0.5, 2000.0), "inner_height": (0.5, 2000.0)}
+
+
+def make(cls, **change):
+    return cls(**{**BASES[cls], **change})
+
+
+def naming(parameter):
+    """A pattern for a message that names the parameter as a whole word."""
+    return rf"(^|\s){re.escape(parameter)}(\s|$)"
+
+
+def past(bounds):
+    low, high = bounds
+    return [round(low - STEP, 3), round(high + STEP, 3)]
+
+
+def kit_cases():
+    for kind, ranges in KIT_RANGES.items():
+        for parameter, bounds in ranges.items():
+            yield pytest.param(kind, parameter, bounds, id=f"{kind}-{parameter}")
+
+
+def case_id(value):
+    return value.__name__ if isinstance(value, type) else None
+
+
+# device sizes
+
+@pytest.mark.parametrize("cls", TRANSISTORS, ids=case_id)
+@pytest.mark.parametrize("kind, parameter, bounds", list(kit_cases()))
+def test_size_past_kit_range_refused(cls, kind, parameter, bounds):
+    for value in past(bounds):
+        with pytest.raises(ValueError, match=naming(parameter)):
+            make(cls, kind=kind, **{parameter: value})
+
+
+@pytest.mark.parametrize("cls", TRANSISTORS, ids=case_id)
+@pytest.mark.parametrize("kind, parameter, bounds", list(kit_cases()))
+def test_size_at_kit_bound_accepted(cls, kind, parameter, bounds):
+    for value in bounds:
+        assert getattr(make(cls, kind=kind, **{parameter: value}), parameter) == value
+
+
+@pytest.mark.parametrize("cls", TRANSISTORS, ids=case_id)
+@pytest.mark.parametrize("parameter, value", [("w", 1.0025), ("w", 0.4225), ("l", 1.0025), ("l", 19.9975)])
+def test_size_off_grid_refused(cls, parameter, value):
+    with pytest.raises(ValueError, match=naming(parameter)):
+        make(cls, **{parameter: value})
+
+
+@pytest.mark.parametrize("cls", TRANSISTORS, ids=case_id)
+@pytest.mark.parametrize("kind", ["nfet_nokit", "pfet_nokit", "nokit"])
+def test_unknown_kind_refused(cls, kind):
+    with pytest.raises(ValueError, match=naming("kind")):
+        make(cls, kind=kind)
+
+
+# finger counts
+
+@pytest.mark.parametrize("fingers", [0, 65])
+def test_mos_fingers_past_range_refused(fingers):
+    with pytest.raises(ValueError, match=naming("fingers")):
+        make(Mos, fingers=fingers)
+
+
+@pytest.mark.parametrize("fingers", [1, 64])
+def test_mos_fingers_at_bound_accepted(fingers):
+    assert make(Mos, fingers=fingers).fingers == fingers
+
+
+@pytest.mark.parametrize("fingers", [0, 34])
+def test_pair_fingers_past_range_refused(fingers):
+    with pytest.raises(ValueError, match=naming("fingers")):
+        make(MosPair, fingers=fingers)
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 63])
+def test_pair_odd_fingers_refused(fingers):
+    with pytest.raises(ValueError, match=naming("fingers")):
+        make(MosPair, fingers=fingers)
+
+
+@pytest.mark.parametrize("fingers", [2, 32])
+def test_pair_fingers_at_bound_accepted(fingers):
+    assert make(MosPair, fingers=fingers).fingers == fingers
+
+
+# unit patterns
+
+@pytest.mark.parametrize("pattern", ["AAAB", "AB", "ABBAAB", "BBBB"])
+def test_pair_pattern_with_wrong_counts_refused(pattern):
+    with pytest.raises(ValueError, match=naming("pattern")):
+        make(MosPair, fingers=4, pattern=pattern)
+
+
+@pytest.mark.parametrize("pattern", ["ABBC", "abba", "AB-BA", "ABBA "])
+def test_pair_pattern_with_wrong_letters_refused(pattern):
+    with pytest.raises(ValueError, match=naming("pattern")):
+        make(MosPair, fingers=4, pattern=pattern)
+
+
+@pytest.mark.parametrize("pattern", ["ABBA", "BAAB", "ABAB"])
+def test_pair_pattern_accepted(pattern):
+    assert make(MosPair, fingers=4, pattern=pattern).units == pattern
+
+
+@pytest.mark.parametrize("pattern", ["ABC", "AAB", "BA", "bab"])
+def test_mirror_bad_pattern_refused(pattern):
+    with pytest.raises(ValueError, match=naming("pattern")):
+        make(Mirror, ratios=(1, 2), pattern=pattern)
+
+
+@pytest.mark.parametrize("pattern", ["BAB", "ABB"])
+def test_mirror_pattern_accepted(pattern):
+    assert make(Mirror, ratios=(1, 2), pattern=pattern).units == pattern
+
+
+# mirror ratios
+
+@pytest.mark.parametrize("ratios", [[1, 2], "12", 3, None])
+def test_mirror_ratios_not_a_tuple_refused(ratios):
+    with pytest.raises(ValueError, match=naming("ratios")):
+        make(Mirror, ratios=ratios)
+
+
+@pytest.mark.parametrize("ratios", [(1,), (1,) * 10])
+def test_mirror_output_count_past_range_refused(ratios):
+    with pytest.raises(ValueError, match=naming("ratios")):
+        make(Mirror, ratios=ratios)
+
+
+@pytest.mark.parametrize("ratios", [(1, 1), (1,) * 9])
+def test_mirror_output_count_at_bound_accepted(ratios):
+    assert make(Mirror, ratios=ratios).ports[-2:] == ("S", "B")
+
+
+@pytest.mark.parametrize("ratios, parameter", [((0, 1), "ratios[0]"), ((17, 1), "ratios[0]"),
+                                               ((1, 0), "ratios[1]"), ((1, 2, 17), "ratios[2]")])
+def test_mirror_units_past_range_refused(ratios, parameter):
+    with pytest.raises(ValueError, match=naming(parameter)):
+        make(Mirror, ratios=ratios)
+
+
+@pytest.mark.parametrize("ratios", [(1, 1), (16, 1), (1, 16)])
+def test_mirror_units_at_bound_accepted(ratios):
+    assert make(Mirror, ratios=ratios).ratios == ratios
+
+
+def test_mirror_too_many_fingers_refused():
+    with pytest.raises(ValueError, match=naming("ratios")):
+        make(Mirror, ratios=(16, 16, 1))
+
+
+def test_mirror_fingers_at_bound_accepted():
+    assert make(Mirror, ratios=(16, 16)).ratios == (16, 16)
+
+
+# guard ring
+
+@pytest.mark.parametrize("tap", ["x", "P", "", "pn", None])
+def test_ring_tap_refused(tap):
+    with pytest.raises(ValueError, match=naming("tap")):
+        make(GuardRing, tap=tap)
+
+
+@pytest.mark.parametrize("tap", ["p", "n"])
+def test_ring_tap_accepted(tap):
+    assert make(GuardRing, tap=tap).tap == tap
+
+
+@pytest.mark.parametrize("parameter, bounds", RING_RANGES.items(), ids=RING_RANGES)
+def test_ring_size_past_range_refused(parameter, bounds):
+    for value in past(bounds):
+        with pytest.raises(ValueError, match=naming(parameter)):
+            make(GuardRing, **{parameter: value})
+
+
+@pytest.mark.parametrize("parameter, bounds", RING_RANGES.items(), ids=RING_RANGES)
+def test_ring_size_at_bound_accepted(parameter, bounds):
+    for value in bounds:
+        assert getattr(make(GuardRing, **{parameter: value}), parameter) == value
+
+
+@pytest.mark.parametrize("parameter", RING_RANGES)
+def test_ring_size_off_grid_refused(parameter):
+    with pytest.raises(ValueError, match=naming(parameter)):
+        make(GuardRing, **{parameter: 1.0025})
+
+
+# booleans and numbers crossed
+
+def crossed_id(value):
+    if isinstance(value, type):
+        return value.__name__
+    return repr(value)
+
+
+@pytest.mark.parametrize("cls, field, value, parameter", [
+    (Mos, "w", True, "w"), (Mos, "l", False, "l"), (Mos, "fingers", True, "fingers"),
+    (MosPair, "w", True, "w"), (MosPair, "l", True, "l"), (MosPair, "fingers", True, "fingers"),
+    (Mirror, "w", True, "w"), (Mirror, "l", True, "l"),
+    (Mirror, "ratios", (True, 2), "ratios[0]"), (Mirror, "ratios", (1, True), "ratios[1]"),
+    (GuardRing, "width", True, "width"), (GuardRing, "contact_pitch", True, "contact_pitch"),
+    (GuardRing, "inner_width", True, "inner_width"), (GuardRing, "inner_height", False, "inner_height"),
+], ids=crossed_id)
+def test_bool_for_number_refused(cls, field, value, parameter):
+    with pytest.raises(ValueError, match=naming(parameter)):
+        make(cls, **{field: value})
+
+
+@pytest.mark.parametrize("cls, field, value, parameter", [
+    (Mos, "fingers", 2.0, "fingers"), (MosPair, "fingers", "4", "fingers"),
+    (Mirror, "ratios", (1, 2.0), "ratios[1]"), (Mos, "w", "1.0", "w"), (GuardRing, "width", None, "width"),
+], ids=crossed_id)
+def test_wrong_type_for_number_refused(cls, field, value, parameter):
+    with pytest.raises(ValueError, match=naming(parameter)):
+        make(cls, **{field: value})
+
+
+@pytest.mark.parametrize("cls", TRANSISTORS, ids=case_id)
+@pytest.mark.parametrize("parameter, value", [("dummies", 1), ("dummies", 0), ("ring", 0),
+                                              ("ring", 1.0), ("dummies", "yes")])
+def test_number_for_bool_refused(cls, parameter, value):
+    with pytest.raises(ValueError, match=naming(parameter)):
+        make(cls, **{parameter: value})
+
+
+# default unit order
+
+@pytest.mark.parametrize("counts, expected", [((1, 1), "AB"), ((2, 2), "ABBA"), ((1, 2), "BAB"),
+                                              ((4, 4), "ABABBABA"), ((2, 4), "BABBAB")])
+def test_default_order_spreads_and_mirrors(counts, expected):
+    assert common_centroid(counts) == expected
+
+
+def test_large_default_pair_order_does_not_cluster():
+    units = MosPair("nfet_01v8", w=1.0, l=0.15, fingers=32).units
+    assert "AA" not in units[:16] and "BB" not in units[:16]
+    assert units == units[::-1]

@@ -1,0 +1,159 @@
+import re
+
+import klayout.db as kdb
+import pytest
+
+from riolay.catalogue import PRIMITIVES
+from riolay.primitives import GuardRing, Mirror, Mos, MosPair
+from riolay.tech import LAYERS, nm
+
+EXTRAS = (
+    Mos("nfet_01v8", w=0.42, l=0.15, fingers=3),
+    Mos("pfet_01v8", w=0.5, l=0.15, fingers=1),
+    Mos("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, dummies=True),
+    Mos("nfet_01v8", w=0.425, l=0.155, fingers=3, dummies=True),
+    Mirror("nfet_01v8", w=1.0, l=0.5, ratios=(2, 1, 1, 1)),
+    MosPair("pfet_01v8", w=1.5, l=0.35, fingers=2),
+)
+CELLS = PRIMITIVES + EXTRAS
+VIEWS = ("gds", "spice", "lef")
+
+
+def finger_count(cell):
+    if isinstance(cell, Mos):
+        return cell.fingers
+    if isinstance(cell, MosPair):
+        return 2 * cell.fingers
+    return 2 * sum(cell.ratios)
+
+
+def read_gds(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def region(layout, name):
+    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def labels(layout):
+    shapes = layout.top_cell().shapes(layout.layer(*LAYERS["met1_label"]))
+    return [(shape.text.string, kdb.Point(shape.text.x, shape.text.y)) for shape in shapes.each()
+            if shape.is_text()]
+
+
+def off_grid_points(layout):
+    top = layout.top_cell()
+    points = []
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                continue
+            points += [point for point in shape.polygon.each_point_hull() if point.x % 5 or point.y % 5]
+    return points
+
+
+@pytest.fixture(params=CELLS, ids=lambda cell: cell.name)
+def written(request, tmp_path):
+    cell = request.param
+    return cell, cell.write(tmp_path)
+
+
+def test_write_gives_three_views_and_one_cell(written, tmp_path):
+    cell, paths = written
+
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(f"{cell.name}.{view}" for view in VIEWS)
+    assert all(paths[view] == tmp_path / f"{cell.name}.{view}" for view in VIEWS)
+    layout = read_gds(paths["gds"])
+    assert layout.cells() == 1
+    assert layout.top_cell().name == cell.name
+
+
+def test_every_port_labelled_on_met1(written):
+    cell, paths = written
+    layout = read_gds(paths["gds"])
+    met1 = region(layout, "met1").merged()
+
+    for port in cell.ports:
+        points = [point for text, point in labels(layout) if text == port]
+        assert points, f"{port} has no met1 label"
+        assert all(any(polygon.inside(point) for polygon in met1.each()) for point in points), \
+            f"{port} label lies off met1"
+
+
+def test_write_is_deterministic(written, tmp_path):
+    cell, paths = written
+    again = cell.write(tmp_path / "again")
+
+    for view in VIEWS:
+        assert again[view].read_bytes() == paths[view].read_bytes(), view
+
+
+def test_spice_view(written):
+    cell, paths = written
+    text = paths["spice"].read_text()
+    lines = text.splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    dummies = [line for line in devices if line.startswith("XD")]
+
+    assert lines[0].startswith("*") and "riolay.build" in lines[0]
+    assert f".subckt {cell.name} {' '.join(cell.ports)}" in lines
+    assert len(devices) == finger_count(cell) + (2 if cell.dummies else 0)
+    assert len(dummies) == (2 if cell.dummies else 0)
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def test_lef_matches_gds(written):
+    cell, paths = written
+    text = paths["lef"].read_text()
+    layout = read_gds(paths["gds"])
+    box = layout.top_cell().bbox()
+    size = re.search(r"^  SIZE (\S+) BY (\S+) ;$", text, re.M)
+    pins = re.findall(r"^  PIN (\S+)$", text, re.M)
+
+    assert (box.left, box.bottom) == (0, 0)
+    assert (nm(float(size.group(1))), nm(float(size.group(2)))) == (box.right, box.top)
+    assert sorted(pins) == sorted({name for name, _ in labels(layout)})
+
+
+def test_drawing_on_grid(written):
+    _, paths = written
+
+    assert off_grid_points(read_gds(paths["gds"])) == []
+
+
+def test_gates_match_fingers(written):
+    cell, paths = written
+    layout = read_gds(paths["gds"])
+    gates = region(layout, "poly") & region(layout, "diff")
+
+    assert gates.count() == finger_count(cell) + (2 if cell.dummies else 0)
+    for gate in gates.each():
+        assert gate.is_box()
+        assert (gate.bbox().width(), gate.bbox().height()) == (nm(cell.l), nm(cell.w))
+
+
+@pytest.mark.parametrize("tap", ["p", "n"])
+@pytest.mark.parametrize("width", [
+    0.34,
+    0.345,
+    0.35,
+    1.995,
+    2.0,
+])
+def test_ring_of_legal_width_draws_on_grid(tmp_path, tap, width):
+    ring = GuardRing(tap, inner_width=2.0, inner_height=1.5, width=width)
+    paths = ring.write(tmp_path)
+    layout = read_gds(paths["gds"])
+
+    assert off_grid_points(layout) == []
+    assert [text for text, _ in labels(layout)] == ["B"]
+
+
+def test_widest_mos_draws(tmp_path):
+    cell = Mos("nfet_01v8", w=1000.0, l=0.15, fingers=1)
+    paths = cell.write(tmp_path)
+    layout = read_gds(paths["gds"])
+
+    assert (region(layout, "poly") & region(layout, "diff")).count() == 1
