@@ -2,9 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from riolay.tech import DBU_UM, LAYERS, STEP
-
-ROUTING = ("li1", "met1", "met2")
+from riolay.tech import DBU_UM, LAYERS, STEP, snap_down
 
 
 @dataclass(frozen=True)
@@ -56,8 +54,8 @@ class Drawing:
 
     def label(self, net, rect):
         """Label a port at the middle of one of its metal rectangles."""
-        cx = (rect.x0 + rect.x1) // 2 // STEP * STEP
-        cy = (rect.y0 + rect.y1) // 2 // STEP * STEP
+        cx = snap_down((rect.x0 + rect.x1) // 2)
+        cy = snap_down((rect.y0 + rect.y1) // 2)
         self.labels.append(Label(net, rect.layer, cx, cy))
 
     def add(self, other, dx=0, dy=0):

@@ -88,6 +88,10 @@ def snap_up(value):
     return -(-value // STEP) * STEP
 
 
+def snap_down(value):
+    return value // STEP * STEP
+
+
 def on_grid(um):
     return abs(um / STEP_UM - round(um / STEP_UM)) < 1e-6
 

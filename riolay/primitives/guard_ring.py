@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from riolay.drawing import Drawing
 from riolay.primitives.base import Primitive, check_range, size_text
-from riolay.tech import LIBRARY, RULES as R, nm, snap_up
+from riolay.tech import LIBRARY, RULES as R, nm, snap_down, snap_up
 
 TAPS = {"p": "psdm", "n": "nsdm"}
 
@@ -52,7 +52,7 @@ class GuardRing(Primitive):
         """The ring around the box (x0, y0, x1, y1), in nm."""
         d = Drawing()
         w = nm(self.width)
-        middle = on_step(w // 2)
+        middle = snap_down(w // 2)
         pitch = nm(self.contact_pitch)
         sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
                  (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
@@ -85,18 +85,13 @@ class GuardRing(Primitive):
         return d
 
 
-def on_step(value):
-    return value - value % 5
-
-
 def spaced(first, last, pitch):
     """Centres from first to last at no more than pitch, on the grid."""
     if last < first:
         return []
     count = (last - first) // pitch + 1
     span = (count - 1) * pitch
-    start = first + (last - first - span) // 2
-    start -= start % 5
+    start = snap_down(first + (last - first - span) // 2)
     return [start + k * pitch for k in range(count)]
 
 
@@ -112,7 +107,7 @@ def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=()):
     x1, y1 = snap_up(x1), snap_up(y1)
     ring = GuardRing(tap, (x1 - x0) / 1000, (y1 - y0) / 1000, width, contact_pitch, net)
     drawing.add(ring.draw(x0, y0, x1, y1))
-    half = on_step(nm(width) // 2)
+    half = snap_down(nm(width) // 2)
     for outward, bar_x0, bar_x1, cy in bars:
         if outward < 0:
             drawing.rect("li1", x0 - half, cy - R.li1_width // 2 - 10, bar_x0 + R.li1_width,

@@ -6,7 +6,7 @@ from riolay.primitives.row import RowPlan, draw_row
 from riolay.tech import LIBRARY, RULES as R, device, nm
 
 
-def finish(drawing, spec, ring, bars, ring_width=0.34, contact_pitch=0.36):
+def finish(drawing, spec, ring, bars):
     """Implants, threshold marker, well and ring around a drawn row."""
     x0, y0, x1, y1 = drawing.bbox(("diff",))
     grow = R.implant_enclosure
@@ -16,7 +16,7 @@ def finish(drawing, spec, ring, bars, ring_width=0.34, contact_pitch=0.36):
         grow = R.lvtn_enclosure
         drawing.rect("lvtn", px0 - grow, py0 - grow, px1 + grow, py1 + grow)
     if ring:
-        ring_around(drawing, "n" if spec.polarity == "p" else "p", ring_width, contact_pitch, "B", bars)
+        ring_around(drawing, "n" if spec.polarity == "p" else "p", bars=bars)
     elif spec.polarity == "p":
         grow = R.nwell_enclosure
         drawing.rect("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from riolay.drawing import Drawing
-from riolay.tech import RULES as R, nm
+from riolay.tech import RULES as R, snap_down
 
 # vertical plan of a row, in nm from the diffusion edge
 STRIP = R.licon_size + 2 * R.licon_gate_space
@@ -63,8 +63,7 @@ def licon_rows(w):
     usable = w - 2 * R.licon_diff_enclosure
     count = max(1, (usable - R.licon_size) // (R.licon_size + R.licon_space) + 1)
     span = (count - 1) * (R.licon_size + R.licon_space)
-    first = (w - span) // 2
-    first -= first % 5
+    first = snap_down((w - span) // 2)
     return [first + k * (R.licon_size + R.licon_space) for k in range(count)]
 
 
@@ -164,12 +163,9 @@ def draw_dummy(d, plan, x, licons, outward):
     cy = level_center(w, "top", 0)
     gate_x = x + STRIP
     d.rect("poly", gate_x, -R.poly_endcap, gate_x + l, cy + STRAP_HEIGHT // 2)
-    gate_cx = gate_x + l // 2
-    gate_cx -= gate_cx % 5
+    gate_cx = snap_down(gate_x + l // 2)
     head = max(l, 2 * PAD_HALF_X)
-    head_x0 = gate_cx - head // 2
-    head_x0 -= head_x0 % 5
-    head_x0 = min(head_x0, gate_x)
+    head_x0 = min(snap_down(gate_cx - head // 2), gate_x)
     head_x1 = max(head_x0 + head, gate_x + l)
     d.rect("poly", head_x0, cy - STRAP_HEIGHT // 2, head_x1, cy + STRAP_HEIGHT // 2)
     d.square("licon", gate_cx, cy, R.licon_size)
