@@ -6,5 +6,5 @@ PRIMITIVES = (
     Mos("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2),
     Mos("pfet_01v8_lvt", w=1.0, l=0.5, fingers=2),
     MosPair("nfet_01v8", w=2.0, l=1.0, fingers=4),
-    Mirror("pfet_01v8_lvt", w=2.0, l=1.0, ratios=(1, 2)),
+    Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2)),
 )

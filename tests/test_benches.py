@@ -28,6 +28,6 @@ def test_missing_cell_fails(tmp_path):
 
 def test_garbled_cell_fails(tmp_path):
     garbled = tmp_path / "garbled.spice"
-    garbled.write_text(".subckt mirror_pfet_01v8_lvt_w2_l1_r1x2_bab d0 d1 s b\nVDIODE s\n.ends\n")
+    garbled.write_text(".subckt mirror_pfet_01v8_lvt_w2_l2_r1x2_bab d0 d1 s b\nVDIODE s\n.ends\n")
     with pytest.raises(SimulationError):
         run_bench(BENCHES / "mirror_ratio.sp", garbled, tmp_path / "run")

@@ -5,7 +5,7 @@ Riolay is a Python library of typed layout primitives for the SKY130 process, an
 ```python
 from riolay.primitives import Mirror
 
-mirror = Mirror("pfet_01v8_lvt", w=2.0, l=1.0, ratios=(1, 2))
+mirror = Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2))
 mirror.write("build/mine")
 ```
 

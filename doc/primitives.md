@@ -78,6 +78,7 @@ A closed tap ring around an inner box. Tap `p` is a p+ ring in the substrate for
 | Row | Bench | Figure | Limit | Corners |
 |---|---|---|---|---|
 | `mirror_ratio` | `mirror_ratio.sp` | Output current of the 1:2 mirror over twice its 10 uA input, output at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C |
+| `mirror_ratio_crossing` | `mirror_ratio.sp` | The same | -2% to 2% | each of those corners at -40 C and at 85 C |
 | `pair_offset` | `pair_offset.sp` | Gate B minus gate A of the NMOS pair when feedback balances the drain currents, 20 uA tail | -8 mV to 8 mV in every sample | 40 samples at tt |
 | `pair_offset_sigma` | `pair_offset.sp` | Spread of the same figure | at most 2.6 mV | 40 samples at tt |
 
@@ -89,11 +90,12 @@ The results below are from `signoff run signoff/primitives.toml`, which reads `S
 
 | Row | Least | Greatest | Worst at | Limit |
 |---|---|---|---|---|
-| `mirror_ratio` | 1.45% | 1.61% | ff at -40 C | -2% to 2% |
+| `mirror_ratio` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
+| `mirror_ratio_crossing` | -0.54% | 0.71% | ff at 85 C | -2% to 2% |
 | `pair_offset` | -4.36 mV | 5.01 mV | tt, sample 15 | -8 mV to 8 mV |
 | `pair_offset_sigma` | 2.32 mV | 2.32 mV | tt, 40 samples | at most 2.6 mV |
 
-The mirror's error is mostly channel-length modulation: the output is held at VDD/2, further from the source than the diode's own drain, and `signoff sim signoff/primitives.toml mirror --corner tt --schematic` gives the same 1.57% as the extracted cell. The measured offset spread is 17% above the hand estimate, within the scatter of a 40-sample estimate.
+The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um the mirror read 3.7% there in a run of the crossings, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The measured offset spread is 17% above the hand estimate, within the scatter of a 40-sample estimate.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
@@ -102,6 +104,6 @@ The mirror's error is mostly channel-length modulation: the output is held at VD
 | `mos_nfet_01v8_lvt_w1_l0p5_f2` | 14.6 | 1.9 |
 | `mos_pfet_01v8_lvt_w1_l0p5_f2` | 15.4 | 4.8 |
 | `pair_nfet_01v8_w2_l1_f4_abba` | 92.6 | 13.3 |
-| `mirror_pfet_01v8_lvt_w2_l1_r1x2_bab` | 69.9 | 17.3 |
+| `mirror_pfet_01v8_lvt_w2_l2_r1x2_bab` | 111.4 | 26.7 |
 
 Area is that of the cell's bounding box, and wiring capacitance the total that extraction gives.
