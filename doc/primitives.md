@@ -95,7 +95,7 @@ The results below are from `signoff run signoff/primitives.toml`, which reads `S
 | `pair_offset` | -4.36 mV | 5.01 mV | tt, sample 15 | -8 mV to 8 mV |
 | `pair_offset_sigma` | 2.32 mV | 2.32 mV | tt, 40 samples | at most 2.6 mV |
 
-The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um the mirror read 3.7% there in a run of the crossings, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The measured offset spread is 17% above the hand estimate, within the scatter of a 40-sample estimate.
+The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The measured offset spread is 17% above the hand estimate, within the scatter of a 40-sample estimate.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
