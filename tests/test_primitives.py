@@ -82,32 +82,21 @@ def test_unknown_kind_refused(cls, kind):
 
 # finger counts
 
-@pytest.mark.parametrize("fingers", [0, 65])
-def test_mos_fingers_past_range_refused(fingers):
+@pytest.mark.parametrize("cls, fingers", [(Mos, 0), (Mos, 65), (MosPair, 0), (MosPair, 34)], ids=str)
+def test_fingers_past_range_refused(cls, fingers):
     with pytest.raises(ValueError, match=naming("fingers")):
-        make(Mos, fingers=fingers)
+        make(cls, fingers=fingers)
 
 
-@pytest.mark.parametrize("fingers", [1, 64])
-def test_mos_fingers_at_bound_accepted(fingers):
-    assert make(Mos, fingers=fingers).fingers == fingers
-
-
-@pytest.mark.parametrize("fingers", [0, 34])
-def test_pair_fingers_past_range_refused(fingers):
-    with pytest.raises(ValueError, match=naming("fingers")):
-        make(MosPair, fingers=fingers)
+@pytest.mark.parametrize("cls, fingers", [(Mos, 1), (Mos, 64), (MosPair, 2), (MosPair, 32)], ids=str)
+def test_fingers_at_bound_accepted(cls, fingers):
+    assert make(cls, fingers=fingers).fingers == fingers
 
 
 @pytest.mark.parametrize("fingers", [1, 3, 63])
 def test_pair_odd_fingers_refused(fingers):
     with pytest.raises(ValueError, match=naming("fingers")):
         make(MosPair, fingers=fingers)
-
-
-@pytest.mark.parametrize("fingers", [2, 32])
-def test_pair_fingers_at_bound_accepted(fingers):
-    assert make(MosPair, fingers=fingers).fingers == fingers
 
 
 # unit patterns

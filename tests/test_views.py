@@ -135,13 +135,7 @@ def test_gates_match_fingers(written):
 
 
 @pytest.mark.parametrize("tap", ["p", "n"])
-@pytest.mark.parametrize("width", [
-    0.34,
-    0.345,
-    0.35,
-    1.995,
-    2.0,
-])
+@pytest.mark.parametrize("width", [0.34, 0.345, 0.35, 1.995, 2.0])
 def test_ring_of_legal_width_draws_on_grid(tmp_path, tap, width):
     ring = GuardRing(tap, inner_width=2.0, inner_height=1.5, width=width)
     paths = ring.write(tmp_path)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from riolay.drawing import Drawing
 from riolay.primitives.base import Primitive, check_range, size_text
-from riolay.tech import LIBRARY, RULES as R, nm, snap_down, snap_up
+from riolay.tech import DBU_UM, LIBRARY, RULES as R, nm, snap_down, snap_up
 
 TAPS = {"p": "psdm", "n": "nsdm"}
 
@@ -105,7 +105,7 @@ def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=()):
     y1 = max(dy1 + R.ring_clearance, wy1 + R.ring_wire_clearance)
     x0, y0 = -snap_up(-x0), -snap_up(-y0)
     x1, y1 = snap_up(x1), snap_up(y1)
-    ring = GuardRing(tap, (x1 - x0) / 1000, (y1 - y0) / 1000, width, contact_pitch, net)
+    ring = GuardRing(tap, (x1 - x0) * DBU_UM, (y1 - y0) * DBU_UM, width, contact_pitch, net)
     drawing.add(ring.draw(x0, y0, x1, y1))
     half = snap_down(nm(width) // 2)
     for outward, bar_x0, bar_x1, cy in bars:

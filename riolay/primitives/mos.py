@@ -156,12 +156,10 @@ class MosPair(Primitive):
         spec = device(self.kind)
         check_range("w", self.w, spec.w)
         check_range("l", self.l, spec.l)
-        check_count("fingers", self.fingers, LIBRARY["fingers"])
+        # both devices share one row, so each gets half of the library's fingers
+        check_count("fingers", self.fingers, (2, LIBRARY["fingers"][1] // 2))
         if self.fingers % 2:
             raise ValueError(f"fingers = {self.fingers} must be even: each unit is two fingers")
-        if 2 * self.fingers > LIBRARY["fingers"][1]:
-            raise ValueError(f"fingers = {self.fingers} a device gives a row of {2 * self.fingers}, "
-                             f"more than the library range 1 to {LIBRARY['fingers'][1]}")
         check_pattern(self.units, "AB", (self.fingers // 2,) * 2)
         for flag in ("dummies", "ring"):
             if not isinstance(getattr(self, flag), bool):

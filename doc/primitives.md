@@ -43,7 +43,7 @@ One transistor of `fingers` fingers, 1 to 64. The gate is contacted above the ro
 
 ## MosPair
 
-Two matched transistors A and B with a common source. The pattern is written in two-finger units, each a source, a drain and a source, so `fingers` is the count of each device and must be even. With the default pattern the units are placed about the middle of the row, for example `ABBA` for four fingers a device. Gate A is contacted above the row and gate B below it. Dummies are on by default.
+Two matched transistors A and B with a common source. The pattern is written in two-finger units, each a source, a drain and a source, so `fingers` is the count of each device, even and from 2 to 32. With the default pattern the units are placed about the middle of the row, for example `ABBA` for four fingers a device. Gate A is contacted above the row and gate B below it. Dummies are on by default.
 
 | Port | Net |
 |---|---|
