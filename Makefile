@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/flash4.toml
 SOURCES := $(shell find riolay -name '*.py' -o -name '*.toml')
 
-.PHONY: all primitives views signoff test pytest clean
+.PHONY: all primitives views schematics schematics-source signoff test pytest clean
 
 all: signoff
 
@@ -22,17 +22,34 @@ build/primitives/done: $(VENV)/done $(SOURCES)
 
 primitives: build/primitives/done
 
+# xschem netlists of the blocks, each a subcircuit with its pins in the symbol's order
+CELLS := cmp_block_p cmp_block_n
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+build/schematics/%.spice: schematics/%.sch schematics/%.sym
+	mkdir -p build/schematics $(HOME)/.xschem
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/schematics -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+schematics: $(CELLS:%=build/schematics/%.spice)
+
+# renew the committed schematics after a change to the sizing table
+schematics-source:
+	$(PYTHON_BASE) schematics/generate.py
+
 # renew the committed views after a change to the library
 views: primitives
 	$(PYTHON) -m riolay.build build/primitives --views views
 
 # each run prints its CPU time; OPEN exits 0 and only FAIL or ERROR stops the target
-signoff: primitives
+signoff: primitives schematics
 	@status=0; for config in $(CONFIGS); do \
 	  /usr/bin/time -f "cpu $$config: %U s user, %S s system" signoff run $$config || status=1; \
 	done; exit $$status
 
-pytest: primitives
+pytest: primitives schematics
 	$(PYTHON) -m pytest -q tests
 
 test: pytest signoff

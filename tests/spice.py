@@ -12,7 +12,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_bench(deck, stand_in, folder, params=None, models=False):
+def run_bench(deck, stand_in, folder, params=None, models=False, prints=True):
     """Run a bench deck on a stand-in for its cell and return its printed figures.
 
     The deck's own includes are dropped, as sign-off drops them, and the
@@ -41,6 +41,6 @@ def run_bench(deck, stand_in, folder, params=None, models=False):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if not figures:
+    if prints and not figures:
         raise SimulationError(f"{deck} printed no figure:\n{output[-2000:]}")
     return figures

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+import sys
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+VERSION = "xschem version=3.4.5 file_version=1.2"
+FIRST_TAP = {"cmp_block_p": 16, "cmp_block_n": 17}
+
+# pin offsets of the kit's MOS symbols, unrotated
+NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
+PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
+STEP = 160
+
+
+class Sheet:
+    def __init__(self, cell):
+        self.cell = cell
+        self.lines = [
+            f"v {{{VERSION} written by schematics/generate.py from schematics/cmp_block.toml}}",
+            "G {}", "K {}", "V {}", "S {}", "E {}",
+        ]
+        self.labels = 0
+
+    def device(self, name, spec, x, y, nets):
+        model = spec["model"]
+        pins = PMOS_PINS if model.startswith("pfet") else NMOS_PINS
+        self.lines.append(
+            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
+            f"{{name={name} W={spec['w']} L={spec['l']} nf=1 mult=1 model={model} spiceprefix=X}}")
+        for pin, net in nets.items():
+            dx, dy = pins[pin]
+            self.label(x + dx, y + dy, net)
+
+    def label(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def pin(self, kind, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.labels} lab={net}}}")
+
+
+def ports(count):
+    inputs = ["INA", "INB", "SELA", "SELB"] + [f"REF{k}" for k in range(1, count + 1)]
+    outputs = [f"OUT{k}" for k in range(1, count + 1)]
+    return inputs, outputs, ["VDD", "VSS"]
+
+
+def schematic(cell, sizes):
+    branches = [b for b in sizes["branch"] if b["tap"] >= FIRST_TAP[cell]]
+    inputs, outputs, supplies = ports(len(branches))
+    sheet = Sheet(cell)
+
+    # ports
+    for row, net in enumerate(inputs):
+        sheet.pin("ipin", -400, 40 * row, net)
+    for row, net in enumerate(outputs):
+        sheet.pin("opin", -300, 40 * row, net)
+    for row, net in enumerate(supplies):
+        sheet.pin("iopin", -200, 40 * row, net)
+
+    # input devices
+    units = sizes["input"]["units"]
+    for column, (name, gate, drain) in enumerate([("MINA", "INA", "DA"), ("MINB", "INB", "DB")]):
+        for unit in range(units):
+            sheet.device(f"{name}{unit + 1}", sizes["input"], STEP * (column * units + unit), 600,
+                         {"D": drain, "G": gate, "S": "VSS", "B": "VSS"})
+
+    # steering switches, the holding channel's drain to the diode
+    steering = [("MSWA", "DA", "MIR", "A"), ("MSWAD", "DA", "DUM", "B"),
+                ("MSWB", "DB", "MIR", "B"), ("MSWBD", "DB", "DUM", "A")]
+    other = {"A": "B", "B": "A"}
+    for column, (name, source, drain, channel) in enumerate(steering):
+        sheet.device(name + "N", sizes["switch_n"], STEP * column, 400,
+                     {"D": drain, "G": "SEL" + channel, "S": source, "B": "VSS"})
+        sheet.device(name + "P", sizes["switch_p"], STEP * column, 300,
+                     {"D": drain, "G": "SEL" + other[channel], "S": source, "B": "VDD"})
+
+    # mirror diode and its matched dummy
+    for unit in range(sizes["diode"]["units"]):
+        for row, net in enumerate(["MIR", "DUM"]):
+            sheet.device(f"M{net}{unit + 1}", sizes["mirror"], STEP * unit, 200 * row - 200,
+                         {"D": net, "G": net, "S": "VDD", "B": "VDD"})
+
+    # branches
+    x = STEP * (max(4, sizes["diode"]["units"]) + 1)
+    for k, branch in enumerate(branches, start=1):
+        for unit in range(branch["mirror_units"]):
+            sheet.device(f"MP{k}_{unit + 1}", sizes["mirror"], x + STEP * unit, 800,
+                         {"D": f"OUT{k}", "G": "MIR", "S": "VDD", "B": "VDD"})
+        reference = {**sizes["reference"], "w": branch.get("reference_w", sizes["reference"]["w"])}
+        for unit in range(branch["reference_units"]):
+            sheet.device(f"MN{k}_{unit + 1}", reference, x + STEP * unit, 1000,
+                         {"D": f"OUT{k}", "G": f"REF{k}", "S": "VSS", "B": "VSS"})
+        x += STEP * (max(branch["mirror_units"], branch["reference_units"]) + 1)
+    return "\n".join(sheet.lines) + "\n"
+
+
+def symbol(cell, count):
+    inputs, outputs, _ = ports(count)
+    height = 20 * (len(inputs) + 1)
+    lines = [
+        f"v {{{VERSION} written by schematics/generate.py}}",
+        "G {}",
+        f"K {{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}}",
+        "V {}", "S {}", "E {}",
+        f"B 4 -80 -20 80 {height}" + " {}",
+        f"T {{@symname}} -60 {height + 30} 0 0 0.3 0.3 {{}}",
+        f"T {{@name}} -60 -60 0 0 0.3 0.3 {{}}",
+    ]
+    for row, net in enumerate(inputs):
+        y = 20 * row
+        lines.append(f"B 5 -122.5 {y - 2.5} -117.5 {y + 2.5} {{name={net} dir=in}}")
+        lines.append(f"L 4 -120 {y} -80 {y} {{}}")
+        lines.append(f"T {{{net}}} -75 {y - 6} 0 0 0.2 0.2 {{}}")
+    for row, net in enumerate(outputs):
+        y = 20 * row
+        lines.append(f"B 5 117.5 {y - 2.5} 122.5 {y + 2.5} {{name={net} dir=out}}")
+        lines.append(f"L 4 80 {y} 120 {y} {{}}")
+        lines.append(f"T {{{net}}} 75 {y - 6} 0 1 0.2 0.2 {{}}")
+    lines.append("B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}")
+    lines.append("L 4 0 -60 0 -20 {}")
+    lines.append(f"B 5 -2.5 {height + 37.5} 2.5 {height + 42.5} {{name=VSS dir=inout}}")
+    lines.append(f"L 4 0 {height} 0 {height + 40} {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def main(folder=HERE):
+    sizes = tomllib.loads((HERE / "cmp_block.toml").read_text())
+    for cell in FIRST_TAP:
+        count = sum(1 for b in sizes["branch"] if b["tap"] >= FIRST_TAP[cell])
+        (Path(folder) / f"{cell}.sch").write_text(schematic(cell, sizes))
+        (Path(folder) / f"{cell}.sym").write_text(symbol(cell, count))
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

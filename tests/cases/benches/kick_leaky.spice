@@ -1,0 +1,25 @@
+* leaky stand-ins, each input gate sinks a current proportional to its own select pin
+.subckt cmp_block_p INA INB SELA SELB REF1 REF2 REF3 REF4 REF5 REF6 REF7 REF8 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VDD VSS
+GA INA VSS SELA VSS {leak_pa}
+GB INB VSS SELB VSS {leak_pb}
+ROUT1 OUT1 VSS 1meg
+ROUT2 OUT2 VSS 1meg
+ROUT3 OUT3 VSS 1meg
+ROUT4 OUT4 VSS 1meg
+ROUT5 OUT5 VSS 1meg
+ROUT6 OUT6 VSS 1meg
+ROUT7 OUT7 VSS 1meg
+ROUT8 OUT8 VSS 1meg
+.ends
+
+.subckt cmp_block_n INA INB SELA SELB REF1 REF2 REF3 REF4 REF5 REF6 REF7 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDD VSS
+GA INA VSS SELA VSS {leak_na}
+GB INB VSS SELB VSS {leak_nb}
+ROUT1 OUT1 VSS 1meg
+ROUT2 OUT2 VSS 1meg
+ROUT3 OUT3 VSS 1meg
+ROUT4 OUT4 VSS 1meg
+ROUT5 OUT5 VSS 1meg
+ROUT6 OUT6 VSS 1meg
+ROUT7 OUT7 VSS 1meg
+.ends

@@ -1,0 +1,34 @@
+import subprocess
+import sys
+import tomllib
+
+from spice import ROOT
+
+SCHEMATICS = ROOT / "schematics"
+
+
+def test_schematics_are_current(tmp_path):
+    subprocess.run([sys.executable, SCHEMATICS / "generate.py", tmp_path], check=True)
+    for cell in ("cmp_block_p", "cmp_block_n"):
+        for view in ("sch", "sym"):
+            name = f"{cell}.{view}"
+            assert (tmp_path / name).read_text() == (SCHEMATICS / name).read_text(), name
+
+
+def test_netlists_hold_every_unit():
+    sizes = tomllib.loads((SCHEMATICS / "cmp_block.toml").read_text())
+    for cell, first_tap in (("cmp_block_p", 16), ("cmp_block_n", 17)):
+        text = (ROOT / "build" / "schematics" / f"{cell}.spice").read_text()
+        devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
+        names = [device[0] for device in devices]
+        branches = [branch for branch in sizes["branch"] if branch["tap"] >= first_tap]
+        for k, branch in enumerate(branches, start=1):
+            mirror = [device for device in devices if device[0].startswith(f"XMP{k}_")]
+            reference = [device for device in devices if device[0].startswith(f"XMN{k}_")]
+            assert len(mirror) == branch["mirror_units"]
+            assert len(reference) == branch["reference_units"]
+            width = branch.get("reference_w", sizes["reference"]["w"])
+            assert all(f"W={width}" in device for device in reference)
+        assert sum(name.startswith("XMINA") for name in names) == sizes["input"]["units"]
+        assert sum(name.startswith("XMMIR") for name in names) == sizes["diode"]["units"]
+        assert not any(field.lower().startswith("m=") for device in devices for field in device)
