@@ -13,7 +13,8 @@ DECK = BENCHES / "cmp_settle.sp"
 
 
 def simulate(folder, params):
-    run_bench(DECK, CASES / "settle_rc.spice", folder, params=params, models=True, prints=False)
+    run_bench(DECK, CASES / "settle_rc.spice", folder, params={"vdd": 1.8, **params}, models=True,
+              prints=False)
 
 
 def post(folder):
