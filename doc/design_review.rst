@@ -63,16 +63,19 @@ work is also a row of ``signoff/pending``.
      - high
      - ``pfet_01v8_lvt`` in the PMOS form, the NMOS form weighed against it,
        and the overdrive margin at ff and -40 C in the design note.
-     - Block trip-point rows on the schematic, step 2a.
-     - open
+     - The NMOS form is chosen. The ``operating`` bench gives 290 mV of
+       overdrive at the middle tap at ff and -40 C, against 200 mV asked, and
+       every branch trips in the ``trip`` bench at all five corners.
+     - closed on the schematic
    * - R7
      - Switching the holding channel's drain on moves its held gate by up to
        39 mV.
      - high
      - Steering: both input transistors conduct in both phases and each drain
        moves between the mirror diode and a matched dummy diode.
-     - Hold-edge transient of the held gate, step 2a.
-     - open
+     - ``hold_kick`` row: the held gate moves by at most 0.19 mV from before
+       its hold edge to 4 ns after, at ss_hot.
+     - closed on the schematic
    * - R8
      - Output noise divided by gain cannot see the sampled kT/C noise, and a
        1 fF hold node gives 4 mV.
@@ -86,16 +89,20 @@ work is also a row of ``signoff/pending``.
      - high
      - The input transistor sits in a window set by the middle-code DNL under
        mismatch and by the 50 fF row.
-     - ``trip_mc`` row and the window in the design note, step 2a.
-     - open
+     - ``trip_mc`` row and the window in the design note. The input window
+       holds, but the mirror's mismatch leaves every sample over 0.25 LSB
+       (worst 0.959 LSB).
+     - open, in ``signoff/pending``
    * - R10
      - Widening the references for sf settling raises the blocks to 0.95 mW at
        fs.
      - medium
      - One trip current for all branches, a current and power table at every
        corner on the schematic, and ladder current traded against tap kick.
-     - ``block_settle`` and ``block_power`` rows, step 2a.
-     - open
+     - ``block_settle`` and ``block_power`` rows, and the current and power
+       table in the design note. Power is met (0.590 mW at ff_cold), settling
+       is not (5.8 ns at fs, 5.4 ns at ss_hot).
+     - open, in ``signoff/pending``
    * - R11
      - ``flash4`` alone needed 150 to 320 CPU minutes.
      - high
@@ -127,8 +134,12 @@ work is also a row of ``signoff/pending``.
      - medium
      - Every code centre approached from both ends of full scale on each
        channel, 32 steps a channel, reporting the longest time.
-     - Settling bench, step 4; row ``unbuilt:case:settling_both_ends``.
-     - open
+     - The ``block_settle`` bench approaches every centre from both ends on
+       both channels, and the case held there: its slowest step at four of
+       the five corners is the middle branch falling from full scale to code
+       7. The front-end settling bench comes with step 4; row
+       ``unbuilt:case:settling_both_ends``.
+     - fixed in the block bench, open for step 4
    * - S3
      - ``PH`` driven by an ideal source at the clock edge leaves the encoder's
        clock-to-``PH`` delay out of the settling figure.
@@ -140,5 +151,7 @@ work is also a row of ``signoff/pending``.
        ``unbuilt:case:settling_phase_delay``.
      - open
 
-The cases S1 to S3 were found by reading the plan. None was simulated,
-because the blocks that would show them are not built yet.
+The cases S1 to S3 were found by reading the plan. S2 was run on the
+comparator blocks, whose settling bench already approaches every code centre
+from both ends. S1 and S3 need the ramp proof and the front end, which are not
+built yet.

@@ -9,18 +9,18 @@ mirror = Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2))
 mirror.write("build/mine")
 ```
 
-The primitives of this release are `Mos`, `MosPair`, `Mirror` and `GuardRing`. Their ports, parameters and arrangement are described in `doc/primitives.md`. The quantiser's blocks follow in later steps of the release plan, and what is not built yet is listed in `signoff/pending`.
+The primitives of this release are `Mos`, `MosPair`, `Mirror` and `GuardRing`. Their ports, parameters and arrangement are described in `doc/primitives.md`. The quantiser's comparator blocks `cmp_block_p` and `cmp_block_n` exist as schematics, described with their sizing and results in `doc/design.md`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
-On a machine with the SKY130 kit in `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and `signoff` on the path, two commands do all the set-up and the work:
+On a machine with the SKY130 kit in `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the path, two commands do all the set-up and the work:
 
 | Command | Does |
 |---|---|
-| `make` | Makes a Python environment in `build/venv`, builds every view and layout into `build/`, and runs the sign-off on each configuration |
+| `make` | Makes a Python environment in `build/venv`, builds every view and layout and netlists the schematics into `build/`, and runs the sign-off on each configuration |
 | `make test` | The same, and the pytest tests |
 
-`make views` renews the committed views in `views/` after a change to the library. CI runs `.ci/run`, which calls `make test` with an empty home folder and prints the open items.
+`make views` renews the committed views in `views/` after a change to the library. `make schematics-source` renews the committed schematics in `schematics/` after a change to their sizing table, and `make schematics` netlists them into `build/schematics/`. CI runs `.ci/run`, which calls `make test` with an empty home folder and prints the open items.
 
 ## Tools
 
@@ -30,6 +30,7 @@ The project needs these tools, which it does not install:
 |---|---|
 | `signoff` | The project's sign-off: DRC, LVS, extraction, LEF, the benches over corners and mismatch, and the lock compare |
 | ngspice | Benches, and the bench tests |
+| xschem | Netlists the schematics |
 | Magic, Netgen, KLayout | Called by `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is not a sign-off.
@@ -41,10 +42,11 @@ The library draws with klayout.db, pinned in `requirements.txt`.
 | Path | Contents |
 |---|---|
 | `riolay/` | The library: the SKY130 table (`sky130.toml`, read by `tech.py`), drawing helpers, primitives and the catalogue of signed-off instances |
-| `benches/` | ngspice testbenches |
+| `schematics/` | xschem schematics and symbols of the comparator blocks, their sizing table and its generator |
+| `benches/` | ngspice testbenches and the scripts that read their output |
 | `views/` | Committed SPICE and LEF views of the signed-off instances, written by `python3 -m riolay.build` |
 | `signoff/` | Sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | The primitives' manual and the design review table |
+| `doc/` | The primitives' manual, the comparator blocks' design note and the design review table |
 
 The limits under `signoff/*.limits.toml` are copies of the locked specification and are never edited.
