@@ -106,17 +106,17 @@ What remains follows the skew between the devices. At fs the diode's VSG falls t
 
 The settling bench steps each channel from a far end of full scale (8 LSB) to each of the 16 code centres, from both ends and on both channels, 32 steps a channel. The slowest output at every corner is transition 8, the middle branch of block P. At tt, ss_hot, ff_cold and fs its slowest step falls from the top of full scale to the centre of code 7, where the input is 28 mV below the tap and the diode has to shed the full-scale current first. At sf its slowest step rises from the bottom of full scale to the centre of code 8.
 
-The slow node is the mirror gate. It carries the gates of 4 diode units and 17 mirror units and is driven by the 4 diode units, so its time constant is 5.25 times that of one unit. A smaller mirror ratio slows the outputs instead, because the outputs are driven by the mirrored current step of about a sixth of the branch current at a code centre.
+The slow node is the branch output. At the centre of code 7 the middle branch's input is 28 mV from its tap, so the current that swings the output is the reference's transconductance times 28 mV, about 3 uA of the 18 uA branch current at tt. It has to move the output from near VDD to its final level of about 0.5 V, where the two devices of the branch balance. A transient probe of this step at tt shows the mirror gate within 7 mV of its final level 3 ns after the hold edge, while the output is still 0.45 V from its own and takes 4.4 ns to enter its band. Cutting the mirror and reference units of the five lowest branches from 4, 3, 3, 2, 2 to 2, 2, 2, 1, 1 changed the settling time at fs only from 5.80 ns to 5.61 ns, because the output capacitance falls with the current.
 
 ## Limits that the topology sets
 
 Three figures pull against each other:
 
 - Mismatch. The mirror devices dominate the spread of the trip points. A mirror unit of 0.75 um2 has a threshold spread of 11 / sqrt(0.75) = 12.7 mV, and a one-unit branch against the four-unit diode 14.2 mV, against 3.9 mV for its reference unit. The 40-sample run gives trip-point spreads of 0.17 LSB (the middle branch) to 0.40 LSB (one-unit branches), 10 mV to 22 mV at one input. Keeping all 1200 values of the run under 0.25 LSB asks for a spread of about 0.075 LSB, or 20 to 30 times the mirror area.
-- Speed. The mirror gate's time constant grows with the mirror's area at a fixed W/L, so that area would slow the mirror gate 20 to 30 times, while settling is already over 4 ns at tt.
+- Speed. The output slews with the difference current over its capacitance, and both scale with the devices' width, so the ratio is set by the channel lengths and the overdrive. Longer or larger devices for matching slow it further, while settling is already over 4 ns at tt.
 - Drain voltage. A longer mirror cuts the channel-length modulation that the skewed corners expose. A mirror of 2.1/0.7 narrowed the sf-to-fs spread of the trip error from 0.66 LSB to 0.52 LSB at the top branch, at twice the gate area.
 
-Power pins the branch currents. The blocks draw 0.590 mW at ff and -40 C, so a faster mirror cannot be bought with current.
+Power pins the branch currents. The blocks draw 0.590 mW at ff and -40 C, so faster outputs cannot be bought with current.
 
 ## Attempts
 
@@ -131,8 +131,9 @@ Each row of the table is one sizing. A run at all five corners and 40 samples is
 | 5, full | 0.5/1.4 | 1.5/0.5 | 0.563 at fs | 1.134 | 5.684 ns at fs | 0.609 mW at ff_cold |
 | 6, full | 0.5/1.5 | 1.5/0.5 | 0.583 at fs | 1.178 | wrong code at fs | 0.577 mW at ff_cold |
 | 7, full, committed | 0.5/1.5, trimmed references | 1.5/0.5 | 0.354 at fs | 0.959 | 5.795 ns at fs | 0.590 mW at ff_cold |
+| 8, as 7 with fewer units | 0.5/1.5, trimmed references | 1.5/0.5 | 0.354 at fs | | 5.612 ns at fs | 0.493 mW at ff_cold |
 
-Sizings 2 to 7 use transmission-gate switches. In sizing 6 the error of 0.58 LSB at fs put the middle branch on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
+Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1; it was run at fs, sf and tt for trip_err, fs and ss_hot for settling (5.339 ns at ss_hot) and ff_cold for power. In sizing 6 the error of 0.58 LSB at fs put the middle branch on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
 
 ## Results
 
