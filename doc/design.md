@@ -114,7 +114,7 @@ Three figures pull against each other:
 
 - Mismatch. The mirror devices dominate the spread of the trip points. A mirror unit of 0.75 um2 has a threshold spread of 11 / sqrt(0.75) = 12.7 mV, and a one-unit branch against the four-unit diode 14.2 mV, against 3.9 mV for its reference unit. The 40-sample run gives trip-point spreads of 0.17 LSB (the middle branch) to 0.40 LSB (one-unit branches), 10 mV to 22 mV at one input. Keeping all 1200 values of the run under 0.25 LSB asks for a spread of about 0.075 LSB, or 20 to 30 times the mirror area.
 - Speed. The output slews with the difference current over its capacitance, and both scale with the devices' width, so the ratio is set by the channel lengths and the overdrive. Longer or larger devices for matching slow it further, while settling is already over 4 ns at tt.
-- Drain voltage. A longer mirror cuts the channel-length modulation that the skewed corners expose. A mirror of 2.1/0.7 narrowed the sf-to-fs spread of the trip error from 0.66 LSB to 0.52 LSB at the top branch, at twice the gate area.
+- Drain voltage. A longer mirror cuts the channel-length modulation that the skewed corners expose. A mirror of 2.1/0.7 narrowed the sf-to-fs spread of the trip error from 0.66 LSB to 0.52 LSB at the top branch, at twice the gate area. A longer mirror of the same width would raise the diode's VSG instead, and at sf the top branch's input is already within 199 mV of leaving saturation.
 
 Power pins the branch currents. The blocks draw 0.590 mW at ff and -40 C, so faster outputs cannot be bought with current.
 
