@@ -11,10 +11,10 @@ The schematics in `schematics/` are written by `schematics/generate.py` from the
 | Port | Direction | Function |
 |---|---|---|
 | `INA`, `INB` | in | Held nodes of channels A and B |
-| `SELA`, `SELB` | in | Channel select, high for the holding channel; exactly one is high |
+| `SELA`, `SELB` | in | Channel select, high for the holding channel, one at a time |
 | `REF1` to `REF8` (`REF7` in block N) | in | Ladder taps, lowest first |
 | `OUT1` to `OUT8` (`OUT7` in block N) | out | Branch outputs, high when the selected input is above the tap |
-| `VDD`, `VSS` | supply | 1.8 V and ground; VSS is also the p-substrate body |
+| `VDD`, `VSS` | supply | 1.8 V and ground, also the bodies of the PMOS and NMOS devices |
 
 ## Devices
 
@@ -40,15 +40,15 @@ All sizes are in um. The input and reference devices share flavour and length, a
 | 7 | 22/32 | 1 | 1 | 0.515 |
 | 8 | 23/32 | 1 | 1 | 0.505 |
 
-Block N uses the branches of taps 17/32 to 23/32 with the same sizes. Mirror and reference units are equal in each branch, so a branch trips where one input unit and one reference unit carry the same current. Fewer units at the higher taps keep the branch currents within a factor of two of each other, because the reference overdrive grows with the tap.
+Block N uses the branches of taps 17/32 to 23/32 with the same sizes. Mirror and reference units are equal in each branch, so, apart from the width trim described under Trip points, a branch trips where one input unit and one reference unit carry the same current. Fewer units at the higher taps keep the branch currents within a factor of two of each other, because the reference overdrive grows with the tap.
 
-Each steering path is a transmission gate. An NMOS switch alone passes the diode node only up to VDD less its threshold with body effect, which left the diode starved at the top taps.
+Each steering path is a transmission gate. An NMOS switch alone conducts poorly with the diode node near 1.2 V, where its gate at VDD leaves it barely above its threshold with body effect.
 
 ## Form and input window
 
 The input transistor's threshold mismatch moves all thresholds of its block together, and the middle code's width moves by twice the sum of the two blocks' offsets. With a single-device threshold spread of s, the middle code's width has a spread of 2·sqrt(2)·s. Keeping six of these spreads within the 0.5 LSB DNL limit (56.25 mV at the differential input) asks for s of at most 3.3 mV. The least gate area is then (A_VT / 3.3 mV) squared.
 
-The input pin sees the tracking channel's hold capacitance of 10 fF, its sampling switch (about 4 fF) and wiring (about 5 fF), which leave 31 fF of the 50 fF input capacitance row for the input gates of one block. At about 5.6 fF/um2 of gate capacitance in saturation, the greatest gate area is about 5 um2.
+The input pin sees the tracking channel's hold capacitance of 10 fF, its sampling switch (about 4 fF) and wiring (about 5 fF), which leave 31 fF of the 50 fF input capacitance row for the four input units that one held node drives. At about 5.6 fF/um2 of gate capacitance in saturation, the greatest gate area is about 5 um2.
 
 | Form | A_VT | Least area | Greatest area | Window |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ At its VDD/2 crossing the top branch stays in saturation at the skewed corners. 
 
 The input at sf has the least margin, because the weak PMOS raises the diode's VSG to 974 mV and the input's gate is at 1.29 V.
 
-As a check on these figures, the square law gives the ratio of the input current per um of width at the top tap to that at the middle tap as ((0.338 + 0.394) / 0.338)^2 = 4.7 at tt. The bench gives 16.8 uA over 0.505 um against 18.0 uA over 2.28 um, a ratio of 4.2, lower by the mobility reduction at the larger overdrive.
+As a check on these figures, the square law with the same threshold at both taps gives the ratio of the input current per um of width at the top tap to that at the middle tap as ((0.338 + 0.394) / 0.338)^2 = 4.7 at tt. The bench gives 16.8 uA over 0.505 um against 18.0 uA over 2.28 um, a ratio of 4.2, lower by the mobility reduction at the larger overdrive.
 
 ## Branch current and power
 
@@ -98,7 +98,7 @@ Branch currents are in uA. Power is highest at ff and -40 C, where the 0.6 mW ro
 
 ## Trip points
 
-The outputs cross VDD/2, while the mirror diode sits at its VSG, 0.59 V at the middle tap at tt. A mirror output then has 0.31 V more source-drain voltage than the diode, and a reference device 0.31 V less drain-source voltage than the input. Through channel-length modulation both make every output trip early, by 0.39 LSB at the middle tap and 0.13 LSB at the top tap at tt. Each branch's reference device is widened to cancel this, from 0.57 um at the middle tap to 0.505 um at the top. The widths were set by two trip runs, one at the nominal width and one 10% wider, and put the middle of the sf and fs errors at zero.
+The outputs cross VDD/2, while the mirror diode sits at its VSG, 0.59 V at the middle tap at tt. A mirror output then has 0.31 V more source-drain voltage than the diode, and a reference device 0.31 V less drain-source voltage than the input. Through channel-length modulation both make every output trip early, by 0.39 LSB at the middle tap and 0.13 LSB at the top tap at tt. Each branch's reference device is widened to cancel this, from 0.57 um at the middle tap to 0.505 um at the top. The widths were found from trip runs at tt at the nominal width and 10% wider, and then moved so that the sf and fs errors of each branch are centred on zero.
 
 What remains follows the skew between the devices. At fs the diode's VSG falls to 0.42 V at the middle tap and the outputs trip early, and at sf it rises to 0.76 V and they trip late. The error reaches 0.35 LSB at fs and 0.33 LSB at sf, against 0.12 LSB or less at tt, ss_hot and ff_cold.
 
@@ -133,7 +133,7 @@ Each row of the table is one sizing. A run at all five corners and 40 samples is
 | 7, full, committed | 0.5/1.5, trimmed references | 1.5/0.5 | 0.354 at fs | 0.959 | 5.795 ns at fs | 0.590 mW at ff_cold |
 | 8, as 7 with fewer units | 0.5/1.5, trimmed references | 1.5/0.5 | 0.354 at fs | | 5.612 ns at fs | 0.493 mW at ff_cold |
 
-Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1; it was run at fs, sf and tt for trip_err, fs and ss_hot for settling (5.339 ns at ss_hot) and ff_cold for power. In sizing 6 the error of 0.58 LSB at fs put the middle branch on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
+Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1. It was run at fs, sf and tt for trip_err, at fs and ss_hot for settling (5.339 ns at ss_hot) and at ff_cold for power. In sizing 6 the error of 0.58 LSB at fs left transition 3 on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
 
 ## Results
 
