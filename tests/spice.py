@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,11 +37,19 @@ def run_bench(deck, stand_in, folder, params=None, models=False, prints=True):
     output = result.stdout + result.stderr
     if result.returncode or re.search(r"^\s*error", output, re.I | re.M):
         raise SimulationError(f"ngspice failed on {deck}:\n{output[-2000:]}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = printed(result.stdout)
     if prints and not figures:
         raise SimulationError(f"{deck} printed no figure:\n{output[-2000:]}")
     return figures
+
+
+def run_post(script, folder, vdd=1.8):
+    """Run a bench's post script on the files in folder, as sign-off does."""
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd)}
+    return subprocess.run([sys.executable, str(ROOT / script)], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
+
+
+def printed(text):
+    """The figures printed as name = number."""
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, text.splitlines()) if match}

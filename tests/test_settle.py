@@ -1,11 +1,10 @@
 import math
-import os
 import subprocess
 import sys
 
 import pytest
 
-from spice import FIGURE, ROOT, run_bench
+from spice import ROOT, printed, run_bench, run_post
 
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -18,14 +17,13 @@ def simulate(folder, params):
 
 
 def post(folder):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8"}
-    return subprocess.run([sys.executable, "benches/settle.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_post("benches/settle.py", folder)
 
 
 def figures(folder):
     result = post(folder)
     assert result.returncode == 0, result.stderr
-    return {match[1]: float(match[2]) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
+    return printed(result.stdout)
 
 
 def tau(settling_ns):

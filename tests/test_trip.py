@@ -1,10 +1,6 @@
-import os
-import subprocess
-import sys
-
 import pytest
 
-from spice import ROOT, run_bench
+from spice import ROOT, printed, run_bench, run_post
 
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -26,13 +22,10 @@ def run_trip(folder, **shifts):
 
 
 def post(folder):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    result = subprocess.run([sys.executable, str(BENCHES / "trip.py")], capture_output=True, text=True,
-                            env=environment, cwd=ROOT)
+    result = run_post("benches/trip.py", folder, VDD)
     if result.returncode:
         return result.returncode, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return {name: float(value) for name, value in figures.items()}
+    return printed(result.stdout)
 
 
 def write_sweep(path, shifts, columns=None):
