@@ -5,8 +5,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/flash4.toml
 SOURCES := $(shell find riolay -name '*.py' -o -name '*.toml')
+BLOCK_SOURCES := $(shell find blocks -name '*.py') schematics/cmp_block.toml
 
-.PHONY: all primitives views schematics schematics-source signoff test pytest clean
+.PHONY: all primitives blocks views schematics schematics-source guards signoff test pytest clean
 
 all: signoff
 
@@ -21,6 +22,13 @@ build/primitives/done: $(VENV)/done $(SOURCES)
 	touch $@
 
 primitives: build/primitives/done
+
+build/blocks/done: $(VENV)/done $(SOURCES) $(BLOCK_SOURCES)
+	rm -rf build/blocks
+	$(PYTHON) -m blocks.flash4 build/blocks
+	touch $@
+
+blocks: build/blocks/done
 
 # xschem netlists of the blocks, each a subcircuit with its pins in the symbol's order
 CELLS := cmp_block_p cmp_block_n
@@ -44,15 +52,19 @@ views: primitives
 	$(PYTHON) -m riolay.build build/primitives --views views
 
 # each run prints its CPU time; OPEN exits 0 and only FAIL or ERROR stops the target
-signoff: primitives schematics
+signoff: primitives blocks schematics
 	@status=0; for config in $(CONFIGS); do \
 	  /usr/bin/time -f "cpu $$config: %U s user, %S s system" signoff run $$config || status=1; \
 	done; exit $$status
 
-pytest: primitives schematics
+pytest: primitives blocks schematics
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+# guard rings and end dummies of every drawn cell, against its record
+guards: primitives blocks
+	$(PYTHON) -m riolay.checks.guards build/primitives/*.gds build/blocks/*.gds
+
+test: pytest guards signoff
 
 clean:
 	rm -rf build

@@ -79,13 +79,13 @@ echo "branch8_ua = $&current"
 * saturation margins at the trip point of the nearest and farthest taps
 let margin = 1000 * (v(mid) - @m.xt1.xmn1_1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "branch1_ref_sat_mv = $&margin"
-let margin = 1000 * (v(mid) - abs(@m.xt1.xmp1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = 1000 * (v(mid) - abs(@m.xt1.xmp1_1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "branch1_mirror_sat_mv = $&margin"
 let margin = 1000 * (v(xt1.da) - @m.xt1.xmina1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "branch1_input_sat_mv = $&margin"
 let margin = 1000 * (v(mid) - @m.xt8.xmn8_1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "branch8_ref_sat_mv = $&margin"
-let margin = 1000 * (v(mid) - abs(@m.xt8.xmp8_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = 1000 * (v(mid) - abs(@m.xt8.xmp8_1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "branch8_mirror_sat_mv = $&margin"
 let margin = 1000 * (v(xt8.da) - @m.xt8.xmina1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "branch8_input_sat_mv = $&margin"

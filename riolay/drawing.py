@@ -29,12 +29,29 @@ class Label:
         return Label(self.net, self.layer, self.x + dx, self.y + dy)
 
 
+@dataclass(frozen=True)
+class Mark:
+    """A named box that the layout checks read: a matched row or a ringed group."""
+
+    kind: str
+    name: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    data: tuple = ()
+
+    def moved(self, dx, dy):
+        return Mark(self.kind, self.name, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.data)
+
+
 @dataclass
 class Drawing:
     """Rectangles in database units, each routing shape tagged with its net."""
 
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    marks: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         if layer not in LAYERS:
@@ -61,6 +78,28 @@ class Drawing:
     def add(self, other, dx=0, dy=0):
         self.rects.extend(r.moved(dx, dy) for r in other.rects)
         self.labels.extend(t.moved(dx, dy) for t in other.labels)
+        self.marks.extend(m.moved(dx, dy) for m in other.marks)
+
+    def mark(self, kind, name, box, data=()):
+        self.marks.append(Mark(kind, name, *box, tuple(data)))
+
+    def groups(self):
+        """The record of ringed groups and their matched rows, in um."""
+        def um(mark):
+            return [round(value * DBU_UM, 3) for value in (mark.x0, mark.y0, mark.x1, mark.y1)]
+
+        def inside(row, group):
+            return (group.x0 <= row.x0 and row.x1 <= group.x1
+                    and group.y0 <= row.y0 and row.y1 <= group.y1)
+
+        records = []
+        for group in (m for m in self.marks if m.kind == "group"):
+            tap, pitch = group.data
+            rows = [{"name": row.name, "active": um(row), "l": round(row.data[0] * DBU_UM, 3)}
+                    for row in self.marks if row.kind == "row" and inside(row, group)]
+            records.append({"name": group.name, "tap": tap, "contact_pitch": pitch,
+                            "box": um(group), "rows": rows})
+        return records
 
     def bbox(self, layers=None):
         chosen = [r for r in self.rects if layers is None or r.layer in layers]

@@ -32,6 +32,15 @@ class Sheet:
             dx, dy = pins[pin]
             self.label(x + dx, y + dy, net)
 
+    def unit(self, name, spec, x, y, nets):
+        """One unit as its fingers, each its own device as drawn, side by side."""
+        fingers = spec.get("fingers", 1)
+        if fingers == 1:
+            self.device(name, spec, x, y, nets)
+            return
+        for finger in range(fingers):
+            self.device(f"{name}_{finger + 1}", spec, x + STEP * finger // fingers, y, nets)
+
     def label(self, x, y, net):
         self.labels += 1
         self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
@@ -72,23 +81,23 @@ def schematic(cell, sizes):
                 ("MSWB", "DB", "MIR", "B"), ("MSWBD", "DB", "DUM", "A")]
     other = {"A": "B", "B": "A"}
     for column, (name, source, drain, channel) in enumerate(steering):
-        sheet.device(name + "N", sizes["switch_n"], STEP * column, 400,
-                     {"D": drain, "G": "SEL" + channel, "S": source, "B": "VSS"})
-        sheet.device(name + "P", sizes["switch_p"], STEP * column, 300,
-                     {"D": drain, "G": "SEL" + other[channel], "S": source, "B": "VDD"})
+        sheet.unit(name + "N", sizes["switch_n"], STEP * column, 400,
+                   {"D": drain, "G": "SEL" + channel, "S": source, "B": "VSS"})
+        sheet.unit(name + "P", sizes["switch_p"], STEP * column, 300,
+                   {"D": drain, "G": "SEL" + other[channel], "S": source, "B": "VDD"})
 
     # mirror diode and its matched dummy
     for unit in range(sizes["diode"]["units"]):
         for row, net in enumerate(["MIR", "DUM"]):
-            sheet.device(f"M{net}{unit + 1}", sizes["mirror"], STEP * unit, 200 * row - 200,
-                         {"D": net, "G": net, "S": "VDD", "B": "VDD"})
+            sheet.unit(f"M{net}{unit + 1}", sizes["mirror"], STEP * unit, 200 * row - 200,
+                       {"D": net, "G": net, "S": "VDD", "B": "VDD"})
 
     # branches
     x = STEP * (max(4, sizes["diode"]["units"]) + 1)
     for k, branch in enumerate(branches, start=1):
         for unit in range(branch["mirror_units"]):
-            sheet.device(f"MP{k}_{unit + 1}", sizes["mirror"], x + STEP * unit, 800,
-                         {"D": f"OUT{k}", "G": "MIR", "S": "VDD", "B": "VDD"})
+            sheet.unit(f"MP{k}_{unit + 1}", sizes["mirror"], x + STEP * unit, 800,
+                       {"D": f"OUT{k}", "G": "MIR", "S": "VDD", "B": "VDD"})
         reference = {**sizes["reference"], "w": branch.get("reference_w", sizes["reference"]["w"])}
         for unit in range(branch["reference_units"]):
             sheet.device(f"MN{k}_{unit + 1}", reference, x + STEP * unit, 1000,

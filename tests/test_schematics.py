@@ -22,13 +22,15 @@ def test_netlists_hold_every_unit():
         devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
         names = [device[0] for device in devices]
         branches = [branch for branch in sizes["branch"] if branch["tap"] >= first_tap]
+        fingers = sizes["mirror"].get("fingers", 1)
         for k, branch in enumerate(branches, start=1):
             mirror = [device for device in devices if device[0].startswith(f"XMP{k}_")]
             reference = [device for device in devices if device[0].startswith(f"XMN{k}_")]
-            assert len(mirror) == branch["mirror_units"]
+            assert len(mirror) == branch["mirror_units"] * fingers
             assert len(reference) == branch["reference_units"]
             width = branch.get("reference_w", sizes["reference"]["w"])
             assert all(f"W={width}" in device for device in reference)
         assert sum(name.startswith("XMINA") for name in names) == sizes["input"]["units"]
-        assert sum(name.startswith("XMMIR") for name in names) == sizes["diode"]["units"]
+        assert sum(name.startswith("XMMIR") for name in names) == sizes["diode"]["units"] * fingers
+        assert sum(name.startswith("XMSWAN") for name in names) == sizes["switch_n"].get("fingers", 1)
         assert not any(field.lower().startswith("m=") for device in devices for field in device)

@@ -60,10 +60,11 @@ def written(request, tmp_path):
     return cell, cell.write(tmp_path)
 
 
-def test_write_gives_three_views_and_one_cell(written, tmp_path):
+def test_write_gives_three_views_a_record_and_one_cell(written, tmp_path):
     cell, paths = written
 
-    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(f"{cell.name}.{view}" for view in VIEWS)
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
+        [f"{cell.name}.{view}" for view in VIEWS] + [f"{cell.name}.groups.json"])
     assert all(paths[view] == tmp_path / f"{cell.name}.{view}" for view in VIEWS)
     layout = read_gds(paths["gds"])
     assert layout.cells() == 1

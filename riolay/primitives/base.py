@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import klayout.db as kdb
@@ -98,18 +99,19 @@ class Primitive:
             lines += rect_lines(merged(rects), "        ")
             lines += ["    END", f"  END {port}"]
         lines.append("  OBS")
-        for layer in ("li1", "met1"):
+        for layer in self.lef_layers():
             rects = [r for r in drawing.rects if r.layer == layer
-                     and (layer == "li1" or r.net not in self.ports)]
+                     and (layer != "met1" or r.net not in self.ports)]
             if rects:
                 lines.append(f"    LAYER {layer} ;")
                 lines += rect_lines(merged(rects), "      ")
         lines += ["  END", f"END {self.name}", "END LIBRARY", ""]
         return "\n".join(lines)
 
-    def write(self, folder):
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
+    def lef_layers(self):
+        return ("li1", "met1")
+
+    def write_gds(self, path):
         target = kdb.Layout()
         target.dbu = DBU_UM
         self.layout(target)
@@ -117,9 +119,20 @@ class Primitive:
         options.format = "GDS2"
         options.gds2_write_timestamps = False
         options.gds2_libname = self.name
+        target.write(str(path), options)
+
+    def write(self, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
         paths = {"gds": folder / f"{self.name}.gds", "spice": folder / f"{self.name}.spice",
-                 "lef": folder / f"{self.name}.lef"}
-        target.write(str(paths["gds"]), options)
+                 "lef": folder / f"{self.name}.lef", "groups": folder / f"{self.name}.groups.json"}
+        self.write_gds(paths["gds"])
         paths["spice"].write_text(self.spice())
         paths["lef"].write_text(self.lef())
+        paths["groups"].write_text(self.record())
         return paths
+
+    def record(self):
+        """The matched groups and rows that the guard check reads, as JSON."""
+        record = {"cell": self.name, "groups": self.drawing().groups()}
+        return json.dumps(record, indent=1) + "\n"

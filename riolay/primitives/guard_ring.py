@@ -95,9 +95,14 @@ def spaced(first, last, pitch):
     return [start + k * pitch for k in range(count)]
 
 
-def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=()):
-    """Add a guard ring around a device drawing, clear of its diffusion and wires."""
+def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=(), name="devices"):
+    """Add a guard ring around a device drawing, clear of its diffusion and wires.
+
+    The diffusion inside is marked as a group under name, for the guard check.
+    Returns the ring's inner box in nm.
+    """
     dx0, dy0, dx1, dy1 = drawing.bbox(("diff",))
+    drawing.mark("group", name, (dx0, dy0, dx1, dy1), (tap, contact_pitch))
     wx0, wy0, wx1, wy1 = drawing.bbox(("poly", "li1", "met1", "licon", "mcon", "npc"))
     x0 = min(dx0 - R.ring_clearance, wx0 - R.ring_wire_clearance)
     y0 = min(dy0 - R.ring_clearance, wy0 - R.ring_wire_clearance)
@@ -115,4 +120,4 @@ def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=()):
         else:
             drawing.rect("li1", bar_x1 - R.li1_width, cy - R.li1_width // 2 - 10, x1 + half,
                          cy + R.li1_width // 2 + 10, net)
-    return ring
+    return x0, y0, x1, y1

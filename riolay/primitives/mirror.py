@@ -80,10 +80,10 @@ class Mirror(Primitive):
                        unit_gates(self.units, gates), sides, levels, self.dummies)
 
     def drawing(self):
-        drawing, bars = draw_row(self.plan())
+        drawing, bars = draw_row(self.plan(), "mirror")
         for net in self.ports[:-1]:
             drawing.label(net, drawing.net_rects(net, "met1")[0])
-        return finish(drawing, self.spec, self.ring, bars)
+        return finish(drawing, self.spec, self.ring, bars, "mirror")
 
     def subckt_body(self):
         gates = {letter: "D0" for letter in self.letters}

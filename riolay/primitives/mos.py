@@ -6,8 +6,17 @@ from riolay.primitives.row import RowPlan, draw_row
 from riolay.tech import LIBRARY, RULES as R, device, nm
 
 
-def finish(drawing, spec, ring, bars):
-    """Implants, threshold marker, well and ring around a drawn row."""
+def finish(drawing, spec, ring, bars, name="devices"):
+    """Implants, threshold marker, well and ring around a drawn row, at the origin."""
+    enclose(drawing, spec, ring, bars, name)
+    return drawing.at_origin()
+
+
+def enclose(drawing, spec, ring, bars, name="devices"):
+    """Implants, threshold marker, well and ring around drawn rows, in place.
+
+    Returns the ring's inner box in nm, or None without a ring.
+    """
     x0, y0, x1, y1 = drawing.bbox(("diff",))
     grow = R.implant_enclosure
     drawing.rect("nsdm" if spec.polarity == "n" else "psdm", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
@@ -16,11 +25,11 @@ def finish(drawing, spec, ring, bars):
         grow = R.lvtn_enclosure
         drawing.rect("lvtn", px0 - grow, py0 - grow, px1 + grow, py1 + grow)
     if ring:
-        ring_around(drawing, "n" if spec.polarity == "p" else "p", bars=bars)
-    elif spec.polarity == "p":
+        return ring_around(drawing, "n" if spec.polarity == "p" else "p", bars=bars, name=name)
+    if spec.polarity == "p":
         grow = R.nwell_enclosure
         drawing.rect("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
-    return drawing.at_origin()
+    return None
 
 
 def finger_lines(model, w, l, pairs, start=0, prefix="XM"):
@@ -81,10 +90,10 @@ class Mos(Primitive):
                        self.dummies)
 
     def drawing(self):
-        drawing, bars = draw_row(self.plan())
+        drawing, bars = draw_row(self.plan(), "mos")
         for net in ("D", "G", "S"):
             drawing.label(net, drawing.net_rects(net, "met1")[0])
-        return finish(drawing, self.spec, self.ring, bars)
+        return finish(drawing, self.spec, self.ring, bars, "mos")
 
     def subckt_body(self):
         pairs = [("D", "G", "S", "B")] * self.fingers
@@ -193,10 +202,10 @@ class MosPair(Primitive):
                        {"GA": 0, "DA": 1, "DB": 2, "GB": 0, "S": 1}, self.dummies)
 
     def drawing(self):
-        drawing, bars = draw_row(self.plan())
+        drawing, bars = draw_row(self.plan(), "pair")
         for net in ("DA", "DB", "GA", "GB", "S"):
             drawing.label(net, drawing.net_rects(net, "met1")[0])
-        return finish(drawing, self.spec, self.ring, bars)
+        return finish(drawing, self.spec, self.ring, bars, "pair")
 
     def subckt_body(self):
         return (finger_lines(self.spec.model, self.w, self.l,

@@ -1,18 +1,20 @@
 from dataclasses import dataclass
 
 from riolay.drawing import Drawing
-from riolay.tech import RULES as R, snap_down
+from riolay.tech import RULES as R, snap_down, snap_up
 
 # vertical plan of a row, in nm from the diffusion edge
 STRIP = R.licon_size + 2 * R.licon_gate_space
 STRAP_GAP = R.poly_endcap + R.poly_space
 STRAP_HEIGHT = R.licon_size + 2 * R.licon_poly_enclosure
 STRAP_CENTER = STRAP_GAP + STRAP_HEIGHT // 2
-BUS_HEIGHT = R.mcon_size + 2 * R.met1_mcon_enclosure
+# a bus is tall enough to take a via anywhere along it, for the blocks' trunks
+BUS_HEIGHT = max(R.mcon_size + 2 * R.met1_mcon_enclosure, R.via_size + 2 * R.met1_via_enclosure)
 BUS_PITCH = BUS_HEIGHT + R.met1_space
 PAD_HALF_X = R.licon_size // 2 + R.li1_licon_end
 PAD_HALF_Y = R.licon_size // 2 + 10
 BUS_END = R.mcon_size // 2 + R.met1_mcon_end
+BUS_LEAST = snap_up(max(R.met1_area // BUS_HEIGHT, R.via_size + 2 * R.met1_via_end))
 
 
 @dataclass(frozen=True)
@@ -84,8 +86,12 @@ def gate_contact(drawing, cx, cy, net):
     drawing.square("mcon", cx, cy, R.mcon_size)
 
 
-def draw_row(plan):
-    """Diffusion, poly, contacts, li1 and met1 buses of a row, with end dummies."""
+def draw_row(plan, name="row"):
+    """Diffusion, poly, contacts, li1 and met1 buses of a row, with end dummies.
+
+    A row with dummies is marked as a matched row under name, for the guard
+    check.
+    """
     d = Drawing()
     w, l = plan.w, plan.l
     licons = licon_rows(w)
@@ -107,11 +113,13 @@ def draw_row(plan):
         else:
             d.rect("poly", x, -STRAP_GAP - STRAP_HEIGHT, x + l, w + R.poly_endcap)
 
+    reach = {}
     for side, nets in strap_sides.items():
         net = next(iter(nets))
         cy = level_center(w, side, 0)
         contacts = [plan.strip_center(j) for j, strip in enumerate(plan.strips)
                     if plan.sides[strip] != side]
+        reach.setdefault(net, []).extend(contacts)
         if not contacts:
             raise ValueError(f"no free strip for the contacts of gate {net}")
         fingers = [plan.finger_x(i) for i, g in enumerate(plan.gates) if g == net]
@@ -134,15 +142,21 @@ def draw_row(plan):
             d.rect("li1", cx - half, cy - half, cx + half, licons[-1], net)
         d.square("mcon", cx, cy, R.mcon_size)
 
-    # one met1 bus a net
-    first = plan.strip_center(0)
-    last = plan.strip_center(len(plan.strips) - 1)
+    # one met1 bus a net, over its own strips and gate contacts only, which
+    # keeps the coupling between the drains of a long row small
+    for j, net in enumerate(plan.strips):
+        reach.setdefault(net, []).append(plan.strip_center(j))
     for net, level in plan.levels.items():
         cy = level_center(w, plan.sides[net], level)
-        d.rect("met1", first - BUS_END, cy - BUS_HEIGHT // 2, last + BUS_END, cy + BUS_HEIGHT // 2, net)
+        x0, x1 = min(reach[net]) - BUS_END, max(reach[net]) + BUS_END
+        short = BUS_LEAST - (x1 - x0)
+        if short > 0:
+            x0, x1 = x0 - snap_up(short // 2), x1 + snap_up(short // 2)
+        d.rect("met1", x0, cy - BUS_HEIGHT // 2, x1, cy + BUS_HEIGHT // 2, net)
 
     bars = []
     if plan.dummies:
+        d.mark("row", name, (0, 0, plan.width, w), (l,))
         dummy_width = 2 * STRIP + l
         bars.append(draw_dummy(d, plan, -R.diff_space - dummy_width, licons, outward=-1))
         bars.append(draw_dummy(d, plan, plan.width + R.diff_space, licons, outward=1))

@@ -1,0 +1,20 @@
+import argparse
+import sys
+from pathlib import Path
+
+from blocks.flash4.cmp_block import FIRST_TAP, CmpBlock
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m blocks.flash4",
+                                     description="Write the layouts of the quantiser's cells.")
+    parser.add_argument("folder", type=Path, help="folder for NAME.gds, NAME.lef and NAME.groups.json")
+    args = parser.parse_args(argv)
+    for cell in FIRST_TAP:
+        CmpBlock(cell).write(args.folder)
+        print(f"build: {cell}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

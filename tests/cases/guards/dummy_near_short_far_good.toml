@@ -1,0 +1,16 @@
+# Two gates at the left end: a 0.5 um gate 0.27 um from the row and a 1 um gate 0.83 um from it.
+# The farther one is the dummy.
+base = "pair_nfet_01v8_w2_l1_f4_abba"
+findings = []
+
+[[edit]]
+erase = "poly"
+box = [0.6, 1.0, 2.55, 5.0]
+
+[[edit]]
+add = "poly"
+box = [1.925, 1.5, 2.425, 4.0]
+
+[[edit]]
+add = "poly"
+box = [0.865, 1.5, 1.865, 4.0]

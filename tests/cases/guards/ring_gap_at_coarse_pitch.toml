@@ -1,0 +1,14 @@
+# A gap of 2.0 um across the bottom of the ring, with the record's contact pitch set to the
+# library's greatest, 2 um. Bridging grows the ring by 1 um, past the box 0.4 um inside it.
+# A gap equal to the pitch passes.
+base = "pair_nfet_01v8_w2_l1_f4_abba"
+findings = []
+record_text = '''
+{"cell": "pair_nfet_01v8_w2_l1_f4_abba",
+ "groups": [{"name": "pair", "tap": "p", "contact_pitch": 2.0, "box": [0.865, 1.77, 15.045, 3.77],
+             "rows": [{"name": "pair", "active": [2.695, 1.77, 13.215, 3.77], "l": 1.0}]}]}
+'''
+
+[[edit]]
+erase = "tap"
+box = [7.0, 0.045, 9.0, 0.545]

@@ -1,0 +1,13 @@
+# A gap of 0.365 um across the bottom of the ring, with the record's contact pitch set to
+# 0.365 um, half of which is off the 1 nm grid. A gap equal to the pitch passes.
+base = "pair_nfet_01v8_w2_l1_f4_abba"
+findings = []
+record_text = '''
+{"cell": "pair_nfet_01v8_w2_l1_f4_abba",
+ "groups": [{"name": "pair", "tap": "p", "contact_pitch": 0.365, "box": [0.865, 1.77, 15.045, 3.77],
+             "rows": [{"name": "pair", "active": [2.695, 1.77, 13.215, 3.77], "l": 1.0}]}]}
+'''
+
+[[edit]]
+erase = "tap"
+box = [7.0, 0.045, 7.365, 0.545]

@@ -2,6 +2,8 @@
 
 The MOS primitives draw one row of transistor fingers on shared diffusion, with the fingers vertical and the source and drain strips between them. Each strip carries a column of licons and a li1 strip. A strip's li1 runs past the end of the diffusion, over the poly strap where there is one, to the met1 bus of its net. Drains leave the row upwards and sources downwards, and li1 passes under the met1 buses of other nets, so any number of drain nets can share a row with only li1 and met1.
 
+Each net has a bus level of its own on its side of the row. A bus spans only its own strips and gate contacts, so drains whose units lie apart in the row do not run beside each other, and it is tall enough (0.26 um) to take a via anywhere along it. A block reaches a bus from met2 through a via, or stretches it along its level, where no other net of the row runs.
+
 Gates are joined by a poly strap above or below the row. The strap is contacted at the strips whose li1 leaves on the other side, so every gate contact has a free column, and the gate's met1 bus lies on the strap. A primitive with two gates, such as `MosPair`, contacts one above the row and one below it.
 
 Dummies are one finger of the same size on their own diffusion at each end of the row, at the diffusion spacing. Gate, source and drain of each are tied by li1 to the body ring, so LVS drops them as shorted devices. By default the row is closed by a `GuardRing` of the body's tap type, which is also the body port `B`.
@@ -15,9 +17,11 @@ Every primitive is a frozen dataclass. Its constructor checks each parameter aga
 | `layout(target=None)` | A klayout.db cell, in a new layout or in `target` |
 | `spice()` | The subcircuit, one instance a finger and each dummy as its own instance |
 | `lef()` | The abstract, with each labelled port as a met1 pin and all other li1 and met1 under OBS |
-| `write(folder)` | `NAME.gds`, `NAME.spice` and `NAME.lef` |
+| `write(folder)` | `NAME.gds`, `NAME.spice`, `NAME.lef` and the record `NAME.groups.json` |
 
 Every port is labelled on met1 in the top cell. Layouts are drawn with their lower left corner at the origin.
+
+The record names each ring and the matched rows inside it, with their boxes in um: a ringed group's diffusion, its tap type and contact pitch, and each row with dummies by the box of its active diffusion and its gate length. It is what the guard-ring and dummy check reads.
 
 ## Devices
 
@@ -71,6 +75,16 @@ A closed tap ring around an inner box. Tap `p` is a p+ ring in the substrate for
 |---|---|
 | `B` (or `net`) | The tap |
 
+## Guard-ring and dummy check
+
+`python3 -m riolay.checks.guards GDS ...` reads each cell with the record beside it and reports, with the cell, the group and the place in um:
+
+- a group that no closed ring of its tap type encloses (a p ring is tap under p+ implant outside n-well, an n ring tap under n+ implant inside n-well),
+- a gap in a ring wider than its contact pitch, measured corner to corner where it crosses a corner,
+- a matched row without a dummy at either end, which is a gate of the row's length outside its active diffusion, beside the row and within 1 um of it.
+
+A gap of at most the contact pitch passes. The check exits 0 when every cell is clean, 1 on any finding and 2 when a GDS or record is missing or cannot be read. `make test` runs it on every primitive and block that the project draws, and its cases are in `tests/cases/guards/`.
+
 ## Signed-off instances
 
 `riolay/catalogue.py` lists the instances that `signoff/primitives.toml` judges, and `python3 -m riolay.build FOLDER` writes them. Each is checked in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF, and the committed views in `views/` must equal those just built. The project's own rows are measured on the extracted netlists by the benches in `benches/`.
@@ -92,18 +106,18 @@ The results below are from `signoff run signoff/primitives.toml`, which reads `S
 |---|---|---|---|---|
 | `mirror_ratio` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
 | `mirror_ratio_crossing` | -0.54% | 0.71% | ff at 85 C | -2% to 2% |
-| `pair_offset` | -4.36 mV | 5.01 mV | tt, sample 15 | -8 mV to 8 mV |
-| `pair_offset_sigma` | 2.32 mV | 2.32 mV | tt, 40 samples | at most 2.6 mV |
+| `pair_offset` | -5.01 mV | 4.65 mV | tt, sample 11 | -8 mV to 8 mV |
+| `pair_offset_sigma` | 2.30 mV | 2.30 mV | tt, 40 samples | at most 2.6 mV |
 
-The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The measured offset spread is 17% above the hand estimate, within the scatter of a 40-sample estimate.
+The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The measured offset spread is 16% above the hand estimate, within the scatter of a 40-sample estimate.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
-| `mos_nfet_01v8_w1_l0p5_f2` | 14.6 | 1.9 |
-| `mos_pfet_01v8_w1_l0p5_f2` | 15.4 | 4.8 |
-| `mos_nfet_01v8_lvt_w1_l0p5_f2` | 14.6 | 1.9 |
-| `mos_pfet_01v8_lvt_w1_l0p5_f2` | 15.4 | 4.8 |
-| `pair_nfet_01v8_w2_l1_f4_abba` | 92.6 | 13.3 |
-| `mirror_pfet_01v8_lvt_w2_l2_r1x2_bab` | 111.4 | 26.7 |
+| `mos_nfet_01v8_w1_l0p5_f2` | 14.8 | 1.7 |
+| `mos_pfet_01v8_w1_l0p5_f2` | 15.6 | 4.6 |
+| `mos_nfet_01v8_lvt_w1_l0p5_f2` | 14.8 | 1.7 |
+| `mos_pfet_01v8_lvt_w1_l0p5_f2` | 15.6 | 4.6 |
+| `pair_nfet_01v8_w2_l1_f4_abba` | 94.5 | 11.4 |
+| `mirror_pfet_01v8_lvt_w2_l2_r1x2_bab` | 112.7 | 26.2 |
 
 Area is that of the cell's bounding box, and wiring capacitance the total that extraction gives.
