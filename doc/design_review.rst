@@ -63,19 +63,22 @@ work is also a row of ``signoff/pending``.
      - high
      - ``pfet_01v8_lvt`` in the PMOS form, the NMOS form weighed against it,
        and the overdrive margin at ff and -40 C in the design note.
-     - The NMOS form is chosen. The ``operating`` bench gives 290 mV of
+     - The NMOS form is chosen. The ``operating`` bench gives 292 mV of
        overdrive at the middle tap at ff and -40 C, against 200 mV asked, and
-       every branch trips in the ``trip`` bench at all five corners.
-     - closed on the schematic
+       every branch of the extracted blocks trips in the ``trip`` bench at all
+       five corners.
+     - closed
    * - R7
      - Switching the holding channel's drain on moves its held gate by up to
        39 mV.
      - high
      - Steering: both input transistors conduct in both phases and each drain
        moves between the mirror diode and a matched dummy diode.
-     - ``hold_kick`` row: the held gate moves by at most 0.19 mV from before
-       its hold edge to 4 ns after, at ss_hot.
-     - closed on the schematic
+     - ``hold_kick`` row on the extracted blocks: the held gate moves by at
+       most 0.84 mV from before its hold edge to 4 ns after, at ss_hot. The
+       layout keeps every wire off both input gates, which a first drawing
+       did not (10.7 mV).
+     - closed
    * - R8
      - Output noise divided by gain cannot see the sampled kT/C noise, and a
        1 fF hold node gives 4 mV.
@@ -91,7 +94,7 @@ work is also a row of ``signoff/pending``.
        mismatch and by the 50 fF row.
      - ``trip_mc`` row and the window in the design note. The input window
        holds, but the mirror's mismatch leaves every sample over 0.25 LSB
-       (worst 0.959 LSB).
+       (worst 0.965 LSB on the extracted blocks).
      - open, in ``signoff/pending``
    * - R10
      - Widening the references for sf settling raises the blocks to 0.95 mW at
@@ -100,8 +103,9 @@ work is also a row of ``signoff/pending``.
      - One trip current for all branches, a current and power table at every
        corner on the schematic, and ladder current traded against tap kick.
      - ``block_settle`` and ``block_power`` rows, and the current and power
-       table in the design note. Power is met (0.590 mW at ff_cold), settling
-       is not (5.8 ns at fs, 5.4 ns at ss_hot).
+       table in the design note. On the extracted blocks power is met
+       (0.587 mW at ff_cold) and settling is not (8.2 ns at fs, 7.4 ns at
+       ss_hot).
      - open, in ``signoff/pending``
    * - R11
      - ``flash4`` alone needed 150 to 320 CPU minutes.
@@ -135,9 +139,9 @@ work is also a row of ``signoff/pending``.
      - Every code centre approached from both ends of full scale on each
        channel, 32 steps a channel, reporting the longest time.
      - The ``block_settle`` bench approaches every centre from both ends on
-       both channels, and the case held there: its slowest step at four of
-       the five corners is the middle branch falling from full scale to code
-       7. The front-end settling bench comes with step 4; row
+       both channels, and the case held there: on the extracted blocks its
+       slowest step at all five corners is the middle branch falling from
+       full scale to code 7. The front-end settling bench comes with step 4; row
        ``unbuilt:case:settling_both_ends``.
      - fixed in the block bench, open for step 4
    * - S3

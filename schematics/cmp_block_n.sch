@@ -254,17 +254,17 @@ C {lab_pin.sym} 1220 830 0 0 {name=l201 lab=OUT1}
 C {lab_pin.sym} 1180 800 0 0 {name=l202 lab=MIR}
 C {lab_pin.sym} 1220 770 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 1220 800 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN1_1 W=0.56 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN1_1 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l205 lab=OUT1}
 C {lab_pin.sym} 780 1000 0 0 {name=l206 lab=REF1}
 C {lab_pin.sym} 820 1030 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 820 1000 0 0 {name=l208 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1000 0 0 {name=MN1_2 W=0.56 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1000 0 0 {name=MN1_2 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 970 0 0 {name=l209 lab=OUT1}
 C {lab_pin.sym} 940 1000 0 0 {name=l210 lab=REF1}
 C {lab_pin.sym} 980 1030 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 980 1000 0 0 {name=l212 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1000 0 0 {name=MN1_3 W=0.56 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1000 0 0 {name=MN1_3 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 970 0 0 {name=l213 lab=OUT1}
 C {lab_pin.sym} 1100 1000 0 0 {name=l214 lab=REF1}
 C {lab_pin.sym} 1140 1030 0 0 {name=l215 lab=VSS}
@@ -299,17 +299,17 @@ C {lab_pin.sym} 1860 830 0 0 {name=l237 lab=OUT2}
 C {lab_pin.sym} 1820 800 0 0 {name=l238 lab=MIR}
 C {lab_pin.sym} 1860 770 0 0 {name=l239 lab=VDD}
 C {lab_pin.sym} 1860 800 0 0 {name=l240 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1000 0 0 {name=MN2_1 W=0.55 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1000 0 0 {name=MN2_1 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 970 0 0 {name=l241 lab=OUT2}
 C {lab_pin.sym} 1420 1000 0 0 {name=l242 lab=REF2}
 C {lab_pin.sym} 1460 1030 0 0 {name=l243 lab=VSS}
 C {lab_pin.sym} 1460 1000 0 0 {name=l244 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MN2_2 W=0.55 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MN2_2 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l245 lab=OUT2}
 C {lab_pin.sym} 1580 1000 0 0 {name=l246 lab=REF2}
 C {lab_pin.sym} 1620 1030 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1620 1000 0 0 {name=l248 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1000 0 0 {name=MN2_3 W=0.55 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1000 0 0 {name=MN2_3 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 970 0 0 {name=l249 lab=OUT2}
 C {lab_pin.sym} 1740 1000 0 0 {name=l250 lab=REF2}
 C {lab_pin.sym} 1780 1030 0 0 {name=l251 lab=VSS}
@@ -334,12 +334,12 @@ C {lab_pin.sym} 2340 830 0 0 {name=l265 lab=OUT3}
 C {lab_pin.sym} 2300 800 0 0 {name=l266 lab=MIR}
 C {lab_pin.sym} 2340 770 0 0 {name=l267 lab=VDD}
 C {lab_pin.sym} 2340 800 0 0 {name=l268 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1000 0 0 {name=MN3_1 W=0.535 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1000 0 0 {name=MN3_1 W=0.54 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 970 0 0 {name=l269 lab=OUT3}
 C {lab_pin.sym} 2060 1000 0 0 {name=l270 lab=REF3}
 C {lab_pin.sym} 2100 1030 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 2100 1000 0 0 {name=l272 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1000 0 0 {name=MN3_2 W=0.535 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1000 0 0 {name=MN3_2 W=0.54 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 970 0 0 {name=l273 lab=OUT3}
 C {lab_pin.sym} 2220 1000 0 0 {name=l274 lab=REF3}
 C {lab_pin.sym} 2260 1030 0 0 {name=l275 lab=VSS}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 3140 830 0 0 {name=l305 lab=OUT5}
 C {lab_pin.sym} 3100 800 0 0 {name=l306 lab=MIR}
 C {lab_pin.sym} 3140 770 0 0 {name=l307 lab=VDD}
 C {lab_pin.sym} 3140 800 0 0 {name=l308 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 1000 0 0 {name=MN5_1 W=0.52 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1000 0 0 {name=MN5_1 W=0.525 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 970 0 0 {name=l309 lab=OUT5}
 C {lab_pin.sym} 3020 1000 0 0 {name=l310 lab=REF5}
 C {lab_pin.sym} 3060 1030 0 0 {name=l311 lab=VSS}
@@ -414,7 +414,7 @@ C {lab_pin.sym} 3780 830 0 0 {name=l329 lab=OUT7}
 C {lab_pin.sym} 3740 800 0 0 {name=l330 lab=MIR}
 C {lab_pin.sym} 3780 770 0 0 {name=l331 lab=VDD}
 C {lab_pin.sym} 3780 800 0 0 {name=l332 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3680 1000 0 0 {name=MN7_1 W=0.505 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 1000 0 0 {name=MN7_1 W=0.51 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3700 970 0 0 {name=l333 lab=OUT7}
 C {lab_pin.sym} 3660 1000 0 0 {name=l334 lab=REF7}
 C {lab_pin.sym} 3700 1030 0 0 {name=l335 lab=VSS}

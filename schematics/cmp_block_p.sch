@@ -266,22 +266,22 @@ C {lab_pin.sym} 1380 830 0 0 {name=l211 lab=OUT1}
 C {lab_pin.sym} 1340 800 0 0 {name=l212 lab=MIR}
 C {lab_pin.sym} 1380 770 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 1380 800 0 0 {name=l214 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN1_1 W=0.57 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN1_1 W=0.58 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l215 lab=OUT1}
 C {lab_pin.sym} 780 1000 0 0 {name=l216 lab=REF1}
 C {lab_pin.sym} 820 1030 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 820 1000 0 0 {name=l218 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1000 0 0 {name=MN1_2 W=0.57 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1000 0 0 {name=MN1_2 W=0.58 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 970 0 0 {name=l219 lab=OUT1}
 C {lab_pin.sym} 940 1000 0 0 {name=l220 lab=REF1}
 C {lab_pin.sym} 980 1030 0 0 {name=l221 lab=VSS}
 C {lab_pin.sym} 980 1000 0 0 {name=l222 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1000 0 0 {name=MN1_3 W=0.57 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1000 0 0 {name=MN1_3 W=0.58 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 970 0 0 {name=l223 lab=OUT1}
 C {lab_pin.sym} 1100 1000 0 0 {name=l224 lab=REF1}
 C {lab_pin.sym} 1140 1030 0 0 {name=l225 lab=VSS}
 C {lab_pin.sym} 1140 1000 0 0 {name=l226 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1000 0 0 {name=MN1_4 W=0.57 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1000 0 0 {name=MN1_4 W=0.58 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 970 0 0 {name=l227 lab=OUT1}
 C {lab_pin.sym} 1260 1000 0 0 {name=l228 lab=REF1}
 C {lab_pin.sym} 1300 1030 0 0 {name=l229 lab=VSS}
@@ -316,17 +316,17 @@ C {lab_pin.sym} 2020 830 0 0 {name=l251 lab=OUT2}
 C {lab_pin.sym} 1980 800 0 0 {name=l252 lab=MIR}
 C {lab_pin.sym} 2020 770 0 0 {name=l253 lab=VDD}
 C {lab_pin.sym} 2020 800 0 0 {name=l254 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MN2_1 W=0.56 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MN2_1 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l255 lab=OUT2}
 C {lab_pin.sym} 1580 1000 0 0 {name=l256 lab=REF2}
 C {lab_pin.sym} 1620 1030 0 0 {name=l257 lab=VSS}
 C {lab_pin.sym} 1620 1000 0 0 {name=l258 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1000 0 0 {name=MN2_2 W=0.56 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1000 0 0 {name=MN2_2 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 970 0 0 {name=l259 lab=OUT2}
 C {lab_pin.sym} 1740 1000 0 0 {name=l260 lab=REF2}
 C {lab_pin.sym} 1780 1030 0 0 {name=l261 lab=VSS}
 C {lab_pin.sym} 1780 1000 0 0 {name=l262 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=MN2_3 W=0.56 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=MN2_3 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 970 0 0 {name=l263 lab=OUT2}
 C {lab_pin.sym} 1900 1000 0 0 {name=l264 lab=REF2}
 C {lab_pin.sym} 1940 1030 0 0 {name=l265 lab=VSS}
@@ -361,17 +361,17 @@ C {lab_pin.sym} 2660 830 0 0 {name=l287 lab=OUT3}
 C {lab_pin.sym} 2620 800 0 0 {name=l288 lab=MIR}
 C {lab_pin.sym} 2660 770 0 0 {name=l289 lab=VDD}
 C {lab_pin.sym} 2660 800 0 0 {name=l290 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1000 0 0 {name=MN3_1 W=0.55 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1000 0 0 {name=MN3_1 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 970 0 0 {name=l291 lab=OUT3}
 C {lab_pin.sym} 2220 1000 0 0 {name=l292 lab=REF3}
 C {lab_pin.sym} 2260 1030 0 0 {name=l293 lab=VSS}
 C {lab_pin.sym} 2260 1000 0 0 {name=l294 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MN3_2 W=0.55 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MN3_2 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 0 {name=l295 lab=OUT3}
 C {lab_pin.sym} 2380 1000 0 0 {name=l296 lab=REF3}
 C {lab_pin.sym} 2420 1030 0 0 {name=l297 lab=VSS}
 C {lab_pin.sym} 2420 1000 0 0 {name=l298 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 1000 0 0 {name=MN3_3 W=0.55 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1000 0 0 {name=MN3_3 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 970 0 0 {name=l299 lab=OUT3}
 C {lab_pin.sym} 2540 1000 0 0 {name=l300 lab=REF3}
 C {lab_pin.sym} 2580 1030 0 0 {name=l301 lab=VSS}
@@ -396,12 +396,12 @@ C {lab_pin.sym} 3140 830 0 0 {name=l315 lab=OUT4}
 C {lab_pin.sym} 3100 800 0 0 {name=l316 lab=MIR}
 C {lab_pin.sym} 3140 770 0 0 {name=l317 lab=VDD}
 C {lab_pin.sym} 3140 800 0 0 {name=l318 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 1000 0 0 {name=MN4_1 W=0.535 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1000 0 0 {name=MN4_1 W=0.54 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2900 970 0 0 {name=l319 lab=OUT4}
 C {lab_pin.sym} 2860 1000 0 0 {name=l320 lab=REF4}
 C {lab_pin.sym} 2900 1030 0 0 {name=l321 lab=VSS}
 C {lab_pin.sym} 2900 1000 0 0 {name=l322 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 1000 0 0 {name=MN4_2 W=0.535 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1000 0 0 {name=MN4_2 W=0.54 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 970 0 0 {name=l323 lab=OUT4}
 C {lab_pin.sym} 3020 1000 0 0 {name=l324 lab=REF4}
 C {lab_pin.sym} 3060 1030 0 0 {name=l325 lab=VSS}
@@ -446,7 +446,7 @@ C {lab_pin.sym} 3940 830 0 0 {name=l355 lab=OUT6}
 C {lab_pin.sym} 3900 800 0 0 {name=l356 lab=MIR}
 C {lab_pin.sym} 3940 770 0 0 {name=l357 lab=VDD}
 C {lab_pin.sym} 3940 800 0 0 {name=l358 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 1000 0 0 {name=MN6_1 W=0.52 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 1000 0 0 {name=MN6_1 W=0.525 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3860 970 0 0 {name=l359 lab=OUT6}
 C {lab_pin.sym} 3820 1000 0 0 {name=l360 lab=REF6}
 C {lab_pin.sym} 3860 1030 0 0 {name=l361 lab=VSS}
@@ -476,7 +476,7 @@ C {lab_pin.sym} 4580 830 0 0 {name=l379 lab=OUT8}
 C {lab_pin.sym} 4540 800 0 0 {name=l380 lab=MIR}
 C {lab_pin.sym} 4580 770 0 0 {name=l381 lab=VDD}
 C {lab_pin.sym} 4580 800 0 0 {name=l382 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4480 1000 0 0 {name=MN8_1 W=0.505 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4480 1000 0 0 {name=MN8_1 W=0.51 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4500 970 0 0 {name=l383 lab=OUT8}
 C {lab_pin.sym} 4460 1000 0 0 {name=l384 lab=REF8}
 C {lab_pin.sym} 4500 1030 0 0 {name=l385 lab=VSS}
