@@ -2,6 +2,7 @@ import re
 
 import klayout.db as kdb
 import pytest
+from layout import read_gds, region
 from spice import ROOT
 
 from blocks.flash4.cmp_block import FIRST_TAP, CmpBlock
@@ -15,16 +16,6 @@ CELLS = tuple(FIRST_TAP)
 def written(request, tmp_path_factory):
     block = CmpBlock(request.param)
     return block, block.write(tmp_path_factory.mktemp(request.param))
-
-
-def read_gds(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def region(layout, name):
-    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name])))
 
 
 def schematic_devices(cell):

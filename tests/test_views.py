@@ -2,6 +2,7 @@ import re
 
 import klayout.db as kdb
 import pytest
+from layout import read_gds, region
 
 from riolay.catalogue import PRIMITIVES
 from riolay.primitives import GuardRing, Mirror, Mos, MosPair
@@ -25,16 +26,6 @@ def finger_count(cell):
     if isinstance(cell, MosPair):
         return 2 * cell.fingers
     return 2 * sum(cell.ratios)
-
-
-def read_gds(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def region(layout, name):
-    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name])))
 
 
 def labels(layout):

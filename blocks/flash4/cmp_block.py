@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from riolay.drawing import Drawing
-from riolay.primitives import Mirror, Mos, MosPair
+from riolay.primitives import Mirror, Mos
 from riolay.primitives.base import Primitive
 from riolay.primitives.mos import enclose
 from riolay.primitives.row import BUS_HEIGHT, RowPlan, draw_row
@@ -14,7 +14,7 @@ FIRST_TAP = {"cmp_block_p": 16, "cmp_block_n": 17}
 
 ROW_GAP = nm(0.5)
 RING_GAP = nm(1.5)
-TRUNK_PITCH = nm(0.5)
+RING_WIDTH = nm(0.34)
 TRUNK_WIDTH = R.via_size + 2 * R.met2_via_enclosure
 
 # Steering switches as one row a type: each switch is two fingers, and a
@@ -50,7 +50,8 @@ class CmpBlock(Primitive):
     """A comparator block drawn from the sizing table of its schematic.
 
     PMOS mirror, dummy diode and p-type switches share one n-well ring above;
-    n-type switches, the input pair and the references share one p ring below.
+    n-type switches, the references and the two input devices share one p
+    ring below.
     Every net between rows runs on a vertical met2 trunk.
     """
 
@@ -133,40 +134,21 @@ class CmpBlock(Primitive):
                             l=sizes["reference"]["l"], fingers=branch["reference_units"], dummies=True)
             nmos_rows.append((spaced_drains(reference.plan()), f"reference{k}",
                               {"D": f"OUT{k}", "G": f"REF{k}", "S": "VSS", "B": "VSS"}, outs[f"OUT{k}"]))
-        single = Mos(inputs["model"], w=inputs["w"], l=inputs["l"], fingers=inputs["units"], dummies=True)
+        single = spaced_drains(Mos(inputs["model"], w=inputs["w"], l=inputs["l"], fingers=inputs["units"],
+                                   dummies=True).plan())
         offset = nm(INPUT_OFFSET)
-        nmos_rows.append((spaced_drains(single.plan()), "input_b", {"D": "DB", "G": "INB", "S": "VSS", "B": "VSS"}, offset))
-        nmos_rows.append((spaced_drains(single.plan()), "input_a", {"D": "DA", "G": "INA", "S": "VSS", "B": "VSS"}, -offset))
+        nmos_rows.append((single, "input_b", {"D": "DB", "G": "INB", "S": "VSS", "B": "VSS"}, offset))
+        nmos_rows.append((single, "input_a", {"D": "DA", "G": "INA", "S": "VSS", "B": "VSS"}, -offset))
 
         # nmos group, built downwards from y = 0
         nmos = Drawing()
-        switch_rows = Drawing()
-        top = place(switch_rows, switch_plan(switch_n, SWITCH_GATES_N), "switch_n", {}, 0, 0)
-        enclose(switch_rows, device(switch_n["model"]), False, [])
-        nmos.add(switch_rows)
-        top -= ROW_GAP
-        bars = []
-        sources = []
-        for plan, name, nets, middle in nmos_rows:
-            top, row_bars, source = place_row(nmos, plan, name, nets, middle, top)
-            bars += row_bars
-            sources += source
-        nmos_ring = enclose(nmos, device(inputs["model"]), True, bars, "input_reference")
-        nmos = renamed(nmos, {"B": "VSS"})
-        connect_sources(nmos, sources, nmos_ring, "VSS")
+        top = place(nmos, switch_plan(switch_n, SWITCH_GATES_N), "switch_n", {}, 0, 0)
+        enclose(nmos, device(switch_n["model"]), False, [])
+        nmos = ringed(nmos, nmos_rows, device(inputs["model"]), "input_reference", "VSS", top - ROW_GAP)
 
         # pmos group, built upwards from y = 0
-        pmos = Drawing()
-        bars = []
-        sources = []
-        bottom = 0
-        for plan, name, nets, middle in reversed(pmos_rows):
-            bottom, row_bars, source = place_row(pmos, plan, name, nets, middle, bottom, upwards=True)
-            bars += row_bars
-            sources += source
-        pmos_ring = enclose(pmos, device(mirror_spec["model"]), True, bars, "mirror")
-        pmos = renamed(pmos, {"B": "VDD"})
-        connect_sources(pmos, sources, pmos_ring, "VDD")
+        pmos = ringed(Drawing(), reversed(pmos_rows), device(mirror_spec["model"]), "mirror", "VDD", 0,
+                      upwards=True)
 
         # stack the groups
         block = Drawing()
@@ -251,10 +233,23 @@ def place_row(target, plan, name, nets, middle, edge, upwards=False):
     return far, bars, sources
 
 
+def ringed(group, rows, spec, name, supply, edge, upwards=False):
+    """Rows stacked from edge, closed in a ring of the body's tap, their sources tied to it."""
+    bars, sources = [], []
+    for plan, row_name, nets, middle in rows:
+        edge, row_bars, source = place_row(group, plan, row_name, nets, middle, edge, upwards)
+        bars += row_bars
+        sources += source
+    ring = enclose(group, spec, True, bars, name)
+    group = renamed(group, {"B": supply})
+    connect_sources(group, sources, ring, supply)
+    return group
+
+
 def connect_sources(drawing, buses, ring, net):
     """Run each source bus on met1 out to both sides of the ring."""
     x0, _, x1, _ = ring
-    reach = snap_down(nm(0.34) // 2)
+    reach = snap_down(RING_WIDTH // 2)
     for bus in buses:
         drawing.rect("met1", x0 - reach, bus.y0, bus.x0 + R.met1_width, bus.y1, net)
         drawing.rect("met1", bus.x1 - R.met1_width, bus.y0, x1 + reach, bus.y1, net)

@@ -129,6 +129,19 @@ The wiring capacitance of each output, from the extraction in the sign-off run b
 
 The mirror gate carries 21.8 fF of wiring in block P and 19.0 fF in block N, of which 11.6 fF in block P is to VDD along the 33 um mirror row. The held gates carry 2.9 fF to 3.0 fF, mostly to ground, which adds to the hold capacitance.
 
+## Crossings
+
+Each bench of the blocks was run once on the extracted layouts at the four crossings that the locked corners leave out, with `signoff sim` on a configuration that adds these corners to `signoff/flash4.toml`. That configuration is not committed, and the crossing runs of the whole quantiser remain to be written.
+
+| Crossing | `trip_err` | `block_settle` | `block_power` | `hold_kick` |
+|---|---|---|---|---|
+| ss at -40 C, high R and C | 0.393 LSB | 6.26 ns | 0.405 mW | 0.51 mV |
+| ff at 85 C, low R and C | 0.472 LSB | 6.16 ns | 0.509 mW | 0.45 mV |
+| ss at 85 C, low R and C | 0.042 LSB | | | 0.84 mV |
+| ff at -40 C, high R and C | 0.066 LSB | | | 0.28 mV |
+
+Every branch trips at every crossing. The trip error grows at the temperature crossings by the same mechanism as at sf and fs, since the diode's VSG moves against the outputs' fixed VDD/2, and it stays with the missed `trip_err` row in `signoff/pending`. The R and C crossings give the same trip and kick figures as ss_hot and ff_cold to within 0.001 LSB and 0.001 mV, and settling and power were not run there.
+
 ## Limits that the topology sets
 
 Three figures pull against each other:
