@@ -120,7 +120,7 @@ The mirror is one row with the diode's units in the middle and each output's uni
 
 The two input devices are rows of their own, offset 3.5 um to either side of the axis, and no wire crosses either gate. In the first drawing they were one interdigitated pair (`ABBA`) in the middle of the reference rows, and the output trunks crossed it. The held gate then carried 1.4 fF to the other channel's input and about 0.2 fF to the outputs, and `hold_kick` read 10.7 mV at ff_cold, ten times its limit. The kick bench holds the other channel's input still, so the coupling to it did not show there, but in the quantiser that input moves by up to 0.9 V during a hold, which through 1.4 fF would move the held sample by tens of millivolts. The separated devices carry 0.006 fF between their gates. Their matching now rests on two adjacent rows of the same orientation instead of a common centroid, which costs little, since the devices' random mismatch is far larger than any gradient across 7 um.
 
-The wiring capacitance of each output, from the extraction in the sign-off run below, is the total of its coupling to every other net.
+The wiring capacitance of each output, from the extraction in the sign-off run below, is the total of its coupling to every other net. All the couplings of a block add up to the wiring capacitance that sign-off reports for it, 164.3 fF for block P and 139.1 fF for block N.
 
 | Output | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
