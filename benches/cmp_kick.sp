@@ -59,9 +59,11 @@ VLOWP lowp 0 {16*vdd/32}
 VLOWN lown 0 {17*vdd/32}
 VHIGH high 0 {23*vdd/32}
 
-* far ends of the input range for the other channel
-VBOTTOM bottom 0 {vdd/4}
-VTOP top 0 {3*vdd/4}
+* The other channel's input crosses full scale inside the window, from each far end
+* to the other. Outputs are read at the end of the hold, so a held gate must keep its
+* value over a whole period, in which a tracking input near Nyquist crosses full scale.
+VBOTTOM bottom 0 PWL(0 {vdd/4} {t0+0.05n} {vdd/4} {t0+4n} {3*vdd/4})
+VTOP top 0 PWL(0 {3*vdd/4} {t0+0.05n} {3*vdd/4} {t0+4n} {vdd/4})
 
 * sampling switches open at t0
 VOPEN open 0 PWL(0 1 {t0-5p} 1 {t0+5p} 0)

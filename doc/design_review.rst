@@ -75,7 +75,8 @@ work is also a row of ``signoff/pending``.
      - Steering: both input transistors conduct in both phases and each drain
        moves between the mirror diode and a matched dummy diode.
      - ``hold_kick`` row on the extracted blocks: the held gate moves by at
-       most 0.84 mV from before its hold edge to 4 ns after, at ss_hot. The
+       most 0.81 mV from before its hold edge to 4 ns after, at ss_hot, while
+       the other channel's input crosses full scale. The
        layout keeps every wire off both input gates, which a first drawing
        did not (10.7 mV).
      - closed

@@ -16,6 +16,11 @@ def kick_mv(couple):
     return 1000 * VDD * couple / (couple + HOLD)
 
 
+def cross_kick_mv(couple):
+    """A held gate coupled to the other channel's input, which crosses full scale (VDD/2)."""
+    return 1000 * VDD / 2 * couple / (couple + HOLD)
+
+
 def run_power(folder, supply_p, supply_n, stand_in=CASES / "power_resistive.spice"):
     params = {"vdd": VDD, "supply_p": supply_p, "supply_n": supply_n}
     return run_bench(BENCHES / "cmp_power.sp", stand_in, folder, params=params, models=True)
@@ -91,6 +96,23 @@ def test_kick_window_against_hand_value(tmp_path, name):
     expected = 1000 * 2e-9 * VDD * (4e-9 - 0.15e-9) / HOLD
     assert expected == pytest.approx(1.386)
     assert figures["kick_mv"] == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("crosses", [
+    {"cross_p": 0.1e-15, "cross_n": 0.05e-15},
+    {"cross_p": 0.05e-15, "cross_n": 0.1e-15},
+], ids=["p", "n"])
+def test_kick_from_other_channel_against_hand_value(tmp_path, crosses):
+    figures = run_kick(tmp_path, CASES / "kick_cross.spice", **crosses)
+    assert cross_kick_mv(0.1e-15) == pytest.approx(8.911, abs=1e-3)
+    assert figures["kick_mv"] == pytest.approx(8.911, rel=1e-3)
+
+
+def test_kick_from_other_channel_just_past_limit(tmp_path):
+    couple = 0.0112e-15
+    figures = run_kick(tmp_path, CASES / "kick_cross.spice", cross_p=couple, cross_n=couple)
+    assert figures["kick_mv"] == pytest.approx(cross_kick_mv(couple), abs=2e-3)
+    assert 1.0 < figures["kick_mv"] < 1.02
 
 
 def test_kick_missing_cell_fails(tmp_path):

@@ -118,7 +118,7 @@ The upper ring is an n+ ring in one n-well, around three PMOS rows: the mirror a
 
 The mirror is one row with the diode's units in the middle and each output's units together, branch 1 to the right of the diode, branch 2 to its left, and so on outwards. Each branch's reference row is centred under its output's units, so its trunk is straight and short, and an output's bus is only as long as its own units. Every matched row, the input devices, the references, the mirror and the dummy diode, has a dummy finger at each end and lies in the ring of its body's tap type, which the guard-ring and dummy check confirms on both blocks. A level is left free between each row's gate bus and the drain buses above it, which took the coupling from an output into the mirror gate from 1.25 fF to 0.99 fF in branch 1.
 
-The two input devices are rows of their own, offset 3.5 um to either side of the axis, and no wire crosses either gate. In the first drawing they were one interdigitated pair (`ABBA`) in the middle of the reference rows, and the output trunks crossed it. The held gate then carried 1.4 fF to the other channel's input and about 0.2 fF to the outputs, and `hold_kick` read 10.7 mV at ff_cold, ten times its limit. The kick bench holds the other channel's input still, so the coupling to it did not show there, but in the quantiser that input moves by up to 0.9 V during a hold, which through 1.4 fF would move the held sample by tens of millivolts. The separated devices carry 0.006 fF between their gates. Their matching now rests on two adjacent rows of the same orientation instead of a common centroid, which costs little, since the devices' random mismatch is far larger than any gradient across 7 um.
+The two input devices are rows of their own, offset 3.5 um to either side of the axis, and no wire crosses either gate. In the first drawing they were one interdigitated pair (`ABBA`) in the middle of the reference rows, and the output trunks crossed it. The held gate then carried 1.4 fF to the other channel's input and about 0.2 fF to the outputs, and `hold_kick` read 10.7 mV at ff_cold, ten times its limit. The kick bench then held the other channel's input still, so the coupling to it did not show, although in the quantiser that input can cross full scale (0.9 V) during a hold and through 1.4 fF would move the held sample by tens of millivolts. The bench now moves the other channel's input across full scale within its 4 ns window, and a test on stand-in blocks whose two input gates couple through 0.1 fF holds it to the hand value of 8.91 mV. The separated devices carry 0.006 fF between their gates. Their matching now rests on two adjacent rows of the same orientation instead of a common centroid, which costs little, since the devices' random mismatch is far larger than any gradient across 7 um.
 
 The wiring capacitance of each output, from the extraction in the sign-off run below, is the total of its coupling to every other net. All the couplings of a block add up to the wiring capacitance that sign-off reports for it, 164.3 fF for block P and 139.1 fF for block N.
 
@@ -137,8 +137,8 @@ Each bench of the blocks was run once on the extracted layouts at the four cross
 |---|---|---|---|---|
 | ss at -40 C, high R and C | 0.393 LSB | 6.26 ns | 0.405 mW | 0.51 mV |
 | ff at 85 C, low R and C | 0.472 LSB | 6.16 ns | 0.509 mW | 0.45 mV |
-| ss at 85 C, low R and C | 0.042 LSB | | | 0.84 mV |
-| ff at -40 C, high R and C | 0.066 LSB | | | 0.28 mV |
+| ss at 85 C, low R and C | 0.042 LSB | | | 0.81 mV |
+| ff at -40 C, high R and C | 0.066 LSB | | | 0.42 mV |
 
 Every branch trips at every crossing. The trip error grows at the temperature crossings by the same mechanism as at sf and fs, since the diode's VSG moves against the outputs' fixed VDD/2, and it stays with the missed `trip_err` row in `signoff/pending`. The R and C crossings give the same trip and kick figures as ss_hot and ff_cold to within 0.001 LSB and 0.001 mV, and settling and power were not run there.
 
@@ -171,7 +171,7 @@ Each row of the table is one sizing. A run at all five corners and 40 samples is
 | 11, as 10, free level, longer inputs | 0.5/1.55, trimmed references | 0.75/0.5, two fingers | 0.411 at fs | 1.025 | 8.115 ns at fs | 0.586 mW at ff_cold |
 | 12, full, committed, as 11 centred again | 0.5/1.55, references centred on the layout | 0.75/0.5, two fingers | 0.400 at sf | 0.965 | 8.153 ns at fs | 0.587 mW at ff_cold |
 
-Sizings 9 to 12 are full runs on the extracted layouts, and sizing 11 is the one before the widths were centred again. In sizing 9 `hold_kick` read 10.7 mV, in sizing 10 1.04 mV, and from sizing 11 on it is met (see Layout). Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1. It was run at fs, sf and tt for trip_err, at fs and ss_hot for settling (5.339 ns at ss_hot) and at ff_cold for power. In sizing 6 the error of 0.58 LSB at fs left transition 3 on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
+Sizings 9 to 12 are full runs on the extracted layouts, and sizing 11 is the one before the widths were centred again. In sizing 9 `hold_kick` read 10.7 mV, in sizing 10 1.04 mV, and from sizing 11 on it is met (see Layout). Those figures come from the kick bench before it moved the other channel's input, and the results below from the bench that moves it. Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1. It was run at fs, sf and tt for trip_err, at fs and ss_hot for settling (5.339 ns at ss_hot) and at ff_cold for power. In sizing 6 the error of 0.58 LSB at fs left transition 3 on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
 
 ## Results
 
@@ -183,6 +183,6 @@ The figures come from `signoff run signoff/flash4.toml` on the committed sizing 
 | `trip_mc` | 0.25 LSB | 0.965, worst of 40 samples (sample 23) | | | | | missed |
 | `block_settle` | 4 ns | 6.169 | 7.353 | 5.018 | 4.701 | 8.153 | missed |
 | `block_power` | 0.6 mW | 0.451 | 0.358 | 0.587 | 0.522 | 0.386 | met |
-| `hold_kick` | 1 mV | 0.526 | 0.838 | 0.278 | 0.176 | 0.816 | met |
+| `hold_kick` | 1 mV | 0.528 | 0.808 | 0.423 | 0.341 | 0.730 | met |
 
 In the 40-sample run the least of the samples' worst errors is 0.424 LSB, so every sample misses 0.25 LSB. None of the rows is met by a change to the limits.
