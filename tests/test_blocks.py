@@ -2,12 +2,11 @@ import re
 
 import klayout.db as kdb
 import pytest
-from layout import read_gds, region
+from layout import labels, read_gds, region
 from spice import ROOT
 
 from blocks.flash4.cmp_block import FIRST_TAP, CmpBlock
 from riolay.checks.guards import check
-from riolay.tech import LAYERS
 
 CELLS = tuple(FIRST_TAP)
 
@@ -37,9 +36,7 @@ def test_every_port_labelled_on_its_metal(written):
     block, paths = written
     layout = read_gds(paths["gds"])
     met1 = region(layout, "met1").merged()
-    texts = [(shape.text.string, kdb.Point(shape.text.x, shape.text.y))
-             for shape in layout.top_cell().shapes(layout.layer(*LAYERS["met1_label"])).each()
-             if shape.is_text()]
+    texts = labels(layout)
 
     assert sorted(name for name, _ in texts) == sorted(block.ports)
     for name, point in texts:

@@ -1,12 +1,10 @@
 import subprocess
 import sys
-from pathlib import Path
 
-import pytest
+from spice import ROOT
 
 from riolay.catalogue import PRIMITIVES
 
-ROOT = Path(__file__).resolve().parents[1]
 NAMES = [primitive.name for primitive in PRIMITIVES]
 
 

@@ -3,16 +3,15 @@ import re
 import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from spice import ROOT
 
 from riolay.checks.guards import GuardsError, check
 from riolay.primitives import Mirror, MosPair
 from riolay.tech import DBU_UM, LAYERS, nm
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "guards"
 BASES = {cell.name: cell for cell in (MosPair("nfet_01v8", w=2.0, l=1.0, fingers=4),
                                       Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2)))}

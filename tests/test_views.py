@@ -1,12 +1,11 @@
 import re
 
-import klayout.db as kdb
 import pytest
-from layout import read_gds, region
+from layout import labels, read_gds, region
 
 from riolay.catalogue import PRIMITIVES
 from riolay.primitives import GuardRing, Mirror, Mos, MosPair
-from riolay.tech import LAYERS, nm
+from riolay.tech import nm
 
 EXTRAS = (
     Mos("nfet_01v8", w=0.42, l=0.15, fingers=3),
@@ -26,12 +25,6 @@ def finger_count(cell):
     if isinstance(cell, MosPair):
         return 2 * cell.fingers
     return 2 * sum(cell.ratios)
-
-
-def labels(layout):
-    shapes = layout.top_cell().shapes(layout.layer(*LAYERS["met1_label"]))
-    return [(shape.text.string, kdb.Point(shape.text.x, shape.text.y)) for shape in shapes.each()
-            if shape.is_text()]
 
 
 def off_grid_points(layout):
