@@ -419,3 +419,113 @@ C {lab_pin.sym} 3700 970 0 0 {name=l333 lab=OUT7}
 C {lab_pin.sym} 3660 1000 0 0 {name=l334 lab=REF7}
 C {lab_pin.sym} 3700 1030 0 0 {name=l335 lab=VSS}
 C {lab_pin.sym} 3700 1000 0 0 {name=l336 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MDUMMY_MIR_1 W=0.75 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l337 lab=VDD}
+C {lab_pin.sym} -20 1200 0 0 {name=l338 lab=VDD}
+C {lab_pin.sym} 20 1170 0 0 {name=l339 lab=VDD}
+C {lab_pin.sym} 20 1200 0 0 {name=l340 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1200 0 0 {name=MDUMMY_MIR_2 W=0.75 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 1230 0 0 {name=l341 lab=VDD}
+C {lab_pin.sym} 140 1200 0 0 {name=l342 lab=VDD}
+C {lab_pin.sym} 180 1170 0 0 {name=l343 lab=VDD}
+C {lab_pin.sym} 180 1200 0 0 {name=l344 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MDUMMY_DUM_1 W=0.75 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 0 {name=l345 lab=VDD}
+C {lab_pin.sym} -20 1300 0 0 {name=l346 lab=VDD}
+C {lab_pin.sym} 20 1270 0 0 {name=l347 lab=VDD}
+C {lab_pin.sym} 20 1300 0 0 {name=l348 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1300 0 0 {name=MDUMMY_DUM_2 W=0.75 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 1330 0 0 {name=l349 lab=VDD}
+C {lab_pin.sym} 140 1300 0 0 {name=l350 lab=VDD}
+C {lab_pin.sym} 180 1270 0 0 {name=l351 lab=VDD}
+C {lab_pin.sym} 180 1300 0 0 {name=l352 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MDUMMY_INA_1 W=0.5 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l353 lab=VSS}
+C {lab_pin.sym} -20 1400 0 0 {name=l354 lab=VSS}
+C {lab_pin.sym} 20 1430 0 0 {name=l355 lab=VSS}
+C {lab_pin.sym} 20 1400 0 0 {name=l356 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1400 0 0 {name=MDUMMY_INA_2 W=0.5 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1370 0 0 {name=l357 lab=VSS}
+C {lab_pin.sym} 140 1400 0 0 {name=l358 lab=VSS}
+C {lab_pin.sym} 180 1430 0 0 {name=l359 lab=VSS}
+C {lab_pin.sym} 180 1400 0 0 {name=l360 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MDUMMY_INB_1 W=0.5 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l361 lab=VSS}
+C {lab_pin.sym} -20 1500 0 0 {name=l362 lab=VSS}
+C {lab_pin.sym} 20 1530 0 0 {name=l363 lab=VSS}
+C {lab_pin.sym} 20 1500 0 0 {name=l364 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1500 0 0 {name=MDUMMY_INB_2 W=0.5 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1470 0 0 {name=l365 lab=VSS}
+C {lab_pin.sym} 140 1500 0 0 {name=l366 lab=VSS}
+C {lab_pin.sym} 180 1530 0 0 {name=l367 lab=VSS}
+C {lab_pin.sym} 180 1500 0 0 {name=l368 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MDUMMY_N1_1 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l369 lab=VSS}
+C {lab_pin.sym} -20 1600 0 0 {name=l370 lab=VSS}
+C {lab_pin.sym} 20 1630 0 0 {name=l371 lab=VSS}
+C {lab_pin.sym} 20 1600 0 0 {name=l372 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1600 0 0 {name=MDUMMY_N1_2 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1570 0 0 {name=l373 lab=OUT1}
+C {lab_pin.sym} 140 1600 0 0 {name=l374 lab=VSS}
+C {lab_pin.sym} 180 1630 0 0 {name=l375 lab=VSS}
+C {lab_pin.sym} 180 1600 0 0 {name=l376 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MDUMMY_N2_1 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l377 lab=VSS}
+C {lab_pin.sym} -20 1700 0 0 {name=l378 lab=VSS}
+C {lab_pin.sym} 20 1730 0 0 {name=l379 lab=VSS}
+C {lab_pin.sym} 20 1700 0 0 {name=l380 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1700 0 0 {name=MDUMMY_N2_2 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1670 0 0 {name=l381 lab=OUT2}
+C {lab_pin.sym} 140 1700 0 0 {name=l382 lab=VSS}
+C {lab_pin.sym} 180 1730 0 0 {name=l383 lab=VSS}
+C {lab_pin.sym} 180 1700 0 0 {name=l384 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MDUMMY_N3_1 W=0.54 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l385 lab=VSS}
+C {lab_pin.sym} -20 1800 0 0 {name=l386 lab=VSS}
+C {lab_pin.sym} 20 1830 0 0 {name=l387 lab=VSS}
+C {lab_pin.sym} 20 1800 0 0 {name=l388 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1800 0 0 {name=MDUMMY_N3_2 W=0.54 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1770 0 0 {name=l389 lab=VSS}
+C {lab_pin.sym} 140 1800 0 0 {name=l390 lab=VSS}
+C {lab_pin.sym} 180 1830 0 0 {name=l391 lab=VSS}
+C {lab_pin.sym} 180 1800 0 0 {name=l392 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=MDUMMY_N4_1 W=0.53 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 0 {name=l393 lab=VSS}
+C {lab_pin.sym} -20 1900 0 0 {name=l394 lab=VSS}
+C {lab_pin.sym} 20 1930 0 0 {name=l395 lab=VSS}
+C {lab_pin.sym} 20 1900 0 0 {name=l396 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1900 0 0 {name=MDUMMY_N4_2 W=0.53 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1870 0 0 {name=l397 lab=VSS}
+C {lab_pin.sym} 140 1900 0 0 {name=l398 lab=VSS}
+C {lab_pin.sym} 180 1930 0 0 {name=l399 lab=VSS}
+C {lab_pin.sym} 180 1900 0 0 {name=l400 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MDUMMY_N5_1 W=0.525 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l401 lab=VSS}
+C {lab_pin.sym} -20 2000 0 0 {name=l402 lab=VSS}
+C {lab_pin.sym} 20 2030 0 0 {name=l403 lab=VSS}
+C {lab_pin.sym} 20 2000 0 0 {name=l404 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2000 0 0 {name=MDUMMY_N5_2 W=0.525 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1970 0 0 {name=l405 lab=OUT5}
+C {lab_pin.sym} 140 2000 0 0 {name=l406 lab=VSS}
+C {lab_pin.sym} 180 2030 0 0 {name=l407 lab=VSS}
+C {lab_pin.sym} 180 2000 0 0 {name=l408 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MDUMMY_N6_1 W=0.515 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l409 lab=VSS}
+C {lab_pin.sym} -20 2100 0 0 {name=l410 lab=VSS}
+C {lab_pin.sym} 20 2130 0 0 {name=l411 lab=VSS}
+C {lab_pin.sym} 20 2100 0 0 {name=l412 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2100 0 0 {name=MDUMMY_N6_2 W=0.515 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 2070 0 0 {name=l413 lab=OUT6}
+C {lab_pin.sym} 140 2100 0 0 {name=l414 lab=VSS}
+C {lab_pin.sym} 180 2130 0 0 {name=l415 lab=VSS}
+C {lab_pin.sym} 180 2100 0 0 {name=l416 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MDUMMY_N7_1 W=0.51 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 0 {name=l417 lab=VSS}
+C {lab_pin.sym} -20 2200 0 0 {name=l418 lab=VSS}
+C {lab_pin.sym} 20 2230 0 0 {name=l419 lab=VSS}
+C {lab_pin.sym} 20 2200 0 0 {name=l420 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2200 0 0 {name=MDUMMY_N7_2 W=0.51 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 2170 0 0 {name=l421 lab=OUT7}
+C {lab_pin.sym} 140 2200 0 0 {name=l422 lab=VSS}
+C {lab_pin.sym} 180 2230 0 0 {name=l423 lab=VSS}
+C {lab_pin.sym} 180 2200 0 0 {name=l424 lab=VSS}

@@ -481,3 +481,123 @@ C {lab_pin.sym} 4500 970 0 0 {name=l383 lab=OUT8}
 C {lab_pin.sym} 4460 1000 0 0 {name=l384 lab=REF8}
 C {lab_pin.sym} 4500 1030 0 0 {name=l385 lab=VSS}
 C {lab_pin.sym} 4500 1000 0 0 {name=l386 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MDUMMY_MIR_1 W=0.75 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l387 lab=VDD}
+C {lab_pin.sym} -20 1200 0 0 {name=l388 lab=VDD}
+C {lab_pin.sym} 20 1170 0 0 {name=l389 lab=VDD}
+C {lab_pin.sym} 20 1200 0 0 {name=l390 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1200 0 0 {name=MDUMMY_MIR_2 W=0.75 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 1230 0 0 {name=l391 lab=VDD}
+C {lab_pin.sym} 140 1200 0 0 {name=l392 lab=VDD}
+C {lab_pin.sym} 180 1170 0 0 {name=l393 lab=VDD}
+C {lab_pin.sym} 180 1200 0 0 {name=l394 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MDUMMY_DUM_1 W=0.75 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 0 {name=l395 lab=VDD}
+C {lab_pin.sym} -20 1300 0 0 {name=l396 lab=VDD}
+C {lab_pin.sym} 20 1270 0 0 {name=l397 lab=VDD}
+C {lab_pin.sym} 20 1300 0 0 {name=l398 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1300 0 0 {name=MDUMMY_DUM_2 W=0.75 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 1330 0 0 {name=l399 lab=VDD}
+C {lab_pin.sym} 140 1300 0 0 {name=l400 lab=VDD}
+C {lab_pin.sym} 180 1270 0 0 {name=l401 lab=VDD}
+C {lab_pin.sym} 180 1300 0 0 {name=l402 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MDUMMY_INA_1 W=0.5 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l403 lab=VSS}
+C {lab_pin.sym} -20 1400 0 0 {name=l404 lab=VSS}
+C {lab_pin.sym} 20 1430 0 0 {name=l405 lab=VSS}
+C {lab_pin.sym} 20 1400 0 0 {name=l406 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1400 0 0 {name=MDUMMY_INA_2 W=0.5 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1370 0 0 {name=l407 lab=VSS}
+C {lab_pin.sym} 140 1400 0 0 {name=l408 lab=VSS}
+C {lab_pin.sym} 180 1430 0 0 {name=l409 lab=VSS}
+C {lab_pin.sym} 180 1400 0 0 {name=l410 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MDUMMY_INB_1 W=0.5 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l411 lab=VSS}
+C {lab_pin.sym} -20 1500 0 0 {name=l412 lab=VSS}
+C {lab_pin.sym} 20 1530 0 0 {name=l413 lab=VSS}
+C {lab_pin.sym} 20 1500 0 0 {name=l414 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1500 0 0 {name=MDUMMY_INB_2 W=0.5 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1470 0 0 {name=l415 lab=VSS}
+C {lab_pin.sym} 140 1500 0 0 {name=l416 lab=VSS}
+C {lab_pin.sym} 180 1530 0 0 {name=l417 lab=VSS}
+C {lab_pin.sym} 180 1500 0 0 {name=l418 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MDUMMY_N1_1 W=0.58 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l419 lab=VSS}
+C {lab_pin.sym} -20 1600 0 0 {name=l420 lab=VSS}
+C {lab_pin.sym} 20 1630 0 0 {name=l421 lab=VSS}
+C {lab_pin.sym} 20 1600 0 0 {name=l422 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1600 0 0 {name=MDUMMY_N1_2 W=0.58 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1570 0 0 {name=l423 lab=VSS}
+C {lab_pin.sym} 140 1600 0 0 {name=l424 lab=VSS}
+C {lab_pin.sym} 180 1630 0 0 {name=l425 lab=VSS}
+C {lab_pin.sym} 180 1600 0 0 {name=l426 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MDUMMY_N2_1 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l427 lab=VSS}
+C {lab_pin.sym} -20 1700 0 0 {name=l428 lab=VSS}
+C {lab_pin.sym} 20 1730 0 0 {name=l429 lab=VSS}
+C {lab_pin.sym} 20 1700 0 0 {name=l430 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1700 0 0 {name=MDUMMY_N2_2 W=0.565 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1670 0 0 {name=l431 lab=OUT2}
+C {lab_pin.sym} 140 1700 0 0 {name=l432 lab=VSS}
+C {lab_pin.sym} 180 1730 0 0 {name=l433 lab=VSS}
+C {lab_pin.sym} 180 1700 0 0 {name=l434 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MDUMMY_N3_1 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l435 lab=VSS}
+C {lab_pin.sym} -20 1800 0 0 {name=l436 lab=VSS}
+C {lab_pin.sym} 20 1830 0 0 {name=l437 lab=VSS}
+C {lab_pin.sym} 20 1800 0 0 {name=l438 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1800 0 0 {name=MDUMMY_N3_2 W=0.555 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1770 0 0 {name=l439 lab=OUT3}
+C {lab_pin.sym} 140 1800 0 0 {name=l440 lab=VSS}
+C {lab_pin.sym} 180 1830 0 0 {name=l441 lab=VSS}
+C {lab_pin.sym} 180 1800 0 0 {name=l442 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=MDUMMY_N4_1 W=0.54 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 0 {name=l443 lab=VSS}
+C {lab_pin.sym} -20 1900 0 0 {name=l444 lab=VSS}
+C {lab_pin.sym} 20 1930 0 0 {name=l445 lab=VSS}
+C {lab_pin.sym} 20 1900 0 0 {name=l446 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1900 0 0 {name=MDUMMY_N4_2 W=0.54 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1870 0 0 {name=l447 lab=VSS}
+C {lab_pin.sym} 140 1900 0 0 {name=l448 lab=VSS}
+C {lab_pin.sym} 180 1930 0 0 {name=l449 lab=VSS}
+C {lab_pin.sym} 180 1900 0 0 {name=l450 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MDUMMY_N5_1 W=0.53 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l451 lab=VSS}
+C {lab_pin.sym} -20 2000 0 0 {name=l452 lab=VSS}
+C {lab_pin.sym} 20 2030 0 0 {name=l453 lab=VSS}
+C {lab_pin.sym} 20 2000 0 0 {name=l454 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2000 0 0 {name=MDUMMY_N5_2 W=0.53 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1970 0 0 {name=l455 lab=VSS}
+C {lab_pin.sym} 140 2000 0 0 {name=l456 lab=VSS}
+C {lab_pin.sym} 180 2030 0 0 {name=l457 lab=VSS}
+C {lab_pin.sym} 180 2000 0 0 {name=l458 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MDUMMY_N6_1 W=0.525 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l459 lab=VSS}
+C {lab_pin.sym} -20 2100 0 0 {name=l460 lab=VSS}
+C {lab_pin.sym} 20 2130 0 0 {name=l461 lab=VSS}
+C {lab_pin.sym} 20 2100 0 0 {name=l462 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2100 0 0 {name=MDUMMY_N6_2 W=0.525 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 2070 0 0 {name=l463 lab=OUT6}
+C {lab_pin.sym} 140 2100 0 0 {name=l464 lab=VSS}
+C {lab_pin.sym} 180 2130 0 0 {name=l465 lab=VSS}
+C {lab_pin.sym} 180 2100 0 0 {name=l466 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MDUMMY_N7_1 W=0.515 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 0 {name=l467 lab=VSS}
+C {lab_pin.sym} -20 2200 0 0 {name=l468 lab=VSS}
+C {lab_pin.sym} 20 2230 0 0 {name=l469 lab=VSS}
+C {lab_pin.sym} 20 2200 0 0 {name=l470 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2200 0 0 {name=MDUMMY_N7_2 W=0.515 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 2170 0 0 {name=l471 lab=OUT7}
+C {lab_pin.sym} 140 2200 0 0 {name=l472 lab=VSS}
+C {lab_pin.sym} 180 2230 0 0 {name=l473 lab=VSS}
+C {lab_pin.sym} 180 2200 0 0 {name=l474 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2300 0 0 {name=MDUMMY_N8_1 W=0.51 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 0 {name=l475 lab=VSS}
+C {lab_pin.sym} -20 2300 0 0 {name=l476 lab=VSS}
+C {lab_pin.sym} 20 2330 0 0 {name=l477 lab=VSS}
+C {lab_pin.sym} 20 2300 0 0 {name=l478 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2300 0 0 {name=MDUMMY_N8_2 W=0.51 L=1.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 2270 0 0 {name=l479 lab=OUT8}
+C {lab_pin.sym} 140 2300 0 0 {name=l480 lab=VSS}
+C {lab_pin.sym} 180 2330 0 0 {name=l481 lab=VSS}
+C {lab_pin.sym} 180 2300 0 0 {name=l482 lab=VSS}

@@ -103,6 +103,20 @@ def schematic(cell, sizes):
             sheet.device(f"MN{k}_{unit + 1}", reference, x + STEP * unit, 1000,
                          {"D": f"OUT{k}", "G": f"REF{k}", "S": "VSS", "B": "VSS"})
         x += STEP * (max(branch["mirror_units"], branch["reference_units"]) + 1)
+
+    # end dummies of each matched row as drawn, gate on the body and outer
+    # strip on the source; a row of odd fingers ends on its drain at the right
+    rows = [("MIR", sizes["mirror"], "VDD", "VDD"), ("DUM", sizes["mirror"], "VDD", "VDD"),
+            ("INA", sizes["input"], "VSS", "VSS"), ("INB", sizes["input"], "VSS", "VSS")]
+    for k, branch in enumerate(branches, start=1):
+        reference = {**sizes["reference"], "w": branch.get("reference_w", sizes["reference"]["w"])}
+        right = f"OUT{k}" if branch["reference_units"] % 2 else "VSS"
+        rows.append((f"N{k}", reference, "VSS", right))
+    for row, (name, spec, left, right) in enumerate(rows):
+        supply = "VDD" if spec["model"].startswith("pfet") else "VSS"
+        for index, drain in enumerate((left, right)):
+            sheet.device(f"MDUMMY_{name}_{index + 1}", spec, STEP * index, 1200 + 100 * row,
+                         {"D": drain, "G": supply, "S": supply, "B": supply})
     return "\n".join(sheet.lines) + "\n"
 
 

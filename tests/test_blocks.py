@@ -48,8 +48,10 @@ def test_a_gate_for_every_schematic_finger_and_two_dummies_a_row(written):
     layout = read_gds(paths["gds"])
     gates = (region(layout, "poly") & region(layout, "diff")).merged()
     rows = sum(len(group["rows"]) for group in block.drawing().groups())
+    devices = schematic_devices(block.name)
 
-    assert gates.count() == len(schematic_devices(block.name)) + 2 * rows
+    assert gates.count() == len(devices)
+    assert sum(1 for device in devices if device[0].startswith("XMDUMMY_")) == 2 * rows
 
 
 def test_matched_groups_recorded(written):

@@ -6,13 +6,13 @@ MACRO mirror_pfet_01v8_lvt_w2_l2_r1x2_bab
   CLASS BLOCK ;
   FOREIGN mirror_pfet_01v8_lvt_w2_l2_r1x2_bab 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 21.460 BY 5.250 ;
+  SIZE 20.360 BY 5.705 ;
   PIN D0
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.745 3.770 17.715 4.030 ;
+        RECT 3.195 4.225 17.165 4.485 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO mirror_pfet_01v8_lvt_w2_l2_r1x2_bab
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.025 4.170 15.435 4.430 ;
+        RECT 5.475 4.625 14.885 4.885 ;
     END
   END D1
   PIN S
@@ -28,7 +28,7 @@ MACRO mirror_pfet_01v8_lvt_w2_l2_r1x2_bab
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.745 0.820 17.715 1.080 ;
+        RECT 0.915 1.275 19.445 1.535 ;
     END
   END S
   PIN B
@@ -36,37 +36,35 @@ MACRO mirror_pfet_01v8_lvt_w2_l2_r1x2_bab
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.180 21.280 0.520 ;
-        RECT 0.180 0.520 0.520 4.730 ;
-        RECT 0.180 4.730 21.280 5.070 ;
-        RECT 20.940 0.520 21.280 4.730 ;
+        RECT 0.180 0.180 20.180 0.520 ;
+        RECT 0.180 0.520 0.520 5.185 ;
+        RECT 0.180 5.185 20.180 5.525 ;
+        RECT 19.840 0.520 20.180 5.185 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 0.180 0.180 21.280 0.520 ;
-      RECT 0.180 0.520 0.520 3.805 ;
-      RECT 0.180 3.805 3.425 3.995 ;
-      RECT 0.180 3.995 0.520 4.730 ;
-      RECT 0.180 4.730 21.280 5.070 ;
-      RECT 0.975 1.410 1.145 3.805 ;
-      RECT 3.255 1.410 3.425 3.805 ;
-      RECT 3.725 3.805 4.055 3.995 ;
-      RECT 3.805 0.865 3.975 3.440 ;
-      RECT 6.085 1.410 6.255 4.385 ;
-      RECT 8.285 3.805 8.615 3.995 ;
-      RECT 8.365 0.865 8.535 3.440 ;
-      RECT 10.645 1.410 10.815 3.985 ;
-      RECT 12.845 3.805 13.175 3.995 ;
-      RECT 12.925 0.865 13.095 3.440 ;
-      RECT 15.205 1.410 15.375 4.385 ;
-      RECT 17.405 3.805 17.735 3.995 ;
-      RECT 17.485 0.865 17.655 3.440 ;
-      RECT 18.035 1.410 18.205 3.805 ;
-      RECT 18.035 3.805 21.280 3.995 ;
-      RECT 20.315 1.410 20.485 3.805 ;
-      RECT 20.940 0.520 21.280 3.805 ;
-      RECT 20.940 3.995 21.280 4.730 ;
+      RECT 0.180 0.180 20.180 0.520 ;
+      RECT 0.180 0.520 0.520 0.910 ;
+      RECT 0.180 0.910 2.365 1.100 ;
+      RECT 0.180 1.100 0.520 5.185 ;
+      RECT 0.180 5.185 20.180 5.525 ;
+      RECT 0.975 1.320 1.145 3.895 ;
+      RECT 3.175 4.260 3.505 4.450 ;
+      RECT 3.255 1.320 3.425 3.895 ;
+      RECT 5.535 1.865 5.705 4.840 ;
+      RECT 7.735 4.260 8.065 4.450 ;
+      RECT 7.815 1.320 7.985 3.895 ;
+      RECT 10.095 1.865 10.265 4.440 ;
+      RECT 12.295 4.260 12.625 4.450 ;
+      RECT 12.375 1.320 12.545 3.895 ;
+      RECT 14.655 1.865 14.825 4.840 ;
+      RECT 16.855 4.260 17.185 4.450 ;
+      RECT 16.935 1.320 17.105 3.895 ;
+      RECT 17.995 0.910 20.180 1.100 ;
+      RECT 19.215 1.320 19.385 3.895 ;
+      RECT 19.840 0.520 20.180 0.910 ;
+      RECT 19.840 1.100 20.180 5.185 ;
   END
 END mirror_pfet_01v8_lvt_w2_l2_r1x2_bab
 END LIBRARY

@@ -6,6 +6,6 @@ XM2 D0 D0 S B sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 XM3 D0 D0 S B sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 XM4 D1 D0 S B sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 XM5 D1 D0 S B sky130_fd_pr__pfet_01v8_lvt w=2 l=2
-XD0 B B B B sky130_fd_pr__pfet_01v8_lvt w=2 l=2
-XD1 B B B B sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+XD0 S B S B sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+XD1 S B S B sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 .ends mirror_pfet_01v8_lvt_w2_l2_r1x2_bab

@@ -6,13 +6,13 @@ MACRO pair_nfet_01v8_w2_l1_f4_abba
   CLASS BLOCK ;
   FOREIGN pair_nfet_01v8_w2_l1_f4_abba 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 15.910 BY 5.940 ;
+  SIZE 14.810 BY 6.395 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.970 4.515 11.940 4.775 ;
+        RECT 3.420 4.970 11.390 5.230 ;
     END
   END DA
   PIN DB
@@ -20,7 +20,7 @@ MACRO pair_nfet_01v8_w2_l1_f4_abba
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.530 4.915 9.380 5.175 ;
+        RECT 5.980 5.370 8.830 5.630 ;
     END
   END DB
   PIN GA
@@ -28,7 +28,7 @@ MACRO pair_nfet_01v8_w2_l1_f4_abba
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.690 4.115 13.220 4.375 ;
+        RECT 2.140 4.570 12.670 4.830 ;
     END
   END GA
   PIN GB
@@ -36,7 +36,7 @@ MACRO pair_nfet_01v8_w2_l1_f4_abba
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.970 1.165 11.940 1.425 ;
+        RECT 3.420 1.620 11.390 1.880 ;
     END
   END GB
   PIN S
@@ -44,7 +44,7 @@ MACRO pair_nfet_01v8_w2_l1_f4_abba
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.690 0.765 13.220 1.025 ;
+        RECT 0.860 1.220 13.950 1.480 ;
     END
   END S
   PIN B
@@ -52,44 +52,42 @@ MACRO pair_nfet_01v8_w2_l1_f4_abba
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 15.785 0.465 ;
-        RECT 0.125 0.465 0.465 5.475 ;
-        RECT 0.125 5.475 15.785 5.815 ;
-        RECT 15.445 0.465 15.785 5.475 ;
+        RECT 0.125 0.125 14.685 0.465 ;
+        RECT 0.125 0.465 0.465 5.930 ;
+        RECT 0.125 5.930 14.685 6.270 ;
+        RECT 14.345 0.465 14.685 5.930 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 15.785 0.465 ;
-      RECT 0.125 0.465 0.465 4.150 ;
-      RECT 0.125 4.150 2.370 4.340 ;
-      RECT 0.125 4.340 0.465 5.475 ;
-      RECT 0.125 5.475 15.785 5.815 ;
-      RECT 0.920 1.755 1.090 4.150 ;
-      RECT 2.200 1.755 2.370 4.150 ;
-      RECT 2.670 4.150 3.000 4.340 ;
-      RECT 2.750 0.810 2.920 3.785 ;
-      RECT 3.950 1.200 4.280 1.390 ;
-      RECT 4.030 1.755 4.200 4.730 ;
-      RECT 5.230 4.150 5.560 4.340 ;
-      RECT 5.310 0.810 5.480 3.785 ;
-      RECT 6.510 1.200 6.840 1.390 ;
-      RECT 6.590 1.755 6.760 5.130 ;
-      RECT 7.790 4.150 8.120 4.340 ;
-      RECT 7.870 0.810 8.040 3.785 ;
-      RECT 9.070 1.200 9.400 1.390 ;
-      RECT 9.150 1.755 9.320 5.130 ;
-      RECT 10.350 4.150 10.680 4.340 ;
-      RECT 10.430 0.810 10.600 3.785 ;
-      RECT 11.630 1.200 11.960 1.390 ;
-      RECT 11.710 1.755 11.880 4.730 ;
-      RECT 12.910 4.150 13.240 4.340 ;
-      RECT 12.990 0.810 13.160 3.785 ;
-      RECT 13.540 1.755 13.710 4.150 ;
-      RECT 13.540 4.150 15.785 4.340 ;
-      RECT 14.820 1.755 14.990 4.150 ;
-      RECT 15.445 0.465 15.785 4.150 ;
-      RECT 15.445 4.340 15.785 5.475 ;
+      RECT 0.125 0.125 14.685 0.465 ;
+      RECT 0.125 0.465 0.465 0.855 ;
+      RECT 0.125 0.855 1.810 1.045 ;
+      RECT 0.125 1.045 0.465 5.930 ;
+      RECT 0.125 5.930 14.685 6.270 ;
+      RECT 0.920 1.265 1.090 4.240 ;
+      RECT 2.120 4.605 2.450 4.795 ;
+      RECT 2.200 1.265 2.370 4.240 ;
+      RECT 3.400 1.655 3.730 1.845 ;
+      RECT 3.480 2.210 3.650 5.185 ;
+      RECT 4.680 4.605 5.010 4.795 ;
+      RECT 4.760 1.265 4.930 4.240 ;
+      RECT 5.960 1.655 6.290 1.845 ;
+      RECT 6.040 2.210 6.210 5.585 ;
+      RECT 7.240 4.605 7.570 4.795 ;
+      RECT 7.320 1.265 7.490 4.240 ;
+      RECT 8.520 1.655 8.850 1.845 ;
+      RECT 8.600 2.210 8.770 5.585 ;
+      RECT 9.800 4.605 10.130 4.795 ;
+      RECT 9.880 1.265 10.050 4.240 ;
+      RECT 11.080 1.655 11.410 1.845 ;
+      RECT 11.160 2.210 11.330 5.185 ;
+      RECT 12.360 4.605 12.690 4.795 ;
+      RECT 12.440 1.265 12.610 4.240 ;
+      RECT 13.000 0.855 14.685 1.045 ;
+      RECT 13.720 1.265 13.890 4.240 ;
+      RECT 14.345 0.465 14.685 0.855 ;
+      RECT 14.345 1.045 14.685 5.930 ;
   END
 END pair_nfet_01v8_w2_l1_f4_abba
 END LIBRARY

@@ -8,6 +8,6 @@ XM4 DB GB S B sky130_fd_pr__nfet_01v8 w=2 l=1
 XM5 DB GB S B sky130_fd_pr__nfet_01v8 w=2 l=1
 XM6 DA GA S B sky130_fd_pr__nfet_01v8 w=2 l=1
 XM7 DA GA S B sky130_fd_pr__nfet_01v8 w=2 l=1
-XD0 B B B B sky130_fd_pr__nfet_01v8 w=2 l=1
-XD1 B B B B sky130_fd_pr__nfet_01v8 w=2 l=1
+XD0 S B S B sky130_fd_pr__nfet_01v8 w=2 l=1
+XD1 S B S B sky130_fd_pr__nfet_01v8 w=2 l=1
 .ends pair_nfet_01v8_w2_l1_f4_abba

@@ -103,7 +103,7 @@ def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=(), 
     """
     dx0, dy0, dx1, dy1 = drawing.bbox(("diff",))
     drawing.mark("group", name, (dx0, dy0, dx1, dy1), (tap, contact_pitch))
-    wx0, wy0, wx1, wy1 = drawing.bbox(("poly", "li1", "met1", "licon", "mcon", "npc"))
+    wx0, wy0, wx1, wy1 = drawing.bbox(("poly", "li1", "met1", "licon", "mcon", "npc", "via", "met2"))
     x0 = min(dx0 - R.ring_clearance, wx0 - R.ring_wire_clearance)
     y0 = min(dy0 - R.ring_clearance, wy0 - R.ring_wire_clearance)
     x1 = max(dx1 + R.ring_clearance, wx1 + R.ring_wire_clearance)

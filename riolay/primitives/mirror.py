@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
 from riolay.primitives.base import Primitive, check_count, check_range, size_text
-from riolay.primitives.mos import (check_pattern, common_centroid, dummy_lines, finger_lines, finish,
-                                   unit_gates, unit_pairs, unit_strips)
+from riolay.primitives.mos import (check_flags, check_pattern, common_centroid, dummy_lines, finger_lines,
+                                   finish, unit_gates, unit_pairs, unit_strips)
 from riolay.primitives.row import RowPlan, draw_row
 from riolay.tech import LIBRARY, device, nm
 
@@ -41,8 +41,7 @@ class Mirror(Primitive):
         if 2 * sum(self.ratios) > LIBRARY["fingers"][1]:
             raise ValueError(f"ratios {self.ratios} need {2 * sum(self.ratios)} fingers, "
                              f"more than the library range 1 to {LIBRARY['fingers'][1]}")
-        if not isinstance(self.dummies, bool) or not isinstance(self.ring, bool):
-            raise ValueError("dummies and ring must be True or False")
+        check_flags(self)
 
     @property
     def letters(self):
@@ -88,4 +87,4 @@ class Mirror(Primitive):
     def subckt_body(self):
         gates = {letter: "D0" for letter in self.letters}
         return (finger_lines(self.spec.model, self.w, self.l, unit_pairs(self.units, self.drains, gates))
-                + dummy_lines(self.spec.model, self.w, self.l, self.dummies))
+                + dummy_lines(self.spec.model, self.w, self.l, self.plan()))

@@ -39,10 +39,21 @@ def finger_lines(model, w, l, pairs, start=0, prefix="XM"):
     return lines
 
 
-def dummy_lines(model, w, l, dummies):
-    if not dummies:
+def dummy_lines(model, w, l, plan):
+    """The end dummies of a row, each between its end strip and the source."""
+    if not plan.dummies:
         return []
-    return [f"XD{index} B B B B {model} w={w:g} l={l:g}" for index in (0, 1)]
+    gate = plan.dummy_net
+    return [f"XD{index} {inner} {gate} {plan.source} B {model} w={w:g} l={l:g}"
+            for index, inner in enumerate((plan.strips[0], plan.strips[-1]))]
+
+
+def check_flags(primitive):
+    for flag in ("dummies", "ring"):
+        if not isinstance(getattr(primitive, flag), bool):
+            raise ValueError(f"{flag} must be True or False, not {getattr(primitive, flag)!r}")
+    if primitive.dummies and not primitive.ring:
+        raise ValueError("dummies need the ring, which ties their gates to the body")
 
 
 @dataclass(frozen=True)
@@ -66,9 +77,7 @@ class Mos(Primitive):
         check_range("w", self.w, spec.w)
         check_range("l", self.l, spec.l)
         check_count("fingers", self.fingers, LIBRARY["fingers"])
-        for flag in ("dummies", "ring"):
-            if not isinstance(getattr(self, flag), bool):
-                raise ValueError(f"{flag} must be True or False, not {getattr(self, flag)!r}")
+        check_flags(self)
 
     @property
     def spec(self):
@@ -98,7 +107,7 @@ class Mos(Primitive):
     def subckt_body(self):
         pairs = [("D", "G", "S", "B")] * self.fingers
         return (finger_lines(self.spec.model, self.w, self.l, pairs)
-                + dummy_lines(self.spec.model, self.w, self.l, self.dummies))
+                + dummy_lines(self.spec.model, self.w, self.l, self.plan()))
 
 
 def check_pattern(pattern, letters, counts):
@@ -170,9 +179,7 @@ class MosPair(Primitive):
         if self.fingers % 2:
             raise ValueError(f"fingers = {self.fingers} must be even: each unit is two fingers")
         check_pattern(self.units, "AB", (self.fingers // 2,) * 2)
-        for flag in ("dummies", "ring"):
-            if not isinstance(getattr(self, flag), bool):
-                raise ValueError(f"{flag} must be True or False, not {getattr(self, flag)!r}")
+        check_flags(self)
 
     @property
     def units(self):
@@ -210,4 +217,4 @@ class MosPair(Primitive):
     def subckt_body(self):
         return (finger_lines(self.spec.model, self.w, self.l,
                              unit_pairs(self.units, self.drains, self.gates))
-                + dummy_lines(self.spec.model, self.w, self.l, self.dummies))
+                + dummy_lines(self.spec.model, self.w, self.l, self.plan()))

@@ -25,6 +25,9 @@ class RowPlan:
     gates the gate net of each finger between them. A strip net leaves the row
     on the side that sides gives it, and every net of a side has a bus level
     there; level 0 is the level of that side's gate strap.
+
+    With dummies, the diffusion runs on for one more finger at each end. The
+    dummy's gate is on dummy_net and its outer strip on source.
     """
 
     w: int
@@ -35,6 +38,7 @@ class RowPlan:
     levels: dict
     dummies: bool
     dummy_net: str = "B"
+    source: str = "S"
 
     @property
     def pitch(self):
@@ -90,14 +94,19 @@ def draw_row(plan, name="row"):
     """Diffusion, poly, contacts, li1 and met1 buses of a row, with end dummies.
 
     A row with dummies is marked as a matched row under name, for the guard
-    check.
+    check. Returns the drawing and the li1 pads of the dummy gates, which the
+    ring ties to the body.
     """
     d = Drawing()
     w, l = plan.w, plan.l
     licons = licon_rows(w)
     half = R.licon_size // 2
 
-    d.rect("diff", 0, 0, plan.width, w)
+    # the diffusion runs on under the end dummies
+    strips = list(enumerate(plan.strips))
+    if plan.dummies:
+        strips = [(-1, plan.source)] + strips + [(len(plan.strips), plan.source)]
+    d.rect("diff", plan.strip_x(strips[0][0]), 0, plan.strip_x(strips[-1][0]) + STRIP, w)
 
     # gate fingers and straps
     strap_sides = {}
@@ -132,7 +141,7 @@ def draw_row(plan, name="row"):
                contacts[-1] + half + R.npc_enclosure, cy + half + R.npc_enclosure)
 
     # source and drain strips up or down to their buses
-    for j, net in enumerate(plan.strips):
+    for j, net in strips:
         cx = draw_strip(d, plan.strip_x(j), w, net, licons)
         side = plan.sides[net]
         cy = level_center(w, side, plan.levels[net])
@@ -144,7 +153,7 @@ def draw_row(plan, name="row"):
 
     # one met1 bus a net, over its own strips and gate contacts only, which
     # keeps the coupling between the drains of a long row small
-    for j, net in enumerate(plan.strips):
+    for j, net in strips:
         reach.setdefault(net, []).append(plan.strip_center(j))
     for net, level in plan.levels.items():
         cy = level_center(w, plan.sides[net], level)
@@ -154,43 +163,40 @@ def draw_row(plan, name="row"):
             x0, x1 = x0 - snap_up(short // 2), x1 + snap_up(short // 2)
         d.rect("met1", x0, cy - BUS_HEIGHT // 2, x1, cy + BUS_HEIGHT // 2, net)
 
-    bars = []
+    pads = []
     if plan.dummies:
         d.mark("row", name, (0, 0, plan.width, w), (l,))
-        dummy_width = 2 * STRIP + l
-        bars.append(draw_dummy(d, plan, -R.diff_space - dummy_width, licons, outward=-1))
-        bars.append(draw_dummy(d, plan, plan.width + R.diff_space, licons, outward=1))
-    return d, bars
+        pads.append(draw_dummy(d, plan, -1, plan.strips[0], outward=-1))
+        pads.append(draw_dummy(d, plan, len(plan.gates), plan.strips[-1], outward=1))
+    return d, pads
 
 
-def draw_dummy(d, plan, x, licons, outward):
-    """A one-finger dummy on its own diffusion, every terminal on the dummy net.
+def draw_dummy(d, plan, index, inner, outward):
+    """The gate of an end dummy at finger place index, contacted past the buses.
 
-    Returns the li1 bar that ties it, as (outward, x0, x1, cy). The bar runs
-    at the level of the top strap, and the ring extends it to its own li1.
+    The gate runs out on the side of the inner strip's net, one level beyond
+    that side's last bus, where no strap of the row reaches. Its contact head
+    keeps to the outer side of the finger, clear of the row's poly. Returns
+    the head's li1 pad as (outward, x0, x1, cy); the ring runs it on to the
+    body.
     """
     w, l = plan.w, plan.l
     half = R.licon_size // 2
-    net = plan.dummy_net
-    width = 2 * STRIP + l
-    d.rect("diff", x, 0, x + width, w)
-    cy = level_center(w, "top", 0)
-    gate_x = x + STRIP
-    d.rect("poly", gate_x, -R.poly_endcap, gate_x + l, cy + STRAP_HEIGHT // 2)
-    gate_cx = snap_down(gate_x + l // 2)
+    side = plan.sides[inner]
+    deepest = max(level for net, level in plan.levels.items() if plan.sides[net] == side)
+    cy = level_center(w, side, deepest + 1)
+    x = plan.finger_x(index)
+    if side == "top":
+        d.rect("poly", x, -R.poly_endcap, x + l, cy + STRAP_HEIGHT // 2)
+    else:
+        d.rect("poly", x, cy - STRAP_HEIGHT // 2, x + l, w + R.poly_endcap)
     head = max(l, 2 * PAD_HALF_X)
-    head_x0 = min(snap_down(gate_cx - head // 2), gate_x)
-    head_x1 = max(head_x0 + head, gate_x + l)
-    d.rect("poly", head_x0, cy - STRAP_HEIGHT // 2, head_x1, cy + STRAP_HEIGHT // 2)
-    d.square("licon", gate_cx, cy, R.licon_size)
-    d.rect("npc", gate_cx - half - R.npc_enclosure, cy - half - R.npc_enclosure,
-           gate_cx + half + R.npc_enclosure, cy + half + R.npc_enclosure)
-    centers = []
-    for strip_x in (x, x + STRIP + l):
-        cx = draw_strip(d, strip_x, w, net, licons)
-        d.rect("li1", cx - half, licons[0], cx + half, cy + PAD_HALF_Y, net)
-        centers.append(cx)
-    bar_x0 = min(centers[0] - half, gate_cx - PAD_HALF_X)
-    bar_x1 = max(centers[1] + half, gate_cx + PAD_HALF_X)
-    d.rect("li1", bar_x0, cy - PAD_HALF_Y, bar_x1, cy + PAD_HALF_Y, net)
-    return outward, bar_x0, bar_x1, cy
+    head_x0 = x + l - head if outward < 0 else x
+    d.rect("poly", head_x0, cy - STRAP_HEIGHT // 2, head_x0 + head, cy + STRAP_HEIGHT // 2)
+    cx = snap_down(head_x0 + head // 2)
+    d.square("licon", cx, cy, R.licon_size)
+    d.rect("npc", cx - half - R.npc_enclosure, cy - half - R.npc_enclosure,
+           cx + half + R.npc_enclosure, cy + half + R.npc_enclosure)
+    net = plan.dummy_net
+    d.rect("li1", cx - PAD_HALF_X, cy - PAD_HALF_Y, cx + PAD_HALF_X, cy + PAD_HALF_Y, net)
+    return outward, cx - PAD_HALF_X, cx + PAD_HALF_X, cy
