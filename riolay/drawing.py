@@ -31,7 +31,7 @@ class Label:
 
 @dataclass(frozen=True)
 class Mark:
-    """A named box that the layout checks read: a matched row or a ringed group."""
+    """A named box that the layout checks read: a matched row, an array of rows or a ringed group."""
 
     kind: str
     name: str
@@ -92,13 +92,15 @@ class Drawing:
             return (group.x0 <= row.x0 and row.x1 <= group.x1
                     and group.y0 <= row.y0 and row.y1 <= group.y1)
 
+        def entries(kind, group):
+            return [{"name": mark.name, "active": um(mark), "l": round(mark.data[0] * DBU_UM, 3)}
+                    for mark in self.marks if mark.kind == kind and inside(mark, group)]
+
         records = []
         for group in (m for m in self.marks if m.kind == "group"):
             tap, pitch = group.data
-            rows = [{"name": row.name, "active": um(row), "l": round(row.data[0] * DBU_UM, 3)}
-                    for row in self.marks if row.kind == "row" and inside(row, group)]
-            records.append({"name": group.name, "tap": tap, "contact_pitch": pitch,
-                            "box": um(group), "rows": rows})
+            records.append({"name": group.name, "tap": tap, "contact_pitch": pitch, "box": um(group),
+                            "rows": entries("row", group), "arrays": entries("array", group)})
         return records
 
     def bbox(self, layers=None):
