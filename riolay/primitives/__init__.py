@@ -1,5 +1,6 @@
+from riolay.primitives.centroid import CommonCentroid
 from riolay.primitives.guard_ring import GuardRing
 from riolay.primitives.mirror import Mirror
 from riolay.primitives.mos import Mos, MosPair
 
-__all__ = ["GuardRing", "Mirror", "Mos", "MosPair"]
+__all__ = ["CommonCentroid", "GuardRing", "Mirror", "Mos", "MosPair"]
