@@ -1,4 +1,4 @@
-from riolay.primitives import Mirror, Mos, MosPair
+from riolay.primitives import CommonCentroid, Mirror, Mos, MosPair
 
 PRIMITIVES = (
     Mos("nfet_01v8", w=1.0, l=0.5, fingers=2),
@@ -7,4 +7,6 @@ PRIMITIVES = (
     Mos("pfet_01v8_lvt", w=1.0, l=0.5, fingers=2),
     MosPair("nfet_01v8", w=2.0, l=1.0, fingers=4),
     Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2)),
+    CommonCentroid("nfet_01v8", w=1.0, l=1.0, units=(4, 4), pattern="ABBA/BAAB"),
+    CommonCentroid("pfet_01v8_lvt", w=2.0, l=2.0, units=(2, 2, 4, 8), rows=4, shared_gate=True),
 )

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from riolay.primitives import GuardRing, Mirror, Mos, MosPair
+from riolay.primitives import CommonCentroid, GuardRing, Mirror, Mos, MosPair
 from riolay.primitives.mos import common_centroid
 
 STEP = 0.005
@@ -11,9 +11,10 @@ BASES = {
     Mos: dict(kind="nfet_01v8", w=1.0, l=0.5, fingers=2),
     MosPair: dict(kind="nfet_01v8", w=1.0, l=0.5, fingers=4),
     Mirror: dict(kind="pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1, 2)),
+    CommonCentroid: dict(kind="nfet_01v8", w=1.0, l=1.0, units=(4, 4)),
     GuardRing: dict(tap="p", inner_width=2.0, inner_height=2.0, width=0.34, contact_pitch=0.36),
 }
-TRANSISTORS = (Mos, MosPair, Mirror)
+TRANSISTORS = (Mos, MosPair, Mirror, CommonCentroid)
 
 KIT_RANGES = {
     "nfet_01v8": {"w": (0.42, 1000.0), "l": (0.15, 20.0)},
@@ -251,3 +252,116 @@ def test_large_default_pair_order_does_not_cluster():
     units = MosPair("nfet_01v8", w=1.0, l=0.15, fingers=32).units
     assert "AA" not in units[:16] and "BB" not in units[:16]
     assert units == units[::-1]
+
+
+# common-centroid arrays
+
+def centroid(**change):
+    return make(CommonCentroid, **change)
+
+
+@pytest.mark.parametrize("units", [[4, 4], "44", 4, None])
+def test_centroid_units_not_a_tuple_refused(units):
+    with pytest.raises(ValueError, match=naming("units")):
+        centroid(units=units)
+
+
+@pytest.mark.parametrize("units", [(4,), (2, 2, 2, 2, 2)])
+def test_centroid_device_count_past_range_refused(units):
+    with pytest.raises(ValueError, match=naming("units")):
+        centroid(units=units, shared_gate=True)
+
+
+@pytest.mark.parametrize("units, parameter", [((0, 2), "units[0]"), ((33, 1), "units[0]"),
+                                              ((2, 0), "units[1]"), ((2, 2, 2, 33), "units[3]"),
+                                              ((True, 2), "units[0]"), ((2, 2.0), "units[1]")])
+def test_centroid_units_past_range_refused(units, parameter):
+    with pytest.raises(ValueError, match=naming(parameter)):
+        centroid(units=units, shared_gate=True)
+
+
+@pytest.mark.parametrize("rows", [-1, 9, True, 2.0])
+def test_centroid_rows_past_range_refused(rows):
+    with pytest.raises(ValueError, match=naming("rows")):
+        centroid(rows=rows)
+
+
+@pytest.mark.parametrize("units, rows", [((1, 1), 1), ((8, 8), 8), ((32, 32), 2), ((2, 2, 2, 2), 4)])
+def test_centroid_counts_at_bound_accepted(units, rows):
+    shared = len(units) > 2
+    if units == (1, 1):
+        assert centroid(units=units, pattern="AB").row_patterns == ("AB",)
+    else:
+        assert len(centroid(units=units, rows=rows, shared_gate=shared).row_patterns) == rows
+
+
+def test_centroid_row_longer_than_library_refused():
+    with pytest.raises(ValueError, match=naming("rows")):
+        centroid(units=(32, 32), rows=1)
+
+
+@pytest.mark.parametrize("pattern", ["ABB/BAAB", "ABBA/BAA", "ABBA/BAAB/AB"])
+def test_centroid_rows_of_unequal_length_refused(pattern):
+    with pytest.raises(ValueError, match=naming("pattern")):
+        centroid(units=(4, 4) if pattern.count("A") == 4 else (3, 4), pattern=pattern)
+
+
+@pytest.mark.parametrize("pattern", ["ABBA/BAAA", "AAAA/BBBA", "ABBA", "ABBA/BAAB/ABBA"])
+def test_centroid_wrong_letter_count_refused(pattern):
+    with pytest.raises(ValueError, match=naming("pattern")):
+        centroid(pattern=pattern)
+
+
+@pytest.mark.parametrize("pattern", ["ABBC/BAAB", "abba/baab", "ABBA//BAAB", "ABBA-BAAB", "ABBA/BAAB/"])
+def test_centroid_unknown_letter_refused(pattern):
+    with pytest.raises(ValueError, match=naming("pattern")):
+        centroid(pattern=pattern)
+
+
+def test_centroid_rows_against_pattern_refused():
+    with pytest.raises(ValueError, match=naming("rows")):
+        centroid(pattern="ABBA/BAAB", rows=4)
+
+
+@pytest.mark.parametrize("units, rows", [((4, 4), 3), ((2, 2, 4, 8), 5)])
+def test_centroid_default_rows_of_unequal_length_refused(units, rows):
+    with pytest.raises(ValueError, match=naming("rows")):
+        centroid(units=units, rows=rows, shared_gate=True)
+
+
+def test_centroid_two_odd_counts_need_a_pattern():
+    with pytest.raises(ValueError, match=naming("units")):
+        centroid(units=(3, 3), rows=1)
+    assert centroid(units=(3, 3), pattern="ABA/BAB").row_patterns == ("ABA", "BAB")
+
+
+def test_centroid_separate_gates_of_three_devices_refused():
+    with pytest.raises(ValueError, match=naming("shared_gate")):
+        centroid(units=(2, 2, 4))
+
+
+@pytest.mark.parametrize("field, value", [("shared_gate", 1), ("dummies", 0), ("ring", "yes")])
+def test_centroid_number_for_bool_refused(field, value):
+    with pytest.raises(ValueError, match=naming(field)):
+        centroid(**{field: value})
+
+
+def test_dummies_without_ring_refused():
+    for cls in TRANSISTORS:
+        with pytest.raises(ValueError, match=naming("ring")):
+            make(cls, dummies=True, ring=False)
+
+
+@pytest.mark.parametrize("units, rows", [((4, 4), 2), ((2, 2, 4, 8), 4), ((3, 2, 4), 3), ((2, 6), 1),
+                                         ((1, 2, 2, 4), 3)])
+def test_centroid_default_pattern_is_symmetric_about_the_centre(units, rows):
+    array = centroid(units=units, rows=rows, shared_gate=len(units) > 2)
+    order = "".join(array.row_patterns)
+
+    assert order == order[::-1]
+    assert [order.count(letter) for letter in array.letters] == list(units)
+
+
+def test_centroid_ports():
+    assert centroid().ports == ("DA", "DB", "GA", "GB", "S", "B")
+    assert centroid(units=(2, 2, 4, 8), rows=4, shared_gate=True).ports == ("DA", "DB", "DC", "DD", "G", "S", "B")

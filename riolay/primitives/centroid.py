@@ -60,13 +60,10 @@ class CommonCentroid(Primitive):
             check_rows(self.pattern, self.letters, self.units, self.rows)
         else:
             self.check_default()
-        if not self.shared_gate:
-            for row in self.row_patterns:
-                if len(set(row)) > 2:
-                    raise ValueError(f"pattern row {row!r} holds more than two gates")
-        fingers = 2 * len(self.row_patterns[0])
+        rows = self.row_patterns
+        fingers = 2 * len(rows[0])
         if fingers > LIBRARY["fingers"][1]:
-            raise ValueError(f"pattern rows of {fingers} fingers are longer than the library's "
+            raise ValueError(f"rows = {len(rows)} gives rows of {fingers} fingers, more than the library's "
                              f"{LIBRARY['fingers'][1]}")
 
     def check_default(self):

@@ -53,7 +53,7 @@ def check_flags(primitive):
         if not isinstance(getattr(primitive, flag), bool):
             raise ValueError(f"{flag} must be True or False, not {getattr(primitive, flag)!r}")
     if primitive.dummies and not primitive.ring:
-        raise ValueError("dummies need the ring, which ties their gates to the body")
+        raise ValueError("ring = False is refused with dummies, whose gates the ring ties to the body")
 
 
 @dataclass(frozen=True)
