@@ -95,7 +95,7 @@ work is also a row of ``signoff/pending``.
        mismatch and by the 50 fF row.
      - ``trip_mc`` row and the window in the design note. The input window
        holds, but the mirror's mismatch leaves every sample over 0.25 LSB
-       (worst 0.965 LSB on the extracted blocks).
+       (worst 1.197 LSB on the extracted blocks).
      - open, in ``signoff/pending``
    * - R10
      - Widening the references for sf settling raises the blocks to 0.95 mW at

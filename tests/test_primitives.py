@@ -91,7 +91,21 @@ def test_fingers_past_range_refused(cls, fingers):
 
 @pytest.mark.parametrize("cls, fingers", [(Mos, 1), (Mos, 64), (MosPair, 2), (MosPair, 32)], ids=str)
 def test_fingers_at_bound_accepted(cls, fingers):
-    assert make(cls, fingers=fingers).fingers == fingers
+    pattern = {"pattern": "AB"} if cls is MosPair and fingers == 2 else {}
+    assert make(cls, fingers=fingers, **pattern).fingers == fingers
+
+
+@pytest.mark.parametrize("fingers", [2, 6, 10])
+def test_pair_default_of_odd_units_refused(fingers):
+    with pytest.raises(ValueError, match=naming("fingers")):
+        make(MosPair, fingers=fingers)
+    assert make(MosPair, fingers=fingers, pattern="AB" * (fingers // 4) + "AB" + "BA" * (fingers // 4)).units
+
+
+@pytest.mark.parametrize("ratios", [(1, 3), (3, 1), (1, 1, 2), (1, 1)])
+def test_mirror_default_of_two_odd_counts_refused(ratios):
+    with pytest.raises(ValueError, match=naming("ratios")):
+        make(Mirror, ratios=ratios)
 
 
 @pytest.mark.parametrize("fingers", [1, 3, 63])
@@ -144,7 +158,7 @@ def test_mirror_output_count_past_range_refused(ratios):
         make(Mirror, ratios=ratios)
 
 
-@pytest.mark.parametrize("ratios", [(1, 1), (1,) * 9])
+@pytest.mark.parametrize("ratios", [(2, 1), (1,) + (2,) * 8])
 def test_mirror_output_count_at_bound_accepted(ratios):
     assert make(Mirror, ratios=ratios).ports[-2:] == ("S", "B")
 
@@ -156,7 +170,7 @@ def test_mirror_units_past_range_refused(ratios, parameter):
         make(Mirror, ratios=ratios)
 
 
-@pytest.mark.parametrize("ratios", [(1, 1), (16, 1), (1, 16)])
+@pytest.mark.parametrize("ratios", [(1, 2), (16, 1), (1, 16)])
 def test_mirror_units_at_bound_accepted(ratios):
     assert make(Mirror, ratios=ratios).ratios == ratios
 

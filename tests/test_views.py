@@ -4,7 +4,7 @@ import pytest
 from layout import labels, read_gds, region
 
 from riolay.catalogue import PRIMITIVES
-from riolay.primitives import GuardRing, Mirror, Mos, MosPair
+from riolay.primitives import CommonCentroid, GuardRing, Mirror, Mos, MosPair
 from riolay.tech import nm
 
 EXTRAS = (
@@ -12,8 +12,11 @@ EXTRAS = (
     Mos("pfet_01v8", w=0.5, l=0.15, fingers=1),
     Mos("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, dummies=True),
     Mos("nfet_01v8", w=0.425, l=0.155, fingers=3, dummies=True),
-    Mirror("nfet_01v8", w=1.0, l=0.5, ratios=(2, 1, 1, 1)),
-    MosPair("pfet_01v8", w=1.5, l=0.35, fingers=2),
+    Mirror("nfet_01v8", w=1.0, l=0.5, ratios=(2, 1, 1, 1), pattern="ABCDA"),
+    MosPair("pfet_01v8", w=1.5, l=0.35, fingers=2, pattern="AB"),
+    CommonCentroid("nfet_01v8_lvt", w=0.42, l=0.15, units=(2, 2), rows=1),
+    CommonCentroid("pfet_01v8", w=0.5, l=0.15, units=(3, 2, 4), rows=3, shared_gate=True),
+    CommonCentroid("nfet_01v8", w=1.0, l=0.5, units=(2, 2), pattern="AB/BA", dummies=False),
 )
 CELLS = PRIMITIVES + EXTRAS
 VIEWS = ("gds", "spice", "lef")
@@ -24,7 +27,19 @@ def finger_count(cell):
         return cell.fingers
     if isinstance(cell, MosPair):
         return 2 * cell.fingers
+    if isinstance(cell, CommonCentroid):
+        return 2 * sum(cell.units)
     return 2 * sum(cell.ratios)
+
+
+def dummy_count(cell):
+    """End dummies, two a row, and an array's dummy rows above and below."""
+    if not cell.dummies:
+        return 0
+    if isinstance(cell, CommonCentroid):
+        rows = cell.row_patterns
+        return 2 * len(rows) + 2 * (2 * len(rows[0]) + 2)
+    return 2
 
 
 def off_grid_points(layout):
@@ -80,12 +95,12 @@ def test_spice_view(written):
     text = paths["spice"].read_text()
     lines = text.splitlines()
     devices = [line for line in lines if line.startswith("X")]
-    dummies = [line for line in devices if line.startswith("XD")]
+    dummies = [line for line in devices if line.startswith(("XD", "XR"))]
 
     assert lines[0].startswith("*") and "riolay.build" in lines[0]
     assert f".subckt {cell.name} {' '.join(cell.ports)}" in lines
-    assert len(devices) == finger_count(cell) + (2 if cell.dummies else 0)
-    assert len(dummies) == (2 if cell.dummies else 0)
+    assert len(devices) == finger_count(cell) + dummy_count(cell)
+    assert len(dummies) == dummy_count(cell)
     assert not re.search(r"\bm\s*=", text, re.I)
 
 
@@ -113,7 +128,7 @@ def test_gates_match_fingers(written):
     layout = read_gds(paths["gds"])
     gates = region(layout, "poly") & region(layout, "diff")
 
-    assert gates.count() == finger_count(cell) + (2 if cell.dummies else 0)
+    assert gates.count() == finger_count(cell) + dummy_count(cell)
     for gate in gates.each():
         assert gate.is_box()
         assert (gate.bbox().width(), gate.bbox().height()) == (nm(cell.l), nm(cell.w))

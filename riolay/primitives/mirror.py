@@ -14,7 +14,8 @@ class Mirror(Primitive):
     ratios gives the two-finger units of each device. The first device is
     diode-connected, so its drain D0 is also the gate. The units are placed
     in a symmetric order unless pattern names one, with letters A, B, C, ...
-    for the devices in the order of ratios.
+    for the devices in the order of ratios. Without a pattern, at most one
+    device may have an odd count.
     """
 
     kind: str = "pfet_01v8_lvt"
@@ -37,6 +38,10 @@ class Mirror(Primitive):
             raise ValueError(f"ratios must name the diode and {low} to {high} outputs, not {self.ratios!r}")
         for index, count in enumerate(self.ratios):
             check_count(f"ratios[{index}]", count, LIBRARY["mirror_units"])
+        odd = [letter for letter, count in zip(self.letters, self.ratios) if count % 2]
+        if not self.pattern and len(odd) > 1:
+            raise ValueError(f"ratios {self.ratios} give devices {', '.join(odd)} an odd count of units, "
+                             f"and only one can take the middle: give a pattern")
         check_pattern(self.units, self.letters, self.ratios)
         if 2 * sum(self.ratios) > LIBRARY["fingers"][1]:
             raise ValueError(f"ratios {self.ratios} need {2 * sum(self.ratios)} fingers, "

@@ -139,7 +139,11 @@ def unit_pairs(pattern, drains, gates):
 
 
 def common_centroid(counts):
-    """A symmetric order of units: even shares mirrored about the middle, odd ones at it."""
+    """A symmetric order of units: even shares mirrored about the middle, an odd one at it.
+
+    With more than one odd count the order is not symmetric, and the
+    primitives ask for a pattern instead.
+    """
     letters = "ABCDEFGHIJ"[:len(counts)]
     shares = [count // 2 for count in counts]
     total = sum(shares)
@@ -178,6 +182,9 @@ class MosPair(Primitive):
         check_count("fingers", self.fingers, (2, LIBRARY["fingers"][1] // 2))
         if self.fingers % 2:
             raise ValueError(f"fingers = {self.fingers} must be even: each unit is two fingers")
+        if not self.pattern and self.fingers // 2 % 2:
+            raise ValueError(f"fingers = {self.fingers} gives each device an odd count of units, which no "
+                             f"order on one row centres: give a pattern")
         check_pattern(self.units, "AB", (self.fingers // 2,) * 2)
         check_flags(self)
 

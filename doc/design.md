@@ -55,7 +55,7 @@ The input pin sees the tracking channel's hold capacitance of 10 fF, its samplin
 | PMOS, `pfet_01v8_lvt` | 11 mV·um | 11.1 um2 | 5 um2 | empty |
 | NMOS, `nfet_01v8` | 3.4 mV·um | 1.1 um2 | 5 um2 | 1.1 to 5 um2 |
 
-The NMOS form is chosen. Its input is four units of 0.5/1.55, 3.1 um2 in all, with s = 1.9 mV. In the 40-sample run on the extracted blocks the difference between a branch's channel A and channel B trip points has a spread of 0.076 LSB to 0.089 LSB, set for the most part by the input devices.
+The NMOS form is chosen. Its input is four units of 0.5/1.55, 3.1 um2 in all, with s = 1.9 mV. In the 40-sample run on the extracted blocks the difference between a branch's channel A and channel B trip points has a spread of 0.066 LSB to 0.095 LSB, set for the most part by the input devices.
 
 ## Operating point
 
@@ -108,26 +108,26 @@ The settling bench steps each channel from a far end of full scale (8 LSB) to ea
 
 The slow node is the branch output. At the centre of code 7 the middle branch's input is 28 mV from its tap, so the current that swings the output is the reference's transconductance times 28 mV, about 3 uA of the 18 uA branch current at tt. It has to move the output from near VDD to its final level of about 0.5 V, where the two devices of the branch balance. A transient probe of this step at tt shows the mirror gate within 7 mV of its final level 3 ns after the hold edge, while the output is still 0.45 V from its own and takes 4.4 ns to enter its band. Cutting the mirror and reference units of the five lowest branches from 4, 3, 3, 2, 2 to 2, 2, 2, 1, 1 changed the settling time at fs only from 5.80 ns to 5.61 ns, because the output capacitance falls with the current.
 
-After extraction each output carries 3.7 fF to 5.5 fF of wiring (see Layout), and the middle branch settles in 6.17 ns at tt against 4.30 ns on the schematic of the same sizing (`signoff sim signoff/flash4.toml settle --corner tt --schematic`).
+After extraction each output carries 3.9 fF to 6.0 fF of wiring (see Layout), and the middle branch settles in 6.20 ns at tt against 4.30 ns on the schematic of the same sizing (`signoff sim signoff/flash4.toml settle --corner tt --schematic`).
 
 ## Layout
 
-Each block is drawn from the library's rows in two guard rings, one above the other. Every net between rows runs on a vertical met2 trunk with a via on each met1 bus of its net, and every port is labelled on its met1 bus. Block P is 39.8 um by 54.1 um and block N 33.6 um by 50.6 um.
+Each block is drawn from the library's rows in two guard rings, one above the other. Every net between rows runs on a vertical met2 trunk with a via on each met1 bus of its net, and every port is labelled on its met1 bus. Block P is 38.7 um by 61.9 um and block N 32.5 um by 57.9 um.
 
 The upper ring is an n+ ring in one n-well, around three PMOS rows: the mirror at the top, the dummy diode below it and the p-side steering switches at the bottom. The lower ring is a p+ ring around the n-side steering switches at the top, one row for each branch's reference in branch order below them, and the two input devices at the bottom. The steering switches of each side share one row of eight fingers, in which each channel's drain strip serves both its path to the mirror diode and its path to the dummy diode. The six trunks of the steering nets run in a band 2.5 um wide on the block's axis.
 
-The mirror is one row with the diode's units in the middle and each output's units together, branch 1 to the right of the diode, branch 2 to its left, and so on outwards. Each branch's reference row is centred under its output's units, so its trunk is straight and short, and an output's bus is only as long as its own units. Every matched row, the input devices, the references, the mirror and the dummy diode, has a dummy finger at each end and lies in the ring of its body's tap type, which the guard-ring and dummy check confirms on both blocks. A level is left free between each row's gate bus and the drain buses above it, which took the coupling from an output into the mirror gate from 1.25 fF to 0.99 fF in branch 1.
+The mirror is one row with the diode's units in the middle and each output's units together, branch 1 to the right of the diode, branch 2 to its left, and so on outwards. Each branch's reference row is centred under its output's units, so its trunk is straight and short, and an output's bus is only as long as its own units. Every matched row, the input devices, the references, the mirror and the dummy diode, ends in a dummy finger on its own diffusion at each end and lies in the ring of its body's tap type, which the guard-ring and dummy check confirms on both blocks. A reference row of an odd count of fingers ends on its output at the right, so that dummy lies between the output and ground, with its gate on ground. The schematics list every dummy with these terminals. A level is left free between each row's gate bus and the drain buses above it, which took the coupling from an output into the mirror gate from 1.25 fF to 0.99 fF in branch 1.
 
 The two input devices are rows of their own, offset 3.5 um to either side of the axis, and no wire crosses either gate. In the first drawing they were one interdigitated pair (`ABBA`) in the middle of the reference rows, and the output trunks crossed it. The held gate then carried 1.4 fF to the other channel's input and about 0.2 fF to the outputs, and `hold_kick` read 10.7 mV at ff_cold, ten times its limit. The kick bench then held the other channel's input still, so the coupling to it did not show, although in the quantiser that input can cross full scale (0.9 V) during a hold and through 1.4 fF would move the held sample by tens of millivolts. The bench now moves the other channel's input across full scale within its 4 ns window, and a test on stand-in blocks whose two input gates couple through 0.1 fF holds it to the hand value of 8.91 mV. The separated devices carry 0.006 fF between their gates. Their matching now rests on two adjacent rows of the same orientation instead of a common centroid, which costs little, since the devices' random mismatch is far larger than any gradient across 7 um.
 
-The wiring capacitance of each output, from the extraction in the sign-off run below, is the total of its coupling to every other net. All the couplings of a block add up to the wiring capacitance that sign-off reports for it, 164.3 fF for block P and 139.1 fF for block N.
+The wiring capacitance of each output, from the extraction in the sign-off run below, is the total of its coupling to every other net. All the couplings of a block add up to the wiring capacitance that sign-off reports for it, 168.7 fF for block P and 142.7 fF for block N.
 
 | Output | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Block P | 4.4 fF | 4.3 fF | 4.7 fF | 4.1 fF | 4.5 fF | 4.7 fF | 4.9 fF | 5.5 fF |
-| Block N | 3.9 fF | 4.3 fF | 3.7 fF | 4.1 fF | 4.3 fF | 4.5 fF | 5.1 fF | |
+| Block P | 4.5 fF | 4.4 fF | 4.8 fF | 4.3 fF | 4.7 fF | 5.1 fF | 5.3 fF | 6.0 fF |
+| Block N | 4.0 fF | 4.4 fF | 3.9 fF | 4.3 fF | 4.6 fF | 4.9 fF | 5.6 fF | |
 
-The mirror gate carries 21.8 fF of wiring in block P and 19.0 fF in block N, of which 11.6 fF in block P is to VDD along the 33 um mirror row. The held gates carry 2.9 fF to 3.0 fF, mostly to ground, which adds to the hold capacitance.
+The mirror gate carries 21.7 fF of wiring in block P and 19.0 fF in block N, of which 11.5 fF in block P is to VDD along the 33 um mirror row. The held gates carry 2.9 fF to 3.0 fF, mostly to ground, which adds to the hold capacitance.
 
 ## Crossings
 
@@ -169,9 +169,10 @@ Each row of the table is one sizing. A run at all five corners and 40 samples is
 | 9, as 7 drawn, pair interdigitated | 0.5/1.5, trimmed references | 0.75/0.5, two fingers | 0.392 at fs | 1.096 | 11.61 ns at fs | 0.602 mW at ff_cold |
 | 10, as 9, inputs apart, short buses | 0.5/1.5, trimmed references | 0.75/0.5, two fingers | 0.392 at fs | 1.013 | 8.184 ns at fs | 0.601 mW at ff_cold |
 | 11, as 10, free level, longer inputs | 0.5/1.55, trimmed references | 0.75/0.5, two fingers | 0.411 at fs | 1.025 | 8.115 ns at fs | 0.586 mW at ff_cold |
-| 12, full, committed, as 11 centred again | 0.5/1.55, references centred on the layout | 0.75/0.5, two fingers | 0.400 at sf | 0.965 | 8.153 ns at fs | 0.587 mW at ff_cold |
+| 12, full, as 11 centred again | 0.5/1.55, references centred on the layout | 0.75/0.5, two fingers | 0.400 at sf | 0.965 | 8.153 ns at fs | 0.587 mW at ff_cold |
+| 13, full, committed, as 12 with the end dummies on the rows' diffusion | 0.5/1.55, references centred on the layout | 0.75/0.5, two fingers | 0.400 at sf | 1.197 | 8.195 ns at fs | 0.587 mW at ff_cold |
 
-Sizings 9 to 12 are full runs on the extracted layouts, and sizing 11 is the one before the widths were centred again. In sizing 9 `hold_kick` read 10.7 mV, in sizing 10 1.04 mV, and from sizing 11 on it is met (see Layout). Those figures come from the kick bench before it moved the other channel's input, and the results below from the bench that moves it. Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1. It was run at fs, sf and tt for trip_err, at fs and ss_hot for settling (5.339 ns at ss_hot) and at ff_cold for power. In sizing 6 the error of 0.58 LSB at fs left transition 3 on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
+Sizings 9 to 13 are full runs on the extracted layouts, and sizing 11 is the one before the widths were centred again. Sizing 13 changes only the layout, and its mismatch run draws other samples, since the extracted netlist holds more devices. Its per-output spreads of 0.21 LSB to 0.41 LSB match those of the schematic. In sizing 9 `hold_kick` read 10.7 mV, in sizing 10 1.04 mV, and from sizing 11 on it is met (see Layout). Those figures come from the kick bench before it moved the other channel's input, and the results below from the bench that moves it. Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1. It was run at fs, sf and tt for trip_err, at fs and ss_hot for settling (5.339 ns at ss_hot) and at ff_cold for power. In sizing 6 the error of 0.58 LSB at fs left transition 3 on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
 
 ## Results
 
@@ -180,9 +181,9 @@ The figures come from `signoff run signoff/flash4.toml` on the committed sizing 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | State |
 |---|---|---|---|---|---|---|---|
 | `trip_err` | 0.1 LSB | 0.028 | 0.042 | 0.066 | 0.400 | 0.345 | missed |
-| `trip_mc` | 0.25 LSB | 0.965, worst of 40 samples (sample 23) | | | | | missed |
-| `block_settle` | 4 ns | 6.169 | 7.353 | 5.018 | 4.701 | 8.153 | missed |
+| `trip_mc` | 0.25 LSB | 1.197, worst of 40 samples (sample 7) | | | | | missed |
+| `block_settle` | 4 ns | 6.202 | 7.392 | 5.044 | 4.726 | 8.195 | missed |
 | `block_power` | 0.6 mW | 0.451 | 0.358 | 0.587 | 0.522 | 0.386 | met |
-| `hold_kick` | 1 mV | 0.528 | 0.808 | 0.423 | 0.341 | 0.730 | met |
+| `hold_kick` | 1 mV | 0.483 | 0.762 | 0.481 | 0.396 | 0.683 | met |
 
-In the 40-sample run the least of the samples' worst errors is 0.424 LSB, so every sample misses 0.25 LSB. None of the rows is met by a change to the limits.
+In the 40-sample run the least of the samples' worst errors is 0.259 LSB, so every sample misses 0.25 LSB. None of the rows is met by a change to the limits.

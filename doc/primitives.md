@@ -6,7 +6,7 @@ Each net has a bus level of its own on its side of the row. A bus spans only its
 
 Gates are joined by a poly strap above or below the row. The strap is contacted at the strips whose li1 leaves on the other side, so every gate contact has a free column, and the gate's met1 bus lies on the strap. A primitive with two gates, such as `MosPair`, contacts one above the row and one below it.
 
-Dummies are one finger of the same size on their own diffusion at each end of the row, at the diffusion spacing. Gate, source and drain of each are tied by li1 to the body ring, so LVS drops them as shorted devices. By default the row is closed by a `GuardRing` of the body's tap type, which is also the body port `B`.
+A matched row ends in a dummy finger of the same size at each end, on the row's own diffusion. The diffusion's edge stresses the fingers next to it, and in a row such as ABBA it would shift only A, so the dummy keeps every active finger one gate away from the edge and the devices see the same stress. The dummy's gate is tied to the body through the ring, and its outer strip is on the source. The gate runs out on the side of the strip next to it, past that side's last bus, where it is contacted and joined to the ring in li1. The SPICE view lists each dummy with its real terminals. Where both of its strips are on the source, LVS drops it as a shorted device. By default the row is closed by a `GuardRing` of the body's tap type, which is also the body port `B`, and a primitive with dummies needs its ring.
 
 Every primitive is a frozen dataclass. Its constructor checks each parameter against the legal range of the kit's models or of the library, and against the 5 nm grid, and raises a `ValueError` that names the parameter and the range. The ranges are kept in `riolay/sky130.toml`.
 
@@ -67,6 +67,24 @@ A current mirror on one row, with gate and source shared and the drains separate
 | `S` | Common source |
 | `B` | Body and dummies, on the ring |
 
+## CommonCentroid
+
+Two to four matched devices of one kind and size in rows of two-finger units, one row above another. `units` gives the units of each device, 1 to 32, for devices A, B, C and D in that order. `pattern` lists the rows from top to bottom, separated by `/`, for example `ABBA/BAAB`. Without a pattern, the units are placed in `rows` rows (2 by default, up to 8) in an order that is symmetric about the centre of the array: read row by row, the second half is the first half reversed, so each unit has a partner mirrored through the centre and every device's centroid lies there. Each device's units are spread evenly along the first half. One device may have an odd count, and its odd unit takes the centre of an array of odd rows and columns. Two odd counts need a pattern.
+
+The devices share the source. With `shared_gate` they also share one gate, as in a mirror or a set of current sources, and the gate is contacted above each row. Otherwise there are two devices, with gate A contacted above each row and gate B below it. Every drain has a bus level of its own above the rows, at the same level in every row. The rows are joined by vertical met2 trunks to the right of the array, one for each net, with a via on each row's bus.
+
+With `dummies` (the default) every row ends in dummies as above, and a dummy row lies above and below the array at the rows' pitch, finger for finger over the rows and their end dummies. Its gates and strips are all on the body. The record lists each row and the array as a whole.
+
+The constructor refuses a pattern with a letter other than those of its devices, with the wrong count of a letter, with an empty row or with rows of unequal length, a `rows` that differs from the pattern's, a default that cannot be split into rows of equal length, and separate gates for more than two devices.
+
+| Port | Net |
+|---|---|
+| `DA` to `DD` | Drains of the devices |
+| `GA`, `GB` | Gates of A and B, without `shared_gate` |
+| `G` | The common gate, with `shared_gate` |
+| `S` | Common source |
+| `B` | Body and dummies, on the ring |
+
 ## GuardRing
 
 A closed tap ring around an inner box. Tap `p` is a p+ ring in the substrate for NMOS devices, and tap `n` an n+ ring with the n-well that it ties, for PMOS devices. The ring carries licons and mcons at `contact_pitch` (0.36 to 2 um) along each side and a met1 ring on top, `width` wide (0.34 to 2 um). The contacts stop short of the corners, where the tap cannot enclose a licon by the 0.12 um that licon.7 asks for. Around a device the ring keeps 0.4 um from the device's diffusion, which leaves room for both implants, and 0.3 um from its poly, li1 and met1.
@@ -87,7 +105,7 @@ A gap of at most the contact pitch passes. The check exits 0 when every cell is 
 
 ## Signed-off instances
 
-`riolay/catalogue.py` lists the instances that `signoff/primitives.toml` judges, and `python3 -m riolay.build FOLDER` writes them. Each is checked in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF, and the committed views in `views/` must equal those just built. The project's own rows are measured on the extracted netlists by the benches in `benches/`.
+`riolay/catalogue.py` lists the instances that `signoff/primitives.toml` judges, and `python3 -m riolay.build FOLDER` writes them. Each is checked in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF, and the committed views in `views/` must equal those just built. The project's own rows are measured on the extracted netlists by the benches in `benches/`. The catalogue also holds one single `Mos` for each matched cell, with the same kind, size and total fingers and its ring, so that the run gives the area that matching costs.
 
 | Row | Bench | Figure | Limit | Corners |
 |---|---|---|---|---|
@@ -95,8 +113,13 @@ A gap of at most the contact pitch passes. The check exits 0 when every cell is 
 | `mirror_ratio_crossing` | `mirror_ratio.sp` | The same | -2% to 2% | each of those corners at -40 C and at 85 C |
 | `pair_offset` | `pair_offset.sp` | Gate B minus gate A of the NMOS pair when feedback balances the drain currents, 20 uA tail | -8 mV to 8 mV in every sample | 40 samples at tt |
 | `pair_offset_sigma` | `pair_offset.sp` | Spread of the same figure | at most 2.6 mV | 40 samples at tt |
+| `centroid_offset` | `centroid_offset.sp` | The same for the NMOS array `ABBA/BAAB` | -8 mV to 8 mV in every sample | 40 samples at tt |
+| `centroid_offset_sigma` | `centroid_offset.sp` | Spread of the same figure | at most 2.6 mV | 40 samples at tt |
+| `centroid_ratio_b`, `centroid_ratio_c`, `centroid_ratio_d` | `centroid_ratio.sp` | Current of output B, C or D of the PMOS array over one, two or four times the diode's 20 uA, outputs at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C |
 
-The reason for each limit stands beside its row in `signoff/primitives.toml`. The tests compare each figure at one point with a known case: an ideal mirror of gain 2.042 and 1.958 must read +2.1% and -2.1%, and a pair whose gate A sits 3 mV below its pin must read -3.0 mV.
+The reason for each limit stands beside its row in `signoff/primitives.toml`. The tests compare each figure at one point with a known case: an ideal mirror of gain 2.042 and 1.958 must read +2.1% and -2.1%, a pair or array whose gate A sits 3 mV below its pin must read -3.0 mV, and ideal array outputs of gain 1.021, 1.958 and 4.02 must read +2.1%, -2.1% and +0.5%.
+
+The centroid test (`tests/test_centroids.py`) extracts the transistors of each pair, mirror and array in the catalogue from its GDS with KLayout, names each by the labelled net of its drain, and holds the gate-area centroid of every device at the centre of the active gates within 5 nm in x and y. Its cases include patterns that it must reject. In the pair `AABB` of 2 um by 1 um fingers, device A's centroid lies two finger pitches of 1.28 um left of the centre, and the test measures -2.560 um.
 
 ## Results
 
@@ -106,10 +129,17 @@ The results below are from `signoff run signoff/primitives.toml`, which reads `S
 |---|---|---|---|---|
 | `mirror_ratio` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
 | `mirror_ratio_crossing` | -0.54% | 0.71% | ff at 85 C | -2% to 2% |
-| `pair_offset` | -5.01 mV | 4.65 mV | tt, sample 11 | -8 mV to 8 mV |
-| `pair_offset_sigma` | 2.30 mV | 2.30 mV | tt, 40 samples | at most 2.6 mV |
+| `pair_offset` | -3.13 mV | 4.80 mV | tt, sample 30 | -8 mV to 8 mV |
+| `pair_offset_sigma` | 2.14 mV | 2.14 mV | tt, 40 samples | at most 2.6 mV |
+| `centroid_offset` | -3.28 mV | 4.51 mV | tt, sample 8 | -8 mV to 8 mV |
+| `centroid_offset_sigma` | 1.99 mV | 1.99 mV | tt, 40 samples | at most 2.6 mV |
+| `centroid_ratio_b` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
+| `centroid_ratio_c` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
+| `centroid_ratio_d` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
 
-The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The measured offset spread is 16% above the hand estimate, within the scatter of a 40-sample estimate.
+The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The array's three outputs read the same error as each other and as the mirror, since every output unit carries the same current at the same terminal voltages, and only the diode's drain voltage differs from theirs.
+
+The hand estimate of the offset spread is 1.98 mV for the pair and for the array, whose devices have the same gate area and W/L. The pair measured 8% above it and the array 1% above it, within the scatter of a 40-sample estimate. The mismatch run draws its samples device by device, so the pair's figures moved from 2.30 mV to 2.14 mV when its end dummies joined its diffusion.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
@@ -117,7 +147,22 @@ The mirror's error is mostly channel-length modulation, because the output is he
 | `mos_pfet_01v8_w1_l0p5_f2` | 15.6 | 4.6 |
 | `mos_nfet_01v8_lvt_w1_l0p5_f2` | 14.8 | 1.7 |
 | `mos_pfet_01v8_lvt_w1_l0p5_f2` | 15.6 | 4.6 |
-| `pair_nfet_01v8_w2_l1_f4_abba` | 94.5 | 11.4 |
-| `mirror_pfet_01v8_lvt_w2_l2_r1x2_bab` | 112.7 | 26.2 |
+| `pair_nfet_01v8_w2_l1_f4_abba` | 94.7 | 11.8 |
+| `mirror_pfet_01v8_lvt_w2_l2_r1x2_bab` | 116.2 | 27.7 |
+| `centroid_nfet_01v8_w1_l1_u4x4_abba_baab` | 287.1 | 27.4 |
+| `centroid_pfet_01v8_lvt_w2_l2_u2x2x4x8_shared_dcda_bdcd_dcdb_adcd` | 916.0 | 187.5 |
+| `mos_nfet_01v8_w2_l1_f8` | 63.0 | 8.8 |
+| `mos_pfet_01v8_lvt_w2_l2_f6` | 83.0 | 22.8 |
+| `mos_nfet_01v8_w1_l1_f16` | 93.1 | 15.5 |
+| `mos_pfet_01v8_lvt_w2_l2_f32` | 394.2 | 111.5 |
 
-Area is that of the cell's bounding box, and wiring capacitance the total that extraction gives.
+Area is that of the cell's bounding box, and wiring capacitance the total that extraction gives. Against a single `Mos` of the same fingers and ring, the matched cells cost:
+
+| Cell | Single `Mos` | Area ratio |
+|---|---|---|
+| `pair_nfet_01v8_w2_l1_f4_abba` | `mos_nfet_01v8_w2_l1_f8` | 1.50 |
+| `mirror_pfet_01v8_lvt_w2_l2_r1x2_bab` | `mos_pfet_01v8_lvt_w2_l2_f6` | 1.40 |
+| `centroid_nfet_01v8_w1_l1_u4x4_abba_baab` | `mos_nfet_01v8_w1_l1_f16` | 3.08 |
+| `centroid_pfet_01v8_lvt_w2_l2_u2x2x4x8_shared_dcda_bdcd_dcdb_adcd` | `mos_pfet_01v8_lvt_w2_l2_f32` | 2.32 |
+
+A row's cost is its end dummies, the bus level of each drain and the level that contacts the dummies' gates. An array adds its two dummy rows at the rows' pitch, which holds every row's bus levels, and the trunks beside the rows. The NMOS array's fingers are 1 um wide, so its bus levels take more of each row's pitch than they do in the PMOS array of 2 um fingers.
