@@ -9,12 +9,15 @@ import pytest
 from spice import ROOT
 
 from riolay.checks.guards import GuardsError, check
-from riolay.primitives import Mirror, MosPair
+from riolay.primitives import CommonCentroid, Mirror, MosPair
+from riolay.primitives.row import STRIP
 from riolay.tech import DBU_UM, LAYERS, nm
 
 CASES = ROOT / "tests" / "cases" / "guards"
 BASES = {cell.name: cell for cell in (MosPair("nfet_01v8", w=2.0, l=1.0, fingers=4),
-                                      Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2)))}
+                                      Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2)),
+                                      CommonCentroid("nfet_01v8", w=1.0, l=1.0, units=(4, 4),
+                                                     pattern="ABBA/BAAB"))}
 FINDING = re.compile(r"^(\S+): group (\S+): (.+), at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\) um$")
 
 
@@ -23,19 +26,29 @@ def load(name):
 
 
 def case_names(kind):
-    return [path.stem for path in sorted(CASES.glob("*.toml")) if kind in load(path.stem)]
+    """The cases of one kind, each that the check is known to miss marked as an expected failure."""
+    names = []
+    for path in sorted(CASES.glob("*.toml")):
+        case = load(path.stem)
+        if kind in case:
+            marks = [pytest.mark.xfail(reason=case["miss"], strict=True)] if "miss" in case else []
+            names.append(pytest.param(path.stem, marks=marks))
+    return names
 
 
 def apply(layout, cell, edit):
-    layer = edit["erase"] if "erase" in edit else edit["add"]
-    shapes = cell.shapes(layout.layer(*LAYERS[layer]))
-    box = kdb.Box(*(nm(value) for value in edit["box"]))
-    if "erase" in edit:
-        kept = kdb.Region(shapes) - kdb.Region(box)
-        shapes.clear()
-        shapes.insert(kept)
-    else:
+    """Erase, add or move the shapes of one layer within a box; a move clips them to the box."""
+    (action,) = {"erase", "add", "move"} & set(edit)
+    shapes = cell.shapes(layout.layer(*LAYERS[edit[action]]))
+    box = kdb.Region(kdb.Box(*(nm(value) for value in edit["box"])))
+    if action == "add":
         shapes.insert(box)
+        return
+    region = kdb.Region(shapes)
+    moved = (region & box).moved(*(nm(value) for value in edit["by"])) if action == "move" else kdb.Region()
+    shapes.clear()
+    shapes.insert(region - box)
+    shapes.insert(moved)
 
 
 def base_layout(base):
@@ -82,7 +95,7 @@ def test_case_gives_its_findings(name, tmp_path):
     case = load(name)
     found = parse(check(write_case(case, tmp_path)))
 
-    assert all(cell == case["base"] and group in ("pair", "mirror") for cell, group, *_ in found)
+    assert all(cell == case["base"] and group in ("pair", "mirror", "array") for cell, group, *_ in found)
     assert sorted(kind for _, _, kind, _, _ in found) == sorted(case["findings"])
     if "places" in case:
         places = sorted((x, y) for *_, x, y in found)
@@ -111,10 +124,10 @@ def test_gap_reported_at_the_erased_box(tmp_path):
 
 @pytest.mark.parametrize("name", sorted(BASES))
 def test_record_describes_its_primitive(name):
-    layout, cell = base_layout(BASES[name])
+    base = BASES[name]
+    layout, cell = base_layout(base)
     record = json.loads((CASES / f"{name}.groups.json").read_text())
     (group,) = record["groups"]
-    (row,) = group["rows"]
 
     def region(layer):
         return kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
@@ -122,21 +135,35 @@ def test_record_describes_its_primitive(name):
     def um(box):
         return [round(value * DBU_UM, 3) for value in (box.left, box.bottom, box.right, box.top)]
 
-    diffusions = sorted((polygon.bbox() for polygon in region("diff").each()), key=lambda box: box.left)
+    diffusions = [um(polygon.bbox()) for polygon in region("diff").each()]
     gates = (region("poly") & region("diff")).each()
+    pitch = base.l + STRIP * DBU_UM
+    rows = [row["active"] for row in group["rows"]]
     assert record["cell"] == name
-    assert group["tap"] == ("n" if BASES[name].spec.polarity == "p" else "p")
+    assert group["tap"] == ("n" if base.spec.polarity == "p" else "p")
     assert group["contact_pitch"] == 0.36
     assert group["box"] == um(region("diff").bbox())
-    assert len(diffusions) == 3
-    assert row["active"] == um(diffusions[1])
-    assert {round(gate.bbox().width() * DBU_UM, 3) for gate in gates} == {row["l"]}
+    assert all(row["l"] == base.l for row in group["rows"])
+
+    # each row's diffusion runs on one finger pitch past its active box at each end
+    for x0, y0, x1, y1 in rows:
+        assert [round(x0 - pitch, 3), y0, round(x1 + pitch, 3), y1] in diffusions
+    if isinstance(base, CommonCentroid):
+        span = [min(row[0] for row in rows), min(row[1] for row in rows),
+                max(row[2] for row in rows), max(row[3] for row in rows)]
+        assert group["arrays"] == [{"name": "array", "active": span, "l": base.l}]
+        assert len(diffusions) == len(rows) + 2
+    else:
+        assert group["arrays"] == []
+        assert len(diffusions) == len(rows) == 1
+    assert {round(gate.bbox().width() * DBU_UM, 3) for gate in gates} == {base.l}
+    assert json.loads(base.record()) == record
 
 
 def test_placed_cell_is_read_flat(tmp_path):
     pair = BASES["pair_nfet_01v8_w2_l1_f4_abba"]
     layout, child = base_layout(pair)
-    apply(layout, child, {"erase": "poly", "box": [0.6, 1.0, 2.55, 5.0]})
+    apply(layout, child, {"erase": "poly", "box": [0.6, 0.5, 2.145, 4.4]})
     top = layout.create_cell("placed_pair")
     top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(nm(10.0), nm(20.0))))
     layout.write(str(tmp_path / "placed_pair.gds"))
@@ -149,7 +176,7 @@ def test_placed_cell_is_read_flat(tmp_path):
     (tmp_path / "placed_pair.groups.json").write_text(json.dumps(record))
 
     assert check(tmp_path / "placed_pair.gds") == [
-        "placed_pair: group pair: row pair has no dummy at its left end, at (12.695, 22.770) um"]
+        "placed_pair: group pair: row pair has no dummy at its left end, at (12.145, 23.225) um"]
 
 
 def test_record_path_may_be_given(tmp_path):
@@ -176,11 +203,12 @@ def case_folder(tmp_path, name):
 
 def test_cli_clean_cells(tmp_path):
     result = guards(case_folder(tmp_path, "pair_clean"), case_folder(tmp_path, "mirror_clean"),
-                    case_folder(tmp_path, "record_no_groups"))
+                    case_folder(tmp_path, "array_clean"), case_folder(tmp_path, "record_no_groups"))
 
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["guards: pair_nfet_01v8_w2_l1_f4_abba: 1 group clean",
                                           "guards: mirror_pfet_01v8_lvt_w2_l2_r1x2_bab: 1 group clean",
+                                          "guards: centroid_nfet_01v8_w1_l1_u4x4_abba_baab: 1 group clean",
                                           "guards: pair_nfet_01v8_w2_l1_f4_abba: 0 groups clean"]
 
 
@@ -189,7 +217,7 @@ def test_cli_finding(tmp_path):
 
     assert result.returncode == 1
     assert result.stdout.splitlines()[1] == ("guards: pair_nfet_01v8_w2_l1_f4_abba: group pair: "
-                                             "row pair has no dummy at its right end, at (13.215, 2.770) um")
+                                             "row pair has no dummy at its right end, at (12.665, 3.225) um")
 
 
 def test_cli_unreadable_input_outranks_findings(tmp_path):

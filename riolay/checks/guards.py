@@ -12,6 +12,10 @@ TAPS = ("p", "n")
 GDS_HEADER = b"\x00\x06\x00\x02"
 DUMMY_REACH_UM = 1.0
 
+# A dummy row lies one row pitch from the array's edge row, and no array of
+# the library has a row pitch over 7 um.
+DUMMY_ROW_REACH_UM = 7.0
+
 # Look for a broken ring up to 6 um from its group's box. The deepest bus
 # stack that the library draws puts the ring's inner edge 4.1 um from it.
 SEARCH_UM = 6.0
@@ -33,12 +37,20 @@ class Row:
 
 
 @dataclass(frozen=True)
+class Array:
+    name: str
+    active: tuple
+    l: float
+
+
+@dataclass(frozen=True)
 class Group:
     name: str
     tap: str
     contact_pitch: float
     box: tuple
     rows: tuple
+    arrays: tuple
 
 
 @dataclass(frozen=True)
@@ -86,6 +98,34 @@ def box_field(entry, key, where, path):
     return tuple(float(v) for v in value)
 
 
+def matched_field(entry, key, kind, where, path):
+    """The rows or arrays of a group, each a name, an active box and a gate length."""
+    entries = field(entry, key, where, path)
+    if not isinstance(entries, list):
+        raise GuardsError(f"record {path}: {where}.{key} must be a list")
+    parsed = []
+    for number, item in enumerate(entries):
+        item_where = f"{where}.{key}[{number}]"
+        parsed.append(kind(name_field(item, item_where, path), box_field(item, "active", item_where, path),
+                           length_field(item, "l", item_where, path)))
+    return tuple(parsed)
+
+
+def inside(inner, outer):
+    return (outer[0] <= inner[0] and outer[1] <= inner[1]
+            and inner[2] <= outer[2] and inner[3] <= outer[3])
+
+
+def check_arrays(rows, arrays, where, path):
+    """Each array must be the bounding box of the rows inside it, or its edge rows are unknown."""
+    for number, array in enumerate(arrays):
+        boxes = [row.active for row in rows if inside(row.active, array.active)]
+        if not boxes or (min(box[0] for box in boxes), min(box[1] for box in boxes),
+                         max(box[2] for box in boxes), max(box[3] for box in boxes)) != array.active:
+            raise GuardsError(f"record {path}: {where}.arrays[{number}] ({array.name}) is not the bounding "
+                              f"box of the rows inside it")
+
+
 def read_record(path):
     """Read and check a groups record; a missing or garbled one raises GuardsError."""
     path = Path(path)
@@ -114,15 +154,10 @@ def read_record(path):
             raise GuardsError(f"record {path}: {where}.tap must be 'p' or 'n', not {tap!r}")
         pitch = length_field(entry, "contact_pitch", where, path)
         box = box_field(entry, "box", where, path)
-        rows = field(entry, "rows", where, path)
-        if not isinstance(rows, list):
-            raise GuardsError(f"record {path}: {where}.rows must be a list")
-        parsed = []
-        for number, row in enumerate(rows):
-            row_where = f"{where}.rows[{number}]"
-            parsed.append(Row(name_field(row, row_where, path), box_field(row, "active", row_where, path),
-                              length_field(row, "l", row_where, path)))
-        groups.append(Group(name, tap, pitch, box, tuple(parsed)))
+        rows = matched_field(entry, "rows", Row, where, path)
+        arrays = matched_field(entry, "arrays", Array, where, path)
+        check_arrays(rows, arrays, where, path)
+        groups.append(Group(name, tap, pitch, box, rows, arrays))
     return Record(cell, tuple(groups))
 
 
@@ -263,7 +298,14 @@ def ring_findings(flat, group, tap):
             f"at {flat.place(x, y, SCALE)}" for x, y in sorted(places)]
 
 
-def dummy_findings(flat, group, gates):
+def boxes_region(boxes):
+    region = kdb.Region()
+    for box in boxes:
+        region.insert(box)
+    return region
+
+
+def dummy_findings(flat, group, gates, diffusion):
     step = flat.units(STEP_UM)
     reach = flat.units(DUMMY_REACH_UM)
     findings = []
@@ -272,13 +314,46 @@ def dummy_findings(flat, group, gates):
         length = round(row.l / STEP_UM)
         beside = [gate for gate in gates if gate.top > active.bottom and gate.bottom < active.top
                   and round(gate.width() / step) == length]
-        ends = {"left": [active.left - gate.right for gate in beside if gate.right <= active.left],
-                "right": [gate.left - active.right for gate in beside if gate.left >= active.right]}
+        ends = {"left": [gate for gate in beside if 0 <= active.left - gate.right <= reach],
+                "right": [gate for gate in beside if 0 <= gate.left - active.right <= reach]}
+
+        # Find the row's diffusion from its gates rather than its active box: a cut
+        # just inside the box leaves a sliver of the box on the dummy's piece.
+        own = diffusion.overlapping(boxes_region(gate for gate in gates if gate.inside(active)))
+
         middle = (active.bottom + active.top) / 2
         for end, x in (("left", active.left), ("right", active.right)):
-            if not any(distance <= reach for distance in ends[end]):
-                findings.append(f"group {group.name}: row {row.name} has no dummy at its {end} end, "
-                                f"at {flat.place(x, middle)}")
+            if any(not kdb.Region(gate).inside(own).is_empty() for gate in ends[end]):
+                continue
+            fault = (f"has its {end} end dummy on separate diffusion" if ends[end]
+                     else f"has no dummy at its {end} end")
+            findings.append(f"group {group.name}: row {row.name} {fault}, at {flat.place(x, middle)}")
+    return findings
+
+
+def covers(dummy, gate, side, edge, reach):
+    """Whether dummy lies over or under gate, beyond the array's edge at edge and within reach."""
+    distance = dummy.bottom - edge if side == "above" else edge - dummy.top
+    return dummy.left < gate.right and dummy.right > gate.left and 0 <= distance <= reach
+
+
+def array_findings(flat, group, gates):
+    step = flat.units(STEP_UM)
+    reach = flat.units(DUMMY_ROW_REACH_UM)
+    findings = []
+    for array in group.arrays:
+        box = flat.box(array.active)
+        length = round(array.l / STEP_UM)
+        rows = [flat.box(row.active) for row in group.rows if inside(row.active, array.active)]
+        # a dummy row belongs to the array's group, inside its ring
+        within = flat.box(group.box)
+        dummies = [gate for gate in gates if round(gate.width() / step) == length and gate.inside(within)]
+        for side, edge in (("above", box.top), ("below", box.bottom)):
+            outer = [gate for row in rows if (row.top if side == "above" else row.bottom) == edge
+                     for gate in gates if gate.inside(row)]
+            if not all(any(covers(dummy, gate, side, edge, reach) for dummy in dummies) for gate in outer):
+                findings.append(f"group {group.name}: array {array.name} has no dummy row {side} it, "
+                                f"at {flat.place((box.left + box.right) / 2, edge)}")
     return findings
 
 
@@ -294,11 +369,13 @@ def examine(gds_path, record_path=None):
 
     flat = Flat(layout, cell)
     ring_taps = taps(flat)
-    gates = [polygon.bbox() for polygon in (flat.region("poly") & flat.region("diff")).merged().each()]
+    diffusion = flat.region("diff").merged()
+    gates = [polygon.bbox() for polygon in (flat.region("poly") & diffusion).merged().each()]
     findings = []
     for group in record.groups:
         findings += ring_findings(flat, group, ring_taps[group.tap])
-        findings += dummy_findings(flat, group, gates)
+        findings += dummy_findings(flat, group, gates, diffusion)
+        findings += array_findings(flat, group, gates)
     return record, [f"{record.cell}: {finding}" for finding in findings]
 
 

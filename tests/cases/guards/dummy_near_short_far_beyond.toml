@@ -1,21 +1,48 @@
 # Two gates at the left end: a 0.5 um gate 0.27 um from the row and a 1 um gate 1.095 um from it.
-# Neither is a dummy.
+# Neither is a dummy. The diffusion runs on under both, and the left side of the ring moves out
+# 1 um to clear it.
 base = "pair_nfet_01v8_w2_l1_f4_abba"
 findings = ["row pair has no dummy at its left end"]
-places = [[2.695, 2.77]]
+places = [[2.145, 3.225]]
 
 [[edit]]
 erase = "poly"
-box = [0.6, 1.0, 2.55, 5.0]
+box = [0.6, 0.5, 2.145, 4.4]
 
 [[edit]]
 add = "diff"
-box = [0.5, 1.77, 0.865, 3.77]
+box = [-0.23, 2.225, 0.865, 4.225]
 
 [[edit]]
 add = "poly"
-box = [1.925, 1.5, 2.425, 4.0]
+box = [1.375, 2.095, 1.875, 4.355]
 
 [[edit]]
 add = "poly"
-box = [0.6, 1.5, 1.6, 4.0]
+box = [0.05, 2.095, 1.05, 4.355]
+
+[[edit]]
+move = "tap"
+box = [-1.0, -1.0, 0.7, 7.0]
+by = [-1.0, 0.0]
+
+[[edit]]
+add = "tap"
+box = [-0.3, 0.125, 0.7, 0.465]
+
+[[edit]]
+add = "tap"
+box = [-0.3, 5.93, 0.7, 6.27]
+
+[[edit]]
+move = "psdm"
+box = [-1.0, -1.0, 0.7, 7.0]
+by = [-1.0, 0.0]
+
+[[edit]]
+add = "psdm"
+box = [-0.3, 0.0, 0.7, 0.59]
+
+[[edit]]
+add = "psdm"
+box = [-0.3, 5.805, 0.7, 6.395]

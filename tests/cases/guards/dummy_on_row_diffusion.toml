@@ -1,36 +1,39 @@
-# Both end dummies moved onto the row's own diffusion, one finger pitch (1.28 um) from the
-# outer fingers, so each abuts the row's active box.
+# The left end dummy moved out to 1.0 um from the row, at the reach, on the row's own diffusion,
+# which runs on under it; it still counts. The left side of the ring moves out 1 um.
 base = "pair_nfet_01v8_w2_l1_f4_abba"
 findings = []
 
 [[edit]]
-erase = "poly"
-box = [0.6, 1.0, 2.55, 5.0]
-
-[[edit]]
-erase = "diff"
-box = [0.6, 1.0, 2.55, 5.0]
-
-[[edit]]
-erase = "poly"
-box = [13.35, 1.0, 15.3, 5.0]
-
-[[edit]]
-erase = "diff"
-box = [13.35, 1.0, 15.3, 5.0]
+move = "poly"
+box = [0.6, 0.5, 2.145, 4.4]
+by = [-1.0, 0.0]
 
 [[edit]]
 add = "diff"
-box = [1.415, 1.77, 2.695, 3.77]
+box = [-0.135, 2.225, 0.865, 4.225]
 
 [[edit]]
-add = "poly"
-box = [1.695, 1.64, 2.695, 3.9]
+move = "tap"
+box = [-1.0, -1.0, 0.7, 7.0]
+by = [-1.0, 0.0]
 
 [[edit]]
-add = "diff"
-box = [13.215, 1.77, 14.495, 3.77]
+add = "tap"
+box = [-0.3, 0.125, 0.7, 0.465]
 
 [[edit]]
-add = "poly"
-box = [13.215, 1.64, 14.215, 3.9]
+add = "tap"
+box = [-0.3, 5.93, 0.7, 6.27]
+
+[[edit]]
+move = "psdm"
+box = [-1.0, -1.0, 0.7, 7.0]
+by = [-1.0, 0.0]
+
+[[edit]]
+add = "psdm"
+box = [-0.3, 0.0, 0.7, 0.59]
+
+[[edit]]
+add = "psdm"
+box = [-0.3, 5.805, 0.7, 6.395]

@@ -1,16 +1,40 @@
 # The right end dummy moved out to 1.005 um from the row, one grid step too far.
+# The right side of the ring moves out 1 um with it.
 base = "pair_nfet_01v8_w2_l1_f4_abba"
 findings = ["row pair has no dummy at its right end"]
-places = [[13.215, 2.77]]
+places = [[12.665, 3.225]]
 
 [[edit]]
-erase = "poly"
-box = [13.35, 1.0, 15.3, 5.0]
+move = "poly"
+box = [12.665, 0.5, 14.2, 4.4]
+by = [1.005, 0.0]
 
 [[edit]]
 add = "diff"
-box = [13.485, 1.77, 15.3, 3.77]
+box = [13.945, 2.225, 14.95, 4.225]
 
 [[edit]]
-add = "poly"
-box = [14.22, 1.5, 15.22, 4.0]
+move = "tap"
+box = [14.2, -1.0, 15.0, 7.0]
+by = [1.0, 0.0]
+
+[[edit]]
+add = "tap"
+box = [14.2, 0.125, 15.2, 0.465]
+
+[[edit]]
+add = "tap"
+box = [14.2, 5.93, 15.2, 6.27]
+
+[[edit]]
+move = "psdm"
+box = [14.2, -1.0, 15.0, 7.0]
+by = [1.0, 0.0]
+
+[[edit]]
+add = "psdm"
+box = [14.2, 0.0, 15.2, 0.59]
+
+[[edit]]
+add = "psdm"
+box = [14.2, 5.805, 15.2, 6.395]

@@ -1,7 +1,7 @@
 # The PMOS mirror without its n-well, so its ring is n+ tap in the substrate and no n ring.
 base = "mirror_pfet_01v8_lvt_w2_l2_r1x2_bab"
 findings = ["no closed n ring"]
-places = [[10.73, 2.425]]
+places = [[10.18, 2.88]]
 
 [[edit]]
 erase = "nwell"

@@ -8,4 +8,4 @@ box = [-1.0, -1.0, 22.5, 6.5]
 
 [[edit]]
 add = "psdm"
-box = [0.0, 0.0, 21.46, 5.25]
+box = [0.0, 0.0, 20.36, 5.705]

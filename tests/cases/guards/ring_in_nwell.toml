@@ -4,4 +4,4 @@ findings = ["no closed p ring"]
 
 [[edit]]
 add = "nwell"
-box = [0.0, 0.0, 15.91, 5.94]
+box = [0.0, 0.0, 14.81, 6.395]

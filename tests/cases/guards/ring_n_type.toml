@@ -8,8 +8,8 @@ box = [-1.0, -1.0, 17.0, 7.0]
 
 [[edit]]
 add = "nsdm"
-box = [0.0, 0.0, 15.91, 5.94]
+box = [0.0, 0.0, 14.81, 6.395]
 
 [[edit]]
 add = "nwell"
-box = [0.0, 0.0, 15.91, 5.94]
+box = [0.0, 0.0, 14.81, 6.395]

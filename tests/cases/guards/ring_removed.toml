@@ -1,7 +1,7 @@
 # The pair with every tap shape erased.
 base = "pair_nfet_01v8_w2_l1_f4_abba"
 findings = ["no closed p ring"]
-places = [[7.955, 2.77]]
+places = [[7.405, 3.225]]
 
 [[edit]]
 erase = "tap"

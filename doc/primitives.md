@@ -21,7 +21,7 @@ Every primitive is a frozen dataclass. Its constructor checks each parameter aga
 
 Every port is labelled on met1 in the top cell. Layouts are drawn with their lower left corner at the origin.
 
-The record names each ring and the matched rows inside it, with their boxes in um: a ringed group's diffusion, its tap type and contact pitch, and each row with dummies by the box of its active diffusion and its gate length. It is what the guard-ring and dummy check reads.
+The record names each ring and the matched rows inside it, with their boxes in um: a ringed group's diffusion, its tap type and contact pitch, each row with dummies by the box of its active diffusion and its gate length, and each array of such rows by the box of its rows. It is what the guard-ring and dummy check reads.
 
 ## Devices
 
@@ -99,9 +99,11 @@ A closed tap ring around an inner box. Tap `p` is a p+ ring in the substrate for
 
 - a group that no closed ring of its tap type encloses (a p ring is tap under p+ implant outside n-well, an n ring tap under n+ implant inside n-well),
 - a gap in a ring wider than its contact pitch, measured corner to corner where it crosses a corner,
-- a matched row without a dummy at either end, which is a gate of the row's length outside its active diffusion, beside the row and within 1 um of it.
+- a matched row without a dummy at either end, which is a gate of the row's length outside its active diffusion, beside the row and within 1 um of it,
+- a matched row whose end dummy is on separate diffusion: the dummy counts only when its gate lies on the same merged diffusion as the row's own gates,
+- an array without a dummy row above or below it. Every gate of the array's top row must have a gate of the array's length above it that overlaps it in x, lies on diffusion inside the group's box and outside the array, and starts within 7 um of the array's edge, and likewise below the bottom row. A missing or incomplete dummy row is reported once for each side, at the middle of that edge.
 
-A gap of at most the contact pitch passes. The check exits 0 when every cell is clean, 1 on any finding and 2 when a GDS or record is missing or cannot be read. `make test` runs it on every primitive and block that the project draws, and its cases are in `tests/cases/guards/`.
+A gap of at most the contact pitch passes. The record must list each array as the bounding box of the rows inside it, or the check refuses it. The check exits 0 when every cell is clean, 1 on any finding and 2 when a GDS or record is missing or cannot be read. `make test` runs it on every primitive and block that the project draws, and its cases are in `tests/cases/guards/`.
 
 ## Signed-off instances
 
@@ -137,7 +139,7 @@ The results below are from `signoff run signoff/primitives.toml`, which reads `S
 | `centroid_ratio_c` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
 | `centroid_ratio_d` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
 
-The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The array's three outputs read the same error as each other and as the mirror, since every output unit carries the same current at the same terminal voltages, and only the diode's drain voltage differs from theirs.
+The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The array's three outputs read the same error as each other and as the mirror, since every output unit carries the same current at the same terminal voltages, and only the diode's drain voltage differs from theirs. The array's bench was also run once at -40 C and 85 C on each corner with `signoff sim signoff/primitives.toml centroid_mirror --corner C --at temp=T`, outside the sign-off, and read the mirror's crossing figures, at most 0.71% at ff and 85 C.
 
 The hand estimate of the offset spread is 1.98 mV for the pair and for the array, whose devices have the same gate area and W/L. The pair measured 8% above it and the array 1% above it, within the scatter of a 40-sample estimate. The mismatch run draws its samples device by device, so the pair's figures moved from 2.30 mV to 2.14 mV when its end dummies joined its diffusion.
 
