@@ -378,4 +378,5 @@ def test_centroid_default_pattern_is_symmetric_about_the_centre(units, rows):
 
 def test_centroid_ports():
     assert centroid().ports == ("DA", "DB", "GA", "GB", "S", "B")
-    assert centroid(units=(2, 2, 4, 8), rows=4, shared_gate=True).ports == ("DA", "DB", "DC", "DD", "G", "S", "B")
+    shared = centroid(units=(2, 2, 4, 8), rows=4, shared_gate=True)
+    assert shared.ports == ("DA", "DB", "DC", "DD", "G", "S", "B")

@@ -6,7 +6,7 @@ from riolay.drawing import Drawing
 from riolay.primitives import Mirror, Mos
 from riolay.primitives.base import Primitive
 from riolay.primitives.mos import enclose
-from riolay.primitives.row import BUS_HEIGHT, RowPlan, draw_row
+from riolay.primitives.row import RowPlan, draw_row, draw_trunk
 from riolay.tech import RULES as R, device, nm, snap_down
 
 SIZES = Path(__file__).resolve().parents[2] / "schematics" / "cmp_block.toml"
@@ -15,7 +15,6 @@ FIRST_TAP = {"cmp_block_p": 16, "cmp_block_n": 17}
 ROW_GAP = nm(0.5)
 RING_GAP = nm(1.5)
 RING_WIDTH = nm(0.34)
-TRUNK_WIDTH = R.via_size + 2 * R.met2_via_enclosure
 
 # Steering switches as one row a type: each switch is two fingers, and a
 # channel's drain strip is shared by its switch to the mirror and to the dummy.
@@ -253,28 +252,3 @@ def connect_sources(drawing, buses, ring, net):
     for bus in buses:
         drawing.rect("met1", x0 - reach, bus.y0, bus.x0 + R.met1_width, bus.y1, net)
         drawing.rect("met1", bus.x1 - R.met1_width, bus.y0, x1 + reach, bus.y1, net)
-
-
-def draw_trunk(block, net, x):
-    """A vertical met2 trunk at x with a via on every met1 bus of net.
-
-    A bus that ends short of x is stretched along its own level, where no
-    other net of its row runs.
-    """
-    buses = [r for r in block.net_rects(net, "met1") if r.y1 - r.y0 == BUS_HEIGHT]
-    if len(buses) < 2:
-        raise ValueError(f"trunk {net} has {len(buses)} buses to join")
-    half = R.via_size // 2
-    margin = half + R.met1_via_end
-    centers = []
-    for bus in buses:
-        if x - margin < bus.x0:
-            block.rect("met1", x - margin, bus.y0, bus.x0 + R.met1_width, bus.y1, net)
-        if x + margin > bus.x1:
-            block.rect("met1", bus.x1 - R.met1_width, bus.y0, x + margin, bus.y1, net)
-        cy = snap_down((bus.y0 + bus.y1) // 2)
-        block.rect("via", x - half, cy - half, x - half + R.via_size, cy - half + R.via_size)
-        centers.append(cy)
-    end = half + R.met2_via_end
-    left = snap_down(x - TRUNK_WIDTH // 2)
-    block.rect("met2", left, min(centers) - end, left + TRUNK_WIDTH, max(centers) + end, net)

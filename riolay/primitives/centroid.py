@@ -1,15 +1,14 @@
 from dataclasses import dataclass, replace
 
 from riolay.drawing import Drawing
-from riolay.primitives.base import Primitive, check_count, check_range, size_text
-from riolay.primitives.mos import (check_flags, common_centroid, enclose, finger_lines, unit_gates, unit_pairs,
-                                   unit_strips)
-from riolay.primitives.row import BUS_HEIGHT, RowPlan, draw_row
+from riolay.primitives.base import Primitive, check_count, size_text
+from riolay.primitives.mos import (check_flags, check_size, common_centroid, enclose, finger_lines,
+                                   unit_gates, unit_pairs, unit_strips)
+from riolay.primitives.row import BUS_HEIGHT, TRUNK_WIDTH, RowPlan, draw_row, draw_trunk
 from riolay.tech import LIBRARY, RULES as R, device, nm, snap_down, snap_up
 
 LETTERS = "ABCD"
 ROW_GAP = nm(0.3)
-TRUNK_WIDTH = R.via_size + 2 * R.met2_via_enclosure
 TRUNK_PITCH = TRUNK_WIDTH + R.met2_space
 
 
@@ -36,9 +35,7 @@ class CommonCentroid(Primitive):
     ring: bool = True
 
     def __post_init__(self):
-        spec = device(self.kind)
-        check_range("w", self.w, spec.w)
-        check_range("l", self.l, spec.l)
+        check_size(self)
         if not isinstance(self.units, tuple):
             raise ValueError(f"units must be a tuple of unit counts, not {self.units!r}")
         low, high = LIBRARY["centroid_devices"]
@@ -188,9 +185,8 @@ class CommonCentroid(Primitive):
         _, _, right, _ = array.bbox()
         x = right + R.met1_space + TRUNK_PITCH // 2
         for net in self.ports[:-1]:
-            buses = [r for r in array.net_rects(net, "met1") if r.y1 - r.y0 == BUS_HEIGHT]
-            if len(buses) > 1:
-                draw_trunk(array, net, snap_up(x), buses)
+            if sum(1 for r in array.net_rects(net, "met1") if r.y1 - r.y0 == BUS_HEIGHT) > 1:
+                draw_trunk(array, net, snap_up(x))
                 x += TRUNK_PITCH
 
         ring = enclose(array, self.spec, self.ring, pads, "array")
@@ -220,7 +216,8 @@ def check_rows(pattern, letters, counts, rows):
     names = pattern.split("/")
     for row in names:
         if not row or any(ch not in letters for ch in row):
-            raise ValueError(f"pattern must be rows of the letters {letters} separated by '/', not {pattern!r}")
+            raise ValueError(f"pattern must be rows of the letters {letters} separated by '/', "
+                             f"not {pattern!r}")
     if len({len(row) for row in names}) != 1:
         raise ValueError(f"pattern {pattern!r} has rows of unequal length")
     for letter, count in zip(letters, counts):
@@ -228,22 +225,6 @@ def check_rows(pattern, letters, counts, rows):
             raise ValueError(f"pattern {pattern!r} must hold {letter} {count} times, one for each unit")
     if rows and rows != len(names):
         raise ValueError(f"rows = {rows} does not match the {len(names)} rows of pattern {pattern!r}")
-
-
-def draw_trunk(drawing, net, x, buses):
-    """A vertical met2 trunk at x with a via on each bus of net, each bus stretched to it."""
-    half = R.via_size // 2
-    margin = half + R.met1_via_end
-    centers = []
-    for bus in buses:
-        if x + margin > bus.x1:
-            drawing.rect("met1", bus.x1 - R.met1_width, bus.y0, x + margin, bus.y1, net)
-        cy = snap_down((bus.y0 + bus.y1) // 2)
-        drawing.rect("via", x - half, cy - half, x - half + R.via_size, cy - half + R.via_size)
-        centers.append(cy)
-    end = half + R.met2_via_end
-    left = snap_down(x - TRUNK_WIDTH // 2)
-    drawing.rect("met2", left, min(centers) - end, left + TRUNK_WIDTH, max(centers) + end, net)
 
 
 def tie_to_ring(drawing, buses, ring):

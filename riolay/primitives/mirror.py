@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
-from riolay.primitives.base import Primitive, check_count, check_range, size_text
-from riolay.primitives.mos import (check_flags, check_pattern, common_centroid, dummy_lines, finger_lines,
-                                   finish, unit_gates, unit_pairs, unit_strips)
+from riolay.primitives.base import Primitive, check_count, size_text
+from riolay.primitives.mos import (check_flags, check_pattern, check_size, common_centroid, dummy_lines,
+                                   finger_lines, finish, unit_gates, unit_pairs, unit_strips)
 from riolay.primitives.row import RowPlan, draw_row
 from riolay.tech import LIBRARY, device, nm
 
@@ -27,9 +27,7 @@ class Mirror(Primitive):
     ring: bool = True
 
     def __post_init__(self):
-        spec = device(self.kind)
-        check_range("w", self.w, spec.w)
-        check_range("l", self.l, spec.l)
+        check_size(self)
         if not isinstance(self.ratios, tuple):
             raise ValueError(f"ratios must be a tuple of unit counts, not {self.ratios!r}")
         outputs = len(self.ratios) - 1

@@ -48,6 +48,12 @@ def dummy_lines(model, w, l, plan):
             for index, inner in enumerate((plan.strips[0], plan.strips[-1]))]
 
 
+def check_size(primitive):
+    spec = device(primitive.kind)
+    check_range("w", primitive.w, spec.w)
+    check_range("l", primitive.l, spec.l)
+
+
 def check_flags(primitive):
     for flag in ("dummies", "ring"):
         if not isinstance(getattr(primitive, flag), bool):
@@ -73,9 +79,7 @@ class Mos(Primitive):
     ring: bool = True
 
     def __post_init__(self):
-        spec = device(self.kind)
-        check_range("w", self.w, spec.w)
-        check_range("l", self.l, spec.l)
+        check_size(self)
         check_count("fingers", self.fingers, LIBRARY["fingers"])
         check_flags(self)
 
@@ -175,9 +179,7 @@ class MosPair(Primitive):
     ring: bool = True
 
     def __post_init__(self):
-        spec = device(self.kind)
-        check_range("w", self.w, spec.w)
-        check_range("l", self.l, spec.l)
+        check_size(self)
         # both devices share one row, so each gets half of the library's fingers
         check_count("fingers", self.fingers, (2, LIBRARY["fingers"][1] // 2))
         if self.fingers % 2:

@@ -15,6 +15,7 @@ PAD_HALF_X = R.licon_size // 2 + R.li1_licon_end
 PAD_HALF_Y = R.licon_size // 2 + 10
 BUS_END = R.mcon_size // 2 + R.met1_mcon_end
 BUS_LEAST = snap_up(max(R.met1_area // BUS_HEIGHT, R.via_size + 2 * R.met1_via_end))
+TRUNK_WIDTH = R.via_size + 2 * R.met2_via_enclosure
 
 
 @dataclass(frozen=True)
@@ -200,3 +201,28 @@ def draw_dummy(d, plan, index, inner, outward):
     net = plan.dummy_net
     d.rect("li1", cx - PAD_HALF_X, cy - PAD_HALF_Y, cx + PAD_HALF_X, cy + PAD_HALF_Y, net)
     return outward, cx - PAD_HALF_X, cx + PAD_HALF_X, cy
+
+
+def draw_trunk(drawing, net, x):
+    """A vertical met2 trunk at x with a via on every met1 bus of net.
+
+    A bus that ends short of x is stretched along its own level, where no
+    other net of its row runs.
+    """
+    buses = [r for r in drawing.net_rects(net, "met1") if r.y1 - r.y0 == BUS_HEIGHT]
+    if len(buses) < 2:
+        raise ValueError(f"trunk {net} has {len(buses)} buses to join")
+    half = R.via_size // 2
+    margin = half + R.met1_via_end
+    centers = []
+    for bus in buses:
+        if x - margin < bus.x0:
+            drawing.rect("met1", x - margin, bus.y0, bus.x0 + R.met1_width, bus.y1, net)
+        if x + margin > bus.x1:
+            drawing.rect("met1", bus.x1 - R.met1_width, bus.y0, x + margin, bus.y1, net)
+        cy = snap_down((bus.y0 + bus.y1) // 2)
+        drawing.rect("via", x - half, cy - half, x - half + R.via_size, cy - half + R.via_size)
+        centers.append(cy)
+    end = half + R.met2_via_end
+    left = snap_down(x - TRUNK_WIDTH // 2)
+    drawing.rect("met2", left, min(centers) - end, left + TRUNK_WIDTH, max(centers) + end, net)
