@@ -17,9 +17,9 @@ class CommonCentroid(Primitive):
     """Two to four matched devices in rows of two-finger units about one centre.
 
     units gives the two-finger units of each device, A, B, C and D in order.
-    pattern lists the rows from top to bottom, separated by "/"; without one,
-    the units are placed in rows rows so that the array is symmetric about its
-    centre. Devices share the source. With shared_gate they share one gate G,
+    pattern lists the rows from top to bottom, separated by "/". Without one,
+    the units are split into the count of rows given (two by default) in an
+    order that is symmetric about the array's centre. Devices share the source. With shared_gate they share one gate G,
     and otherwise each of two devices has its own, contacted above (A) and
     below (B) every row.
     """
@@ -145,7 +145,7 @@ class CommonCentroid(Primitive):
         on the inner side and one beyond the strap, so that the strap is
         contacted at every other strip, as in an active row.
         """
-        fingers = len(plan.gates) + (2 if self.dummies else 0)
+        fingers = len(plan.gates) + 2
         inner, outer = ("bottom", "top") if outward > 0 else ("top", "bottom")
         strips = tuple("B" if j % 2 == 0 else "BODY_OUTER" for j in range(fingers + 1))
         return RowPlan(plan.w, plan.l, strips, ("BODY_GATE",) * fingers,
