@@ -17,7 +17,8 @@ def test_shipped_table_loads():
     assert tech.DEVICES["pfet_01v8_lvt"].l == (0.35, 20.0)
     assert tech.LIBRARY == {"fingers": (1, 64), "ring_width": (0.34, 2.0), "ring_inner": (0.5, 2000.0),
                             "contact_pitch": (0.36, 2.0), "mirror_units": (1, 16),
-                            "mirror_outputs": (1, 8)}
+                            "mirror_outputs": (1, 8), "centroid_devices": (2, 4),
+                            "centroid_units": (1, 32), "centroid_rows": (1, 8)}
 
 
 def test_missing_table_fails(tmp_path):
