@@ -305,15 +305,19 @@ def boxes_region(boxes):
     return region
 
 
-def dummy_findings(flat, group, gates, diffusion):
+def of_length(flat, gates, length):
+    """The gates whose length in x is length um, to the grid step."""
     step = flat.units(STEP_UM)
+    return [gate for gate in gates if round(gate.width() / step) == round(length / STEP_UM)]
+
+
+def dummy_findings(flat, group, gates, diffusion):
     reach = flat.units(DUMMY_REACH_UM)
     findings = []
     for row in group.rows:
         active = flat.box(row.active)
-        length = round(row.l / STEP_UM)
-        beside = [gate for gate in gates if gate.top > active.bottom and gate.bottom < active.top
-                  and round(gate.width() / step) == length]
+        beside = [gate for gate in of_length(flat, gates, row.l)
+                  if gate.top > active.bottom and gate.bottom < active.top]
         ends = {"left": [gate for gate in beside if 0 <= active.left - gate.right <= reach],
                 "right": [gate for gate in beside if 0 <= gate.left - active.right <= reach]}
 
@@ -338,16 +342,14 @@ def covers(dummy, gate, side, edge, reach):
 
 
 def array_findings(flat, group, gates):
-    step = flat.units(STEP_UM)
     reach = flat.units(DUMMY_ROW_REACH_UM)
     findings = []
     for array in group.arrays:
         box = flat.box(array.active)
-        length = round(array.l / STEP_UM)
         rows = [flat.box(row.active) for row in group.rows if inside(row.active, array.active)]
         # a dummy row belongs to the array's group, inside its ring
         within = flat.box(group.box)
-        dummies = [gate for gate in gates if round(gate.width() / step) == length and gate.inside(within)]
+        dummies = [gate for gate in of_length(flat, gates, array.l) if gate.inside(within)]
         for side, edge in (("above", box.top), ("below", box.bottom)):
             outer = [gate for row in rows if (row.top if side == "above" else row.bottom) == edge
                      for gate in gates if gate.inside(row)]
