@@ -1,13 +1,20 @@
+import math
+import os
+import subprocess
+import sys
+
 import pytest
 
 from spice import ROOT, printed, run_bench, run_post
 
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
+DECK = BENCHES / "cmp_trip.sp"
 VDD = 1.8
 LSB = VDD / 16
-NO_SHIFT = {"shift_pa": 0, "shift_pb": 0, "shift_na": 0, "shift_nb": 0}
+NO_SHIFT = {"shift_pa": 0, "shift_pb": 0, "shift_na": 0, "shift_nb": 0, "inverter_offset": 0}
 OUTPUTS = [f"p{k}" for k in range(1, 9)] + [f"n{k}" for k in range(1, 8)]
+COLUMNS = ["v-sweep"] + [f"v({name})" for name in OUTPUTS] + [f"v(i{name})" for name in OUTPUTS]
 
 
 def shift_for(lsb):
@@ -15,9 +22,14 @@ def shift_for(lsb):
     return lsb * LSB / 2
 
 
-def run_trip(folder, **shifts):
-    params = {"vdd": VDD, "gain": 200, **NO_SHIFT, **shifts}
-    run_bench(BENCHES / "cmp_trip.sp", CASES / "trip_shifted.spice", folder, params=params, prints=False)
+def inverter_lsb(shift, offset, gain):
+    """Error of an inverter that trips at VDD/2 + offset, on a tanh branch of the given gain shifted by shift."""
+    return 2 * (shift + math.atanh(2 * offset / VDD) / gain) / LSB
+
+
+def run_trip(folder, gain=200, **shifts):
+    params = {"vdd": VDD, "gain": gain, **NO_SHIFT, **shifts}
+    run_bench(DECK, CASES / "trip_shifted.spice", folder, params=params, prints=False)
     return post(folder)
 
 
@@ -28,17 +40,40 @@ def post(folder):
     return printed(result.stdout)
 
 
-def write_sweep(path, shifts, columns=None):
-    columns = columns or ["v-sweep"] + [f"v({name})" for name in OUTPUTS]
+def post_in(folder, **changes):
+    """Run the post script with some of its variables changed, or removed where the value is None."""
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
+    for name, value in changes.items():
+        if value is None:
+            environment.pop(name)
+        else:
+            environment[name] = value
+    return subprocess.run([sys.executable, str(BENCHES / "trip.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def write_sweep(path, shifts, columns=COLUMNS, inverter_shift=0.0):
     lines = [" ".join(columns)]
     for step in range(1201):
         sweep = 0.8 + step * 0.5e-3
-        values = [sweep]
+        values = {"v-sweep": sweep}
         for name in OUTPUTS:
-            tap = VDD * ((15 if name[0] == "p" else 16) + int(name[1:])) / 32
-            values.append(VDD if sweep >= tap + shifts.get(name, 0) else 0.0)
-        lines.append(" ".join(f"{value:.7e}" for value in values[:len(columns)]))
+            trip = VDD * ((15 if name[0] == "p" else 16) + int(name[1:])) / 32 + shifts.get(name, 0)
+            values[f"v({name})"] = VDD if sweep >= trip else 0.0
+            values[f"v(i{name})"] = 0.0 if sweep >= trip + inverter_shift else VDD
+        lines.append(" ".join(f"{values[column]:.7e}" for column in columns))
     path.write_text("\n".join(lines) + "\n")
+
+
+def flip(path, column):
+    lines = path.read_text().splitlines()
+    place = lines[0].split().index(column)
+    flipped = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[place] = f"{VDD - float(fields[place]):.7e}"
+        flipped.append(" ".join(fields))
+    path.write_text("\n".join(flipped) + "\n")
 
 
 def test_shift_against_hand_value(tmp_path):
@@ -51,6 +86,16 @@ def test_shift_against_hand_value(tmp_path):
 def test_shift_sense(tmp_path):
     figures = run_trip(tmp_path, shift_nb=-5e-3)
     assert figures["trip_err_signed_lsb"] == pytest.approx(-10e-3 / LSB, abs=2e-4)
+
+
+# A source that raises the held gate makes every branch on it trip early.
+@pytest.mark.parametrize("series, expected", [(28.125e-3, -0.5), (-28.125e-3, 0.5)], ids=["positive", "negative"])
+def test_series_source_against_hand_value(tmp_path, series, expected):
+    run_bench(DECK, CASES / "trip_series.spice", tmp_path, params={"vdd": VDD, "gain": 10, "series": series},
+              models=True, prints=False)
+    figures = post(tmp_path)
+    assert figures["trip_err_lsb"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["trip_err_signed_lsb"] == pytest.approx(expected, abs=1e-3)
 
 
 @pytest.mark.parametrize("limit", [0.1, 0.25])
@@ -72,12 +117,91 @@ def test_worst_in_either_order(tmp_path, shifts, worst):
     assert figures["trip_err_signed_lsb"] == pytest.approx(worst / LSB, abs=2e-4)
 
 
+# The stand-in shifts output p4 of block P and output n3 of block N.
+@pytest.mark.parametrize("offset", [0.09, -0.09], ids=["high", "low"])
+def test_inverters_against_hand_value(tmp_path, offset):
+    figures = run_trip(tmp_path, gain=20, inverter_offset=offset, shift_pa=5e-3, shift_nb=-3e-3)
+    shifts = {("a", "p4"): 5e-3, ("b", "n3"): -3e-3}
+    for channel in ("a", "b"):
+        for name in OUTPUTS:
+            expected = inverter_lsb(shifts.get((channel, name), 0.0), offset, 20)
+            assert figures[f"inverter_{channel}_{name}_lsb"] == pytest.approx(expected, abs=1e-3), (channel, name)
+
+
+# Inverter errors beyond every branch's and within them leave the branch worst alone.
+@pytest.mark.parametrize("offset", [0.3, -0.05], ids=["beyond", "within"])
+def test_inverters_stay_out_of_the_worst(tmp_path, offset):
+    figures = run_trip(tmp_path, gain=20, inverter_offset=offset, shift_na=4e-3)
+    assert figures["trip_err_signed_lsb"] == pytest.approx(2 * 4e-3 / LSB, abs=1e-3)
+    assert figures["inverter_b_p1_lsb"] == pytest.approx(inverter_lsb(0.0, offset, 20), abs=1e-3)
+    assert (abs(figures["inverter_b_p1_lsb"]) > figures["trip_err_lsb"]) == (offset > 0)
+
+
+def test_kit_inverters_against_their_threshold(tmp_path):
+    text = DECK.read_text()
+    start = text.index(".subckt shaping_inverter")
+    (tmp_path / "inverter.spice").write_text(text[start:text.index(".ends", start) + len(".ends")] + "\n")
+    (tmp_path / "threshold.sp").write_text("\n".join([
+        "shaping inverter threshold",
+        f"VDD vdd 0 {VDD}",
+        "VIN input 0 0",
+        "XI input output vdd shaping_inverter",
+        ".control",
+        "dc VIN 0.6 1.2 0.1m",
+        f"meas dc threshold when v(output)={VDD / 2}",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    threshold = run_bench(tmp_path / "threshold.sp", tmp_path / "inverter.spice", tmp_path / "threshold",
+                          models=True)["threshold"]
+
+    run_bench(DECK, CASES / "trip_series.spice", tmp_path / "trip", params={"vdd": VDD, "gain": 10, "series": 0},
+              models=True, prints=False)
+    figures = post(tmp_path / "trip")
+    expected = inverter_lsb(0.0, threshold - VDD / 2, 10)
+    # at tt the kit inverter trips some 20 mV below VDD/2, which a gain of 10 makes a few hundredths of an LSB
+    assert expected < -0.01
+    for channel in ("a", "b"):
+        for name in OUTPUTS:
+            assert figures[f"inverter_{channel}_{name}_lsb"] == pytest.approx(expected, abs=1e-3), (channel, name)
+
+
 def test_stepped_outputs_read_by_interpolation(tmp_path):
-    write_sweep(tmp_path / "trip_a.txt", {"p8": 3e-3})
-    write_sweep(tmp_path / "trip_b.txt", {"n1": -2e-3})
+    write_sweep(tmp_path / "trip_a.txt", {"p8": 3e-3}, inverter_shift=1e-3)
+    write_sweep(tmp_path / "trip_b.txt", {"n1": -2e-3}, inverter_shift=1e-3)
     figures = post(tmp_path)
-    # both steps fall halfway between two samples, where interpolation puts them
+    # every step falls halfway between two samples, where interpolation puts it
     assert figures["trip_err_signed_lsb"] == pytest.approx(2 * 3e-3 / LSB, abs=1e-4)
+    assert figures["inverter_a_p8_lsb"] == pytest.approx(2 * 4e-3 / LSB, abs=1e-4)
+    assert figures["inverter_b_n1_lsb"] == pytest.approx(2 * -1e-3 / LSB, abs=1e-4)
+
+
+def test_missing_vdd_fails(tmp_path):
+    write_sweep(tmp_path / "trip_a.txt", {})
+    write_sweep(tmp_path / "trip_b.txt", {})
+    result = post_in(tmp_path, SIGNOFF_VDD=None)
+    assert result.returncode == 1
+    assert "SIGNOFF_VDD is not set" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("text", ["1,8", "", "nan", "0"])
+def test_garbled_vdd_fails(tmp_path, text):
+    write_sweep(tmp_path / "trip_a.txt", {})
+    write_sweep(tmp_path / "trip_b.txt", {})
+    result = post_in(tmp_path, SIGNOFF_VDD=text)
+    assert result.returncode == 1
+    assert "not a voltage" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_folder_variable_fails(tmp_path):
+    write_sweep(tmp_path / "trip_a.txt", {})
+    write_sweep(tmp_path / "trip_b.txt", {})
+    result = post_in(tmp_path, SIGNOFF_DIR=None)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR is not set" in result.stderr
+    assert result.stdout == ""
 
 
 def test_missing_channel_fails(tmp_path):
@@ -88,9 +212,16 @@ def test_missing_channel_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     write_sweep(tmp_path / "trip_a.txt", {})
-    write_sweep(tmp_path / "trip_b.txt", {}, ["v-sweep"] + [f"v({name})" for name in OUTPUTS[:-1]])
+    write_sweep(tmp_path / "trip_b.txt", {}, [column for column in COLUMNS if column != "v(n7)"])
     code, message = post(tmp_path)
     assert code and "v(n7)" in message
+
+
+def test_missing_inverter_column_fails(tmp_path):
+    write_sweep(tmp_path / "trip_a.txt", {}, [column for column in COLUMNS if column != "v(in7)"])
+    write_sweep(tmp_path / "trip_b.txt", {})
+    code, message = post(tmp_path)
+    assert code and "trip_a.txt" in message and "v(in7)" in message
 
 
 def test_garbled_line_fails(tmp_path):
@@ -113,13 +244,14 @@ def test_output_that_never_trips_fails(tmp_path):
 def test_falling_output_fails(tmp_path):
     write_sweep(tmp_path / "trip_a.txt", {})
     write_sweep(tmp_path / "trip_b.txt", {})
-    lines = (tmp_path / "trip_a.txt").read_text().splitlines()
-    column = ["v-sweep", *[f"v({name})" for name in OUTPUTS]].index("v(p5)")
-    flipped = [lines[0]]
-    for line in lines[1:]:
-        fields = line.split()
-        fields[column] = f"{VDD - float(fields[column]):.7e}"
-        flipped.append(" ".join(fields))
-    (tmp_path / "trip_a.txt").write_text("\n".join(flipped) + "\n")
+    flip(tmp_path / "trip_a.txt", "v(p5)")
     code, message = post(tmp_path)
-    assert code and "falls" in message
+    assert code and "p5" in message and "falls" in message
+
+
+def test_rising_inverter_fails(tmp_path):
+    write_sweep(tmp_path / "trip_a.txt", {})
+    write_sweep(tmp_path / "trip_b.txt", {})
+    flip(tmp_path / "trip_b.txt", "v(ip5)")
+    code, message = post(tmp_path)
+    assert code and "ip5" in message and "rises" in message

@@ -20,3 +20,13 @@ BOUT5 OUT5 VSS V={vdd/2 + vdd/2*tanh(gain*(v(SELA,VSS)/vdd*(v(INA,VSS)-v(REF5,VS
 BOUT6 OUT6 VSS V={vdd/2 + vdd/2*tanh(gain*(v(SELA,VSS)/vdd*(v(INA,VSS)-v(REF6,VSS)-0) + v(SELB,VSS)/vdd*(v(INB,VSS)-v(REF6,VSS)-0)))}
 BOUT7 OUT7 VSS V={vdd/2 + vdd/2*tanh(gain*(v(SELA,VSS)/vdd*(v(INA,VSS)-v(REF7,VSS)-0) + v(SELB,VSS)/vdd*(v(INB,VSS)-v(REF7,VSS)-0)))}
 .ends
+
+* Behavioural halves of the inverter devices, conductances that together make the inverter
+* vdd/2 - vdd/2*tanh(4*(input - vdd/2 - inverter_offset)), which crosses VDD/2 where its input is VDD/2 + inverter_offset.
+.subckt sky130_fd_pr__nfet_01v8 D G S B w=0 l=0
+BCHANNEL D S I={1u*(1 + tanh(4*(v(G,S) - vdd/2 - inverter_offset)))*v(D,S)}
+.ends
+
+.subckt sky130_fd_pr__pfet_01v8 D G S B w=0 l=0
+BCHANNEL S D I={1u*(1 + tanh(4*(v(S,G) - vdd/2 + inverter_offset)))*v(S,D)}
+.ends
