@@ -6,21 +6,40 @@ VDD vdd 0 {vdd}
 VMID mid 0 {vdd/2}
 VSELA sela 0 PULSE(0 {vdd} 19.95n 0.1n 0.1n 19.9n 40n)
 VSELB selb 0 PULSE({vdd} 0 19.95n 0.1n 0.1n 19.9n 40n)
-VRP1 refp1 0 {vdd*16/32}
-VRP2 refp2 0 {vdd*17/32}
-VRP3 refp3 0 {vdd*18/32}
-VRP4 refp4 0 {vdd*19/32}
-VRP5 refp5 0 {vdd*20/32}
-VRP6 refp6 0 {vdd*21/32}
-VRP7 refp7 0 {vdd*22/32}
-VRP8 refp8 0 {vdd*23/32}
-VRN1 refn1 0 {vdd*17/32}
-VRN2 refn2 0 {vdd*18/32}
-VRN3 refn3 0 {vdd*19/32}
-VRN4 refn4 0 {vdd*20/32}
-VRN5 refn5 0 {vdd*21/32}
-VRN6 refn6 0 {vdd*22/32}
-VRN7 refn7 0 {vdd*23/32}
+
+* reference ladder of 32 equal units
+RL1 0 tap1 675
+RL2 tap1 tap2 675
+RL3 tap2 tap3 675
+RL4 tap3 tap4 675
+RL5 tap4 tap5 675
+RL6 tap5 tap6 675
+RL7 tap6 tap7 675
+RL8 tap7 tap8 675
+RL9 tap8 tap9 675
+RL10 tap9 tap10 675
+RL11 tap10 tap11 675
+RL12 tap11 tap12 675
+RL13 tap12 tap13 675
+RL14 tap13 tap14 675
+RL15 tap14 tap15 675
+RL16 tap15 tap16 675
+RL17 tap16 tap17 675
+RL18 tap17 tap18 675
+RL19 tap18 tap19 675
+RL20 tap19 tap20 675
+RL21 tap20 tap21 675
+RL22 tap21 tap22 675
+RL23 tap22 tap23 675
+RL24 tap23 tap24 675
+RL25 tap24 tap25 675
+RL26 tap25 tap26 675
+RL27 tap26 tap27 675
+RL28 tap27 tap28 675
+RL29 tap28 tap29 675
+RL30 tap29 tap30 675
+RL31 tap30 tap31 675
+RL32 tap31 vdd 675
 
 * Vd of each channel in LSB, balanced about VDD/2 at the block inputs
 VCODEA codea 0 PWL(
@@ -117,50 +136,93 @@ EINBP inbp mid codeb 0 {vdd/32}
 EINAN inan mid codea 0 {-vdd/32}
 EINBN inbn mid codeb 0 {-vdd/32}
 
-XP inap inbp sela selb refp1 refp2 refp3 refp4 refp5 refp6 refp7 refp8 outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 vdd 0 cmp_block_p
-XN inan inbn sela selb refn1 refn2 refn3 refn4 refn5 refn6 refn7 outn1 outn2 outn3 outn4 outn5 outn6 outn7 vdd 0 cmp_block_n
+XP inap inbp sela selb tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 vdd 0 cmp_block_p
+XN inan inbn sela selb tap17 tap18 tap19 tap20 tap21 tap22 tap23 outn1 outn2 outn3 outn4 outn5 outn6 outn7 vdd 0 cmp_block_n
 
-* shaping inverter loads
+* shaping inverters and the encoder's input pin and route
 Xinvp1N invp1 outp1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvp1P invp1 outp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitp1N bitp1 invp1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitp1P bitp1 invp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitp1 bitp1 0 14.53f
 Xinvp2N invp2 outp2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvp2P invp2 outp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitp2N bitp2 invp2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitp2P bitp2 invp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitp2 bitp2 0 14.53f
 Xinvp3N invp3 outp3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvp3P invp3 outp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitp3N bitp3 invp3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitp3P bitp3 invp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitp3 bitp3 0 14.53f
 Xinvp4N invp4 outp4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvp4P invp4 outp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitp4N bitp4 invp4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitp4P bitp4 invp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitp4 bitp4 0 14.53f
 Xinvp5N invp5 outp5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvp5P invp5 outp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitp5N bitp5 invp5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitp5P bitp5 invp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitp5 bitp5 0 14.53f
 Xinvp6N invp6 outp6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvp6P invp6 outp6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitp6N bitp6 invp6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitp6P bitp6 invp6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitp6 bitp6 0 14.53f
 Xinvp7N invp7 outp7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvp7P invp7 outp7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitp7N bitp7 invp7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitp7P bitp7 invp7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitp7 bitp7 0 14.53f
 Xinvp8N invp8 outp8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvp8P invp8 outp8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitp8N bitp8 invp8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitp8P bitp8 invp8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitp8 bitp8 0 14.53f
 Xinvn1N invn1 outn1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvn1P invn1 outn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitn1N bitn1 invn1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitn1P bitn1 invn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitn1 bitn1 0 14.53f
 Xinvn2N invn2 outn2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvn2P invn2 outn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitn2N bitn2 invn2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitn2P bitn2 invn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitn2 bitn2 0 14.53f
 Xinvn3N invn3 outn3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvn3P invn3 outn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitn3N bitn3 invn3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitn3P bitn3 invn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitn3 bitn3 0 14.53f
 Xinvn4N invn4 outn4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvn4P invn4 outn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitn4N bitn4 invn4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitn4P bitn4 invn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitn4 bitn4 0 14.53f
 Xinvn5N invn5 outn5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvn5P invn5 outn5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitn5N bitn5 invn5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitn5P bitn5 invn5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitn5 bitn5 0 14.53f
 Xinvn6N invn6 outn6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvn6P invn6 outn6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitn6N bitn6 invn6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitn6P bitn6 invn6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitn6 bitn6 0 14.53f
 Xinvn7N invn7 outn7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinvn7P invn7 outn7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbitn7N bitn7 invn7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xbitn7P bitn7 invn7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cbitn7 bitn7 0 14.53f
 
-.save outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outn1 outn2 outn3 outn4 outn5 outn6 outn7
+.save outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outn1 outn2 outn3 outn4 outn5 outn6 outn7 bitp1 bitp2 bitp3 bitp4 bitp5 bitp6 bitp7 bitp8 bitn1 bitn2 bitn3 bitn4 bitn5 bitn6 bitn7
 .control
 tran 10p 5200n 0 50p
+* a 20 ps grid holds the file to the same 260001 points of doubles at every corner
 let lin-tstep = 20p
-linearize outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outn1 outn2 outn3 outn4 outn5 outn6 outn7
-set wr_singlescale
-set wr_vecnames
-* six digits resolve 1 ps and 1 uV, and keep the file near 60 MB
-set numdgt=6
-wrdata settle.data outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outn1 outn2 outn3 outn4 outn5 outn6 outn7
+linearize outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outn1 outn2 outn3 outn4 outn5 outn6 outn7 bitp1 bitp2 bitp3 bitp4 bitp5 bitp6 bitp7 bitp8 bitn1 bitn2 bitn3 bitn4 bitn5 bitn6 bitn7
+set filetype=binary
+write settle.raw outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outn1 outn2 outn3 outn4 outn5 outn6 outn7 bitp1 bitp2 bitp3 bitp4 bitp5 bitp6 bitp7 bitp8 bitn1 bitn2 bitn3 bitn4 bitn5 bitn6 bitn7
 .endc
 .end

@@ -2,51 +2,75 @@
 import bisect
 import math
 import os
+import re
 import sys
+from array import array
 from pathlib import Path
 
-from settle_deck import DATA, OUTPUTS, PERIOD, hold, samples
+from settle_deck import DATA, OUTPUTS, PERIOD, SHAPED, hold, samples, transition
 
 BAND = 0.1
 READ_BEFORE_END = 0.2e-9
 SLACK = 1e-12
+MARKER = b"Binary:\n"
 
 
 def fail(reason):
     sys.exit(f"settle: {reason}")
 
 
-def transition(output):
-    """The quantiser transition that an output makes: block P's OUTj makes 7+j, block N's OUTj makes 8-j."""
-    number = int(output[4:])
-    return 7 + number if output.startswith("outp") else 8 - number
+def header(path, text):
+    """Point count and column names of an ngspice binary raw file's header."""
+    lines = text.splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    if fields.get("Flags", "").split() != ["real"]:
+        fail(f"{path} does not hold real data")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        fail(f"{path} has no variable or point count")
+    if "Variables:" not in lines:
+        fail(f"{path} lists no variables")
+    rows = [line.split() for line in lines[lines.index("Variables:") + 1:]]
+    if len(rows) != count or any(len(row) != 3 or row[0] != str(index) for index, row in enumerate(rows)):
+        fail(f"{path} lists its variables garbled")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", row[1]) for row in rows]
+    return points, names
 
 
 def read(path):
     if not path.is_file():
         fail(f"{path} is missing")
-    with path.open() as lines:
-        names = next(lines, "").split()
-        if not names:
-            fail(f"{path} is empty")
-        if names[0] != "time":
-            fail(f"{path} does not start with a time column")
-        if absent := [name for name in OUTPUTS if name not in names]:
-            fail(f"{path} has no column {absent[0]}")
-        times, columns = [], {name: [] for name in OUTPUTS}
-        places = {name: names.index(name) for name in OUTPUTS}
-        for number, line in enumerate(lines, 2):
-            try:
-                row = [float(word) for word in line.split()]
-            except ValueError:
-                row = []
-            if len(row) != len(names) or not all(map(math.isfinite, row)) or times and row[0] <= times[-1]:
-                fail(f"{path} line {number} is garbled: {line.strip()[:60]!r}")
-            times.append(row[0])
-            for name, place in places.items():
-                columns[name].append(row[place])
-    if not times:
+    content = path.read_bytes()
+    if not content:
+        fail(f"{path} is empty")
+    split = content.find(MARKER)
+    if split < 0:
+        fail(f"{path} holds no binary data")
+    try:
+        points, names = header(path, content[:split].decode("ascii"))
+    except UnicodeDecodeError:
+        fail(f"{path} has a garbled header")
+
+    if not names or names[0] != "time":
+        fail(f"{path} does not start with a time column")
+    if absent := [name for name in OUTPUTS + SHAPED if name not in names]:
+        fail(f"{path} has no column {absent[0]}")
+    data = array("d")
+    body = content[split + len(MARKER):]
+    if len(body) != points * len(names) * data.itemsize:
+        fail(f"{path} holds {len(body)} bytes of data where its header gives {points * len(names) * data.itemsize}")
+    data.frombytes(body)
+    if points == 0:
         fail(f"{path} holds no data")
+
+    times = data[0::len(names)]
+    columns = {name: data[names.index(name)::len(names)] for name in OUTPUTS + SHAPED}
+    for name, values in [("time", times), *columns.items()]:
+        if not all(map(math.isfinite, values)):
+            fail(f"{path} column {name} is garbled: not every value is finite")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        fail(f"{path} column time is garbled: it does not always rise")
     return times, columns
 
 
@@ -80,6 +104,25 @@ def settling(times, values, start, reference, band):
     return 0.0
 
 
+def slowest(times, columns, names, vdd):
+    """Longest settling time over the steps and the named columns, with its step and column."""
+    _, stepped = samples()
+    worst = (-1.0, 0, "")
+    for step, sample in enumerate(stepped, 1):
+        end = hold(sample + 1) - READ_BEFORE_END
+        reference_time = hold(sample + 3) - READ_BEFORE_END
+        for name in names:
+            reference = value_at(times, columns[name], reference_time)
+            # an output still on the wrong side of VDD/2 at the end of its hold gives a wrong code, not a late one
+            if (value_at(times, columns[name], end) > vdd / 2) != (reference > vdd / 2):
+                time = PERIOD
+            else:
+                time = settling(times, columns[name], hold(sample), reference, BAND * vdd)
+            if time > worst[0]:
+                worst = (time, step, name)
+    return worst
+
+
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         fail("SIGNOFF_DIR is not set")
@@ -94,26 +137,20 @@ def main():
         fail(f"the time axis {times[0] * 1e9:g} ns to {times[-1] * 1e9:g} ns does not cover the steps, "
              f"which end at {hold(len(values)) * 1e9:g} ns")
 
-    worst = (-1.0, 0, "")
-    for step, sample in enumerate(stepped, 1):
-        end = hold(sample + 1) - READ_BEFORE_END
-        reference_time = hold(sample + 3) - READ_BEFORE_END
-        for output in OUTPUTS:
-            reference = value_at(times, columns[output], reference_time)
-            # an output still on the wrong side of VDD/2 at the end of its hold gives a wrong code, not a late one
-            if (value_at(times, columns[output], end) > vdd / 2) != (reference > vdd / 2):
-                time = PERIOD
-            else:
-                time = settling(times, columns[output], hold(sample), reference, BAND * vdd)
-            if time > worst[0]:
-                worst = (time, step, output)
+    branch = slowest(times, columns, OUTPUTS, vdd)
+    shaped = slowest(times, columns, SHAPED, vdd)
+    if branch[0] <= 0:
+        fail("no branch output left its settling band after any step, so the blocks were not stepped")
+    if shaped[0] <= 0:
+        fail("no shaped output left its settling band after any step, so the inverters did not switch")
 
-    if worst[0] <= 0:
-        fail("no output left its settling band after any step, so the blocks were not stepped")
     # steps 1 to 32 are held by channel B, 33 to 64 by channel A
-    print(f"settle_ns = {worst[0] * 1e9:.3f}")
-    print(f"settle_worst_step = {worst[1]}")
-    print(f"settle_worst_output = {transition(worst[2])}")
+    print(f"settle_ns = {branch[0] * 1e9:.3f}")
+    print(f"settle_worst_step = {branch[1]}")
+    print(f"settle_worst_output = {transition(branch[2])}")
+    print(f"shaped_settle_ns = {shaped[0] * 1e9:.3f}")
+    print(f"shaped_settle_worst_step = {shaped[1]}")
+    print(f"shaped_settle_worst_output = {transition(shaped[2])}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,8 +11,47 @@ EDGE = 100e-12
 FAR_END = 8
 LEAD_SAMPLES = 2
 CENTRES = [c - 7.5 for c in range(16)]
-OUTPUTS = [f"outp{k}" for k in range(1, 9)] + [f"outn{k}" for k in range(1, 8)]
-DATA = "settle.data"
+BRANCHES = {"p": 8, "n": 7}
+DATA = "settle.raw"
+
+# ladder node of each reference port, in 32nds of VDD
+TAPS = {
+    "p": {f"REF{k}": 15 + k for k in range(1, 9)},
+    "n": {f"REF{k}": 16 + k for k in range(1, 8)},
+}
+LADDER_UNITS = 32
+
+# 21.6 kohm in all draws the ladder's whole 0.15 mW at 1.8 V, the least resistance and so the least kick it may have
+LADDER_UNIT = 675
+
+# Each shaped output drives one full-adder input of the encoder. The largest input pin of the cell is taken,
+# since the encoder does not yet say which input each bit takes.
+ENCODER_CELL = "sky130_fd_sc_hd__fa_1"
+ENCODER_PINS = ("A", "B", "CIN")
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+# The route to the encoder is taken as 100 um of minimum-width met2, about two thirds of the side of a 0.02 mm2
+# quantiser, at the 0.078 fF/um that the kit's technology LEF gives over its area and both edges. Coupling to
+# neighbouring routes is not in it.
+ROUTE = 100 * 0.078e-15
+
+
+def outputs(block):
+    return [f"out{block}{k}" for k in range(1, BRANCHES[block] + 1)]
+
+
+def shaped(block):
+    return [f"bit{block}{k}" for k in range(1, BRANCHES[block] + 1)]
+
+
+OUTPUTS = outputs("p") + outputs("n")
+SHAPED = shaped("p") + shaped("n")
+
+
+def transition(column):
+    """The quantiser transition of a column: block P's output k makes 7+k, block N's makes 8-k."""
+    block, number = re.fullmatch(r"[a-z]+([pn])(\d+)", column).groups()
+    return 7 + int(number) if block == "p" else 8 - int(number)
 
 
 def steps():
@@ -42,6 +83,65 @@ def ns(seconds):
     return f"{seconds * 1e9:.6g}n"
 
 
+def encoder_pin_capacitance():
+    """Largest input capacitance of the encoder cell's pins in the kit's Liberty, in farads."""
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("settle_deck: PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / LIBERTY
+    text = path.read_text()
+    if not re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"pf"\s*\)', text):
+        sys.exit(f"settle_deck: {path} does not give capacitance in pF")
+    start = text.find(f'cell ("{ENCODER_CELL}")')
+    if start < 0:
+        sys.exit(f"settle_deck: {path} has no cell {ENCODER_CELL}")
+    end = text.find("cell (", start + 1)
+    cell = text[start:end if end > 0 else len(text)]
+    values = []
+    for pin in ENCODER_PINS:
+        match = re.search(rf'pin \("{pin}"\) \{{[^}}]*?^\s*capacitance : ([0-9.eE+-]+);', cell, re.M)
+        if not match:
+            sys.exit(f"settle_deck: {ENCODER_CELL} has no capacitance on pin {pin} in {path}")
+        values.append(float(match[1]) * 1e-12)
+    return max(values)
+
+
+def ladder_node(tap):
+    return {0: "0", LADDER_UNITS: "vdd"}.get(tap, f"tap{tap}")
+
+
+def ladder():
+    return [f"RL{k} {ladder_node(k - 1)} {ladder_node(k)} {LADDER_UNIT}" for k in range(1, LADDER_UNITS + 1)]
+
+
+def pins(block):
+    """Net of each port of a block, in the order of its symbol."""
+    nets = {"INA": f"ina{block}", "INB": f"inb{block}", "SELA": "sela", "SELB": "selb"}
+    nets |= {port: ladder_node(tap) for port, tap in TAPS[block].items()}
+    nets |= {f"OUT{k}": output for k, output in enumerate(outputs(block), 1)}
+    nets |= {"VDD": "vdd", "VSS": "0"}
+    return nets
+
+
+def instance(block):
+    return f"X{block.upper()} " + " ".join(pins(block).values()) + f" cmp_block_{block}"
+
+
+def inverter(name, output, gate):
+    return [f"X{name}N {output} {gate} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+            f"X{name}P {output} {gate} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15"]
+
+
+def shaping(load):
+    # block N's outputs fall as the input rises, so its second inverters give the complements of its thermometer bits
+    lines = []
+    for output, bit in zip(OUTPUTS, SHAPED):
+        first = output.replace("out", "inv")
+        lines += inverter(first, first, output)
+        lines += inverter(bit, bit, first)
+        lines.append(f"C{bit} {bit} 0 {load * 1e15:.4g}f")
+    return lines
+
+
 def channel_source(name, node, values, parity):
     # each channel moves at the start of its tracking period, the hold edge of the other channel
     own = list(range(parity, len(values), 2))
@@ -60,14 +160,7 @@ def deck():
     values, _ = samples()
     stop = hold(len(values))
     select = f"{ns(FIRST_HOLD - EDGE / 2)} {ns(EDGE)} {ns(EDGE)} {ns(PERIOD - EDGE)} {ns(2 * PERIOD)}"
-    references_p = [f"VRP{k} refp{k} 0 {{vdd*{15 + k}/32}}" for k in range(1, 9)]
-    references_n = [f"VRN{k} refn{k} 0 {{vdd*{16 + k}/32}}" for k in range(1, 8)]
-    loads = []
-    for output in OUTPUTS:
-        inverter = output.replace("out", "inv")
-        loads.append(f"X{inverter}N {inverter} {output} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
-        loads.append(f"X{inverter}P {inverter} {output} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15")
-    saved = " ".join(OUTPUTS)
+    saved = " ".join(OUTPUTS + SHAPED)
     return "\n".join([
         "block settling after full-scale steps, written by benches/settle_deck.py",
         ".include ../build/schematics/cmp_block_p.spice",
@@ -77,8 +170,9 @@ def deck():
         "VMID mid 0 {vdd/2}",
         f"VSELA sela 0 PULSE(0 {{vdd}} {select})",
         f"VSELB selb 0 PULSE({{vdd}} 0 {select})",
-        *references_p,
-        *references_n,
+        "",
+        f"* reference ladder of {LADDER_UNITS} equal units",
+        *ladder(),
         "",
         "* Vd of each channel in LSB, balanced about VDD/2 at the block inputs",
         *channel_source("VCODEA", "codea", values, 0),
@@ -88,24 +182,20 @@ def deck():
         "EINAN inan mid codea 0 {-vdd/32}",
         "EINBN inbn mid codeb 0 {-vdd/32}",
         "",
-        "XP inap inbp sela selb " + " ".join(f"refp{k}" for k in range(1, 9)) + " "
-        + " ".join(OUTPUTS[:8]) + " vdd 0 cmp_block_p",
-        "XN inan inbn sela selb " + " ".join(f"refn{k}" for k in range(1, 8)) + " "
-        + " ".join(OUTPUTS[8:]) + " vdd 0 cmp_block_n",
+        instance("p"),
+        instance("n"),
         "",
-        "* shaping inverter loads",
-        *loads,
+        "* shaping inverters and the encoder's input pin and route",
+        *shaping(encoder_pin_capacitance() + ROUTE),
         "",
         f".save {saved}",
         ".control",
         f"tran 10p {ns(stop)} 0 50p",
+        "* a 20 ps grid holds the file to the same 260001 points of doubles at every corner",
         "let lin-tstep = 20p",
         f"linearize {saved}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "* six digits resolve 1 ps and 1 uV, and keep the file near 60 MB",
-        "set numdgt=6",
-        f"wrdata {DATA} {saved}",
+        "set filetype=binary",
+        f"write {DATA} {saved}",
         ".endc",
         ".end",
         "",
