@@ -113,11 +113,13 @@ A gap of at most the contact pitch passes. The record must list each array as th
 |---|---|---|---|---|
 | `mirror_ratio` | `mirror_ratio.sp` | Output current of the 1:2 mirror over twice its 10 uA input, output at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C |
 | `mirror_ratio_crossing` | `mirror_ratio.sp` | The same | -2% to 2% | each of those corners at -40 C and at 85 C |
+| `mirror_ratio_mc` | `mirror_ratio.sp` | The same, with mismatch | -6% to 6% in every sample | 40 samples at tt |
 | `pair_offset` | `pair_offset.sp` | Gate B minus gate A of the NMOS pair when feedback balances the drain currents, 20 uA tail | -8 mV to 8 mV in every sample | 40 samples at tt |
 | `pair_offset_sigma` | `pair_offset.sp` | Spread of the same figure | at most 2.6 mV | 40 samples at tt |
 | `centroid_offset` | `centroid_offset.sp` | The same for the NMOS array `ABBA/BAAB` | -8 mV to 8 mV in every sample | 40 samples at tt |
 | `centroid_offset_sigma` | `centroid_offset.sp` | Spread of the same figure | at most 2.6 mV | 40 samples at tt |
 | `centroid_ratio_b`, `centroid_ratio_c`, `centroid_ratio_d` | `centroid_ratio.sp` | Current of output B, C or D of the PMOS array over one, two or four times the diode's 20 uA, outputs at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C |
+| `centroid_ratio_b_mc`, `centroid_ratio_c_mc`, `centroid_ratio_d_mc` | `centroid_ratio.sp` | The same, with mismatch | -5.5% to 5.5% for B, -4.5% to 4.5% for C and D, in every sample | 40 samples at tt |
 
 The reason for each limit stands beside its row in `signoff/primitives.toml`. The tests compare each figure at one point with a known case: an ideal mirror of gain 2.042 and 1.958 must read +2.1% and -2.1%, a pair or array whose gate A sits 3 mV below its pin must read -3.0 mV, and ideal array outputs of gain 1.021, 1.958 and 4.02 must read +2.1%, -2.1% and +0.5%.
 
@@ -131,6 +133,7 @@ The results below are from `signoff run signoff/primitives.toml`, which reads `S
 |---|---|---|---|---|
 | `mirror_ratio` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
 | `mirror_ratio_crossing` | -0.54% | 0.71% | ff at 85 C | -2% to 2% |
+| `mirror_ratio_mc` | -4.45% | 3.14% | tt, sample 5 | -6% to 6% |
 | `pair_offset` | -3.13 mV | 4.80 mV | tt, sample 30 | -8 mV to 8 mV |
 | `pair_offset_sigma` | 2.14 mV | 2.14 mV | tt, 40 samples | at most 2.6 mV |
 | `centroid_offset` | -3.28 mV | 4.51 mV | tt, sample 8 | -8 mV to 8 mV |
@@ -138,10 +141,15 @@ The results below are from `signoff run signoff/primitives.toml`, which reads `S
 | `centroid_ratio_b` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
 | `centroid_ratio_c` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
 | `centroid_ratio_d` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
+| `centroid_ratio_b_mc` | -1.80% | 3.61% | tt, sample 11 | -5.5% to 5.5% |
+| `centroid_ratio_c_mc` | -2.30% | 2.66% | tt, sample 40 | -4.5% to 4.5% |
+| `centroid_ratio_d_mc` | -1.64% | 2.45% | tt, sample 18 | -4.5% to 4.5% |
 
 The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The array's three outputs read the same error as each other and as the mirror, since every output unit carries the same current at the same terminal voltages, and only the diode's drain voltage differs from theirs. The array's bench was also run once at -40 C and 85 C on each corner with `signoff sim signoff/primitives.toml centroid_mirror --corner C --at temp=T`, outside the sign-off, and read the mirror's crossing figures, at most 0.71% at ff and 85 C.
 
-The hand estimate of the offset spread is 1.98 mV for the pair and for the array, whose devices have the same gate area and W/L. The pair measured 8% above it and the array 1% above it, within the scatter of a 40-sample estimate. The mismatch run draws its samples device by device, so the pair's figures moved from 2.30 mV to 2.14 mV when its end dummies joined its diffusion.
+The hand estimate of the offset spread is 1.98 mV for the pair and 2.26 mV for the array. The devices have the same gate area and W/L, but the model's size factor is taken from each finger's W and L, 1.179 for the pair's fingers of 2 um by 1 um and 1.348 for the array's of 1 um by 1 um. The pair measured 8% above its estimate and the array 12% below its own, within the scatter of a 40-sample estimate. The mismatch run draws its samples device by device, so the pair's figures moved from 2.30 mV to 2.14 mV when its end dummies joined its diffusion.
+
+A ratio's mismatch row is bounded by the hand estimate of its spread times the factor within which every value lies with 99% yield, 3.66 for the mirror's 40 values and 3.93 for the array's 120, since the array's three outputs are judged together. A finger of 2 um by 2 um at 5 uA spreads by 1.82% in current, which gives 1.58% for the mirror and 1.29%, 1.11% and 1.02% for outputs B, C and D. The samples measured 1.75%, 1.12%, 1.15% and 0.98%, within the scatter of a 40-sample estimate. The three outputs share the diode, so their errors move together, and their means in this run lie 0.5% to 0.6% above zero.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
