@@ -53,9 +53,68 @@ The input pin sees the tracking channel's hold capacitance of 10 fF, its samplin
 | Form | A_VT | Least area | Greatest area | Window |
 |---|---|---|---|---|
 | PMOS, `pfet_01v8_lvt` | 11 mV·um | 11.1 um2 | 5 um2 | empty |
-| NMOS, `nfet_01v8` | 3.4 mV·um | 1.1 um2 | 5 um2 | 1.1 to 5 um2 |
+| NMOS, `nfet_01v8` | 5.4 mV·um | 2.7 um2 | 5 um2 | 2.7 to 5 um2 |
 
-The NMOS form is chosen. Its input is four units of 0.5/1.55, 3.1 um2 in all, with s = 1.9 mV. In the 40-sample run on the extracted blocks the difference between a branch's channel A and channel B trip points has a spread of 0.066 LSB to 0.095 LSB, set for the most part by the input devices.
+The NMOS figure is the model's 3.356 mV·um times its size factor of 1.611 for a finger of 0.5 um by 1.55 um (see Budgets). The NMOS form is chosen. Its input is four units of 0.5/1.55, 3.1 um2 in all, with s = 3.1 mV at the middle tap and 3.3 mV at the top tap. The difference between a branch's channel A and channel B trip points comes from the inputs alone, and the hand figure of its spread, sqrt(2) times s, is 0.078 LSB to 0.083 LSB. In the 40-sample run on the extracted blocks it is 0.066 LSB to 0.095 LSB.
+
+## Budgets
+
+### Trip points
+
+The locked DNL and INL rows allow 0.5 LSB in each of 40 samples. Of that, a trip point may take 0.1 LSB of systematic error (`trip_err`) and, with mismatch, 0.25 LSB in every sample (`trip_mc`). A 40-sample run of 15 outputs gives 600 values, and all of them stay within 0.25 LSB with 99% yield when each lies outside the limit with a probability of at most 0.01/600, which is 4.31 of its own spreads. Each output's spread must therefore be at most 0.058 LSB, 3.27 mV at one input, or 0.051 LSB where the 0.03 LSB of systematic error at tt is taken off first. Every output is held to this on its own, since the spread grows from the middle tap to the top tap.
+
+A device group moves a trip point as follows, at one input:
+
+- The input's threshold moves every trip point of its block and channel one for one.
+- A reference's threshold moves its own branch one for one, since the reference and the input share flavour and length and stand at the same gate voltage at the trip point.
+- A relative error in the mirror's ratio, from an output unit or from the diode, moves the trip point by that error times the input's I/gm, 179 mV at the middle tap and 410 mV at the top tap at tt.
+
+The sign-off's Monte Carlo runs the kit's combined continuous models with `MC_MM_SWITCH` set, in which only the threshold varies, through `delvto`, as 3.356 mV um over the square root of the finger's area for `nfet_01v8`, times a size factor of the finger's W and L (1.611 at 0.5 um by 1.55 um), and as 10.89 mV um for `pfet_01v8_lvt`, with no size factor. The oxide and mobility terms are commented out in those models, and there are no per-bin slopes. The binned library's `tt_mm` section varies the oxide thickness, the threshold and the subthreshold offset of each bin, with slopes that change from bin to bin. The hand figures below take each finger's current spread from a perturbation of its own threshold at its bias, as the mirror rows of the primitives do, and sum the fingers of each group. That method reads within 8% of 150-sample runs for every case, and within the scatter of the primitives' 40-sample rows.
+
+| Finger | Bias | Sign-off set | Binned set |
+|---|---|---|---|
+| `nfet_01v8` 0.5/1.55 | gate at 0.9 V | 6.24 mV | 4.95 mV |
+| `nfet_01v8` 0.5/1.55 | gate at 1.294 V | 6.64 mV | 5.56 mV |
+| `pfet_01v8_lvt` 0.75/0.5, current | 2.1 uA | 10.5% | 16.7% |
+| `pfet_01v8_lvt` 0.75/0.5, current | 8.3 uA | 5.2% | 10.7% |
+
+In the binned set the lvt PMOS spreads 1.6 to 2.0 times more, mostly through its oxide term, and the NMOS 0.8 times as much. A unit of four 0.75/0.5 fingers against a diode of eight at 65 uA spreads by 4.2% in the sign-off set and 8.2% in the binned set. The binned figure rises to 12.0% when ngspice runs without `ngbehavior=hsa`, because L = 0.5 um then falls into the card of the next shorter bin, whose oxide slope is 41% larger. Both the kit's set-up and sign-off set that mode.
+
+For the committed sizing, each output's share is:
+
+| Tap | Input I/gm | Input | Reference | Mirror output | Diode | Total | Total | 40-sample run |
+|---|---|---|---|---|---|---|---|---|
+| 16/32 | 179 mV | 3.1 mV | 2.7 mV | 6.5 mV | 6.5 mV | 10.0 mV | 0.18 LSB | 0.22 LSB |
+| 19/32 | 278 mV | 3.2 mV | 4.2 mV | 10.0 mV | 7.1 mV | 13.3 mV | 0.24 LSB | 0.26 LSB |
+| 21/32 | 344 mV | 3.3 mV | 6.2 mV | 14.7 mV | 7.4 mV | 17.9 mV | 0.32 LSB | 0.34 LSB |
+| 23/32 | 410 mV | 3.3 mV | 6.5 mV | 15.3 mV | 7.6 mV | 18.6 mV | 0.33 LSB | 0.41 LSB |
+
+The last column is the spread of channel A's trip point of block P's branch at that tap in the 40-sample run under Results. The hand figures lie 6% to 20% under it. The binned set would give a mirror share 1.6 to 2.0 times larger, so the design keeps no margin against it. It misses the sign-off set's budget already.
+
+The input and the diode are common to a block. The input moves all transitions of its block and channel together, and the diode moves them by an amount that grows with the tap, so both set the block's offset and gain. Between the blocks they widen or narrow the middle code, and within a block they bend the INL, but they do not move neighbouring transitions apart. The reference and the mirror output belong to one branch and move only its transition, so they set the DNL of the two codes beside it. In the 40-sample run the channel-to-channel spread of a trip point, which only the inputs give, is 0.066 LSB to 0.095 LSB.
+
+The input alone takes the budget. Four fingers of 0.5/1.55 spread by 3.1 mV to 3.3 mV, against 3.27 mV for every group together. At the greatest gate area that the input capacitance row allows, 5 um2, they would spread by 2.6 mV, which leaves 2.0 mV for the reference and the mirror at the top tap. A reference of 22 fingers and a mirror of about 150 times its area, 1.4 mV each, would meet that. The mirror's gate then carries about 100 times its present capacitance.
+
+The mirror gate's time constant is its gate area times the oxide capacitance, over the diode's transconductance. The committed mirror has 21 units of 0.75 um2, 15.75 um2 in all, which at 8.3 fF/um2 and with its 21.7 fF of wiring is 153 fF. At the slowest step, the fall to the centre of code 7, the diode settles at about 15 uA with an I/gm of 136 mV, 110 uS, so the time constant is 1.4 ns. The area that the spread asks would make it over 100 ns against a 4 ns row. For one device flavour the product of speed and squared accuracy over power is fixed (Kinget, Device mismatch and tradeoffs in the design of analog circuits). With the branch currents pinned by the power row, each halving of a spread costs four times the settling time, so sizes alone cannot reach `trip_mc` and `block_settle` together. The PMOS form does not help: its mirror would be `nfet_01v8`, but its input of `pfet_01v8_lvt` would spread by 4.9 mV at 5 um2.
+
+### Systematic error at the skewed corners
+
+At the trip point the output sits at VDD/2, but the branch would balance with no error at the input's drain voltage X, where the mirror output's source-drain voltage equals the diode's and the reference's drain voltage equals the input's. The error at one input is then (VDD/2 - X) over the branch's gain A at the crossing. X moves with the diode's source-gate voltage, which is low at fs and high at sf, so the reference widths can centre the error between sf and fs but not remove the spread. The table takes X from a DC operating point with the input at each tap and A from the slope of the trip sweep at its crossing, both on the schematic of the committed sizing.
+
+| Tap | X at sf | X at fs | A at sf | A at fs | Hand sf-to-fs spread | Schematic | Extracted |
+|---|---|---|---|---|---|---|---|
+| 16/32 | 1.020 V | 1.374 V | 11.1 | 15.1 | 0.37 LSB | 0.51 LSB | 0.51 LSB |
+| 19/32 | 0.916 V | 1.217 V | 8.9 | 11.5 | 0.46 LSB | 0.58 LSB | 0.58 LSB |
+| 21/32 | 0.851 V | 1.111 V | 7.6 | 9.7 | 0.50 LSB | 0.65 LSB | 0.65 LSB |
+| 23/32 | 0.789 V | 1.012 V | 6.2 | 8.1 | 0.56 LSB | 0.75 LSB | 0.74 LSB |
+
+The hand figure reads 21% to 28% under the simulation, since it leaves out how the mirror's and the reference's conductances change between the two corners. Centred, the error is half the spread, 0.25 LSB to 0.37 LSB on the extracted blocks, against 0.1 LSB. The spread falls with the gain, and the gain is mostly the mirror's. The PMOS mirror's channel-length modulation at L = 0.5 um is 0.24 to 0.53 per volt over the corners, against 0.06 to 0.10 per volt for the NMOS devices at L = 1.55 um. A mirror of L = 1.0 um at the same W/L halved the spread on the schematic (0.51 to 0.24 LSB at the middle tap), but it has four times the gate area and settled in 16 ns at fs. Cascodes on the NMOS side take out only the NMOS share, and a cascode on the mirror needs a bias that follows the diode across corners, which the taps cannot give, or a self-biased stack that doubles the mirror's gate area.
+
+### Settling
+
+The slowest step falls from the top of full scale to the centre of code 7, where the middle branch's input is 28.1 mV below its tap. The output must come down from VDD to within 0.18 V of its final level of about 0.5 V, and the current that pulls it is the reference's transconductance times 28.1 mV. With the output held at VDD/2 that current is 2.44 uA at tt and 1.13 uA at fs, where the early trip eats half of it. The middle branch's output carries 6.3 fF on the schematic (both devices and the first inverter's gate) and 4.5 fF of wiring after extraction, 10.8 fF in all. The output then needs 10.8 fF times 1.1 V over 2.44 uA, 5.0 ns, at tt, and 10.8 fF times 0.93 V over 1.13 uA, 8.9 ns, at fs, where the final level is higher. The extracted blocks settle in 6.6 ns and 8.7 ns, which hold the mirror gate's 1.4 ns as well.
+
+For 3 ns of slewing, leaving 1 ns for the mirror gate, the middle branch would need 4.0 uA of difference current, which is 26 uA of branch current at tt. The same scaling of every branch raises block power at ff and -40 C from 0.587 mW to about 0.84 mW, against the 0.6 mW row, so the branch currents that the power row leaves cannot settle the outputs in 4 ns. A shorter mirror speeds the gate (its time constant goes with the square of its length), and design 16 settles in 4.1 ns at tt, but it trips 0.61 LSB early at fs, where an output then ends on the wrong side, and it draws 0.646 mW at ff and -40 C.
 
 ## Operating point
 
@@ -100,15 +159,17 @@ Branch currents are in uA. Power is highest at ff and -40 C, where the 0.6 mW ro
 
 The outputs cross VDD/2, while the mirror diode sits at its VSG, 0.59 V at the middle tap at tt. A mirror output then has 0.31 V more source-drain voltage than the diode, and a reference device 0.31 V less drain-source voltage than the input. Through channel-length modulation both make every output trip early, by 0.39 LSB at the middle tap and 0.13 LSB at the top tap at tt. Each branch's reference device is widened to cancel this, from 0.58 um at the middle tap to 0.51 um at the top. The widths were first found on the schematic from trip runs at tt at the nominal width and 10% wider, and moved so that the sf and fs errors of each branch are centred on zero. On the extracted blocks they were centred again from trip runs at sf and fs at the widths then drawn and 0.02 um wider, which gave each branch's error slope (0.13 LSB to 0.27 LSB for 0.02 um, steepest at the top tap).
 
-What remains follows the skew between the devices. At fs the diode's VSG falls to 0.41 V at the middle tap and the outputs trip early, and at sf it rises to 0.76 V and they trip late. On the extracted blocks the error reaches 0.400 LSB at sf and 0.345 LSB at fs, against 0.07 LSB or less at tt, ss_hot and ff_cold. The sf-to-fs spread of the top branch alone is 0.74 LSB, so no width centres it within 0.37 LSB.
+What remains follows the skew between the devices. At fs the diode's VSG falls to 0.41 V at the middle tap and the outputs trip early, and at sf it rises to 0.76 V and they trip late. On the extracted blocks the error reaches 0.400 LSB at sf and 0.345 LSB at fs, against 0.07 LSB or less at tt, ss_hot and ff_cold. The sf-to-fs spread of the top branch alone is 0.74 LSB, so no width centres it within 0.37 LSB. Budgets gives the mechanism and a hand figure of the spread at each tap.
+
+The trip bench also reads where the first shaping inverter's output crosses VDD/2, as figures without a row. The inverter's own threshold moves with the same skew: it is lower at sf, where the branch trips late, and higher at fs, where it trips early. On the extracted blocks the inverter transitions lie within 0.055 LSB of their levels at sf and 0.163 LSB at fs, against 0.400 LSB and 0.345 LSB at the branch outputs, and within 0.070 LSB, 0.098 LSB and 0.116 LSB at tt, ss_hot and ff_cold. The rows and the locked linearity definition judge the branch outputs at VDD/2, so this gain does not count towards them.
 
 ## Settling
 
-The settling bench steps each channel from a far end of full scale (8 LSB) to each of the 16 code centres, from both ends and on both channels, 32 steps a channel. The slowest output at every corner is transition 8, the middle branch of block P. On the schematic its slowest step at tt, ss_hot, ff_cold and fs falls from the top of full scale to the centre of code 7, where the input is 28 mV below the tap and the diode has to shed the full-scale current first, and at sf it rises from the bottom of full scale to the centre of code 8. On the extracted blocks the slowest step is the same fall on channel A at every corner.
+The settling bench steps each channel from a far end of full scale (8 LSB) to each of the 16 code centres, from both ends and on both channels, 32 steps a channel. Each output drives the quantiser's two shaping inverters (0.42/0.15 and 0.84/0.15 um), and the second drives 6.73 fF, the largest input of the encoder's full adder in the kit's tt Liberty, and 7.8 fF of route. The references hang on a string of 32 ideal 675 ohm units from VSS to VDD, the least resistance that the ladder's 0.15 mW allows, so the outputs kick the taps as they will on the ladder. `block_settle` reads the branch outputs and `block_settle_shaped` the second inverters' outputs. The slowest output at every corner is transition 8, the middle branch of block P. On the schematic its slowest step at tt, ss_hot, ff_cold and fs falls from the top of full scale to the centre of code 7, where the input is 28 mV below the tap and the diode has to shed the full-scale current first, and at sf it rises from the bottom of full scale to the centre of code 8. On the extracted blocks the slowest step is the same fall on channel A at every corner.
 
 The slow node is the branch output. At the centre of code 7 the middle branch's input is 28 mV from its tap, so the current that swings the output is the reference's transconductance times 28 mV, about 3 uA of the 18 uA branch current at tt. It has to move the output from near VDD to its final level of about 0.5 V, where the two devices of the branch balance. A transient probe of this step at tt shows the mirror gate within 7 mV of its final level 3 ns after the hold edge, while the output is still 0.45 V from its own and takes 4.4 ns to enter its band. Cutting the mirror and reference units of the five lowest branches from 4, 3, 3, 2, 2 to 2, 2, 2, 1, 1 changed the settling time at fs only from 5.80 ns to 5.61 ns, because the output capacitance falls with the current.
 
-After extraction each output carries 3.9 fF to 6.0 fF of wiring (see Layout), and the middle branch settles in 6.20 ns at tt against 4.30 ns on the schematic of the same sizing (`signoff sim signoff/flash4.toml settle --corner tt --schematic`).
+After extraction each output carries 3.9 fF to 6.0 fF of wiring (see Layout), and the middle branch settles in 6.60 ns at tt against 4.44 ns on the schematic of the same sizing (`signoff sim signoff/flash4.toml settle --corner tt --schematic`). The shaped outputs settle 0.3 ns to 1.0 ns sooner, 5.58 ns at tt and 7.65 ns at fs, because the first inverter switches before the branch output enters its band. The ladder's kick costs about 0.15 ns at tt: with ideal references the schematic read 4.29 ns and 3.92 ns.
 
 ## Layout
 
@@ -142,16 +203,6 @@ Each bench of the blocks was run once on the extracted layouts at the four cross
 
 Every branch trips at every crossing. The trip error grows at the temperature crossings by the same mechanism as at sf and fs, since the diode's VSG moves against the outputs' fixed VDD/2, and it stays with the missed `trip_err` row in `signoff/pending`. The R and C crossings give the same trip and kick figures as ss_hot and ff_cold to within 0.001 LSB and 0.001 mV, and settling and power were not run there.
 
-## Limits that the topology sets
-
-Three figures pull against each other:
-
-- Mismatch. The mirror devices dominate the spread of the trip points. A mirror unit of 0.75 um2 has a threshold spread of 11 / sqrt(0.75) = 12.7 mV, and a one-unit branch against the four-unit diode 14.2 mV, against 3.9 mV for its reference unit. The 40-sample run of sizing 7 on the schematic gave trip-point spreads of 0.17 LSB (the middle branch) to 0.40 LSB (one-unit branches), 10 mV to 22 mV at one input. Keeping all 1200 values of the run under 0.25 LSB asks for a spread of about 0.075 LSB, or 20 to 30 times the mirror area.
-- Speed. The output slews with the difference current over its capacitance, and both scale with the devices' width, so the ratio is set by the channel lengths and the overdrive. Longer or larger devices for matching slow it further, while settling is already over 4 ns at tt.
-- Drain voltage. A longer mirror cuts the channel-length modulation that the skewed corners expose. A mirror of 2.1/0.7 narrowed the sf-to-fs spread of the trip error from 0.66 LSB to 0.52 LSB at the top branch, at twice the gate area. A longer mirror of the same width would raise the diode's VSG instead, and at sf the top branch's input is already within 199 mV of leaving saturation.
-
-Power pins the branch currents. The extracted blocks draw 0.587 mW at ff and -40 C, so faster outputs cannot be bought with current.
-
 ## Attempts
 
 Each row of the table is one sizing. A run at all five corners and 40 samples is marked full. Other figures come from `signoff sim` runs of single benches at the corners named.
@@ -174,6 +225,52 @@ Each row of the table is one sizing. A run at all five corners and 40 samples is
 
 Sizings 9 to 13 are full runs on the extracted layouts, and sizing 11 is the one before the widths were centred again. Sizing 13 changes only the layout, and its mismatch run draws other samples, since the extracted netlist holds more devices. Its per-output spreads of 0.21 LSB to 0.41 LSB match those of the schematic. In sizing 9 `hold_kick` read 10.7 mV, in sizing 10 1.04 mV, and from sizing 11 on it is met (see Layout). Those figures come from the kick bench before it moved the other channel's input, and the results below from the bench that moves it. Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1. It was run at fs, sf and tt for trip_err, at fs and ss_hot for settling (5.339 ns at ss_hot) and at ff_cold for power. In sizing 6 the error of 0.58 LSB at fs left transition 3 on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
 
+### Designs from the budget
+
+Sizings 1 to 13 are trims of one circuit. Three further designs answer the budget in three ways, each drawn, extracted and run whole through `signoff run signoff/flash4.toml` in a working copy of the project, with the settling bench of this document. The drawings of designs 14 to 16 are not kept, and the committed sizing stays 13. In each, the reference widths were centred between sf and fs on the schematic, and reference rows that a wider ring or an added band left more than 15 um from a tap were moved outwards, as the kit's LU.2 rule asks.
+
+| Design | Change | Block P area | Block N area |
+|---|---|---|---|
+| 13 | Committed, run again with the present benches | 2394 um2 | 1880 um2 |
+| 14 | Matching by size: a diode of 8 units and mirror outputs of 8, 6, 6, 4, 4, 2, 2 and 2 units, so that every branch has two units at least and the mirror's share falls by sqrt(2) at the same branch currents. The mirror row has 84 fingers, so that copy's library allowed 96. | 4343 um2 | 3339 um2 |
+| 15 | Circuit: every input and reference finger under a `nfet_01v8_lvt` cascode of 1.0/0.15 whose gate is on the block's top tap, so that the input's and the reference's drains sit at one level at the trip point, with no new port and no bias circuit. The branches' cascodes share one band below the n-type switches. | 2634 um2 | 2082 um2 |
+| 16 | Speed by size: the mirror at the kit's least length for `pfet_01v8_lvt`, 0.75/0.35, which cuts the mirror gate's time constant with the square of the length. | 2041 um2 | 1614 um2 |
+
+| Row | Limit | Design | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| `trip_err` | 0.1 LSB | 13 | 0.028 | 0.042 | 0.066 | 0.400 | 0.345 |
+| | | 14 | 0.032 | 0.106 | 0.156 | 0.383 | 0.439 |
+| | | 15 | 0.086 | 0.065 | 0.099 | 0.446 | 0.417 |
+| | | 16 | 0.065 | 0.127 | 0.190 | 0.601 | 0.614 |
+| `trip_mc` | 0.25 LSB | 13 | 1.197 (least 0.259) | | | | |
+| | | 14 | 1.016 (least 0.342) | | | | |
+| | | 15 | 1.101 (least 0.273) | | | | |
+| | | 16 | 1.441 (least 0.475) | | | | |
+| `block_settle` | 4 ns | 13 | 6.602 | 7.711 | 5.591 | 5.039 | 8.689 |
+| | | 14 | 8.037 | 9.449 | 6.718 | 6.243 | 10.397 |
+| | | 15 | 7.752 | 9.032 | 6.683 | 5.973 | 10.427 |
+| | | 16 | 4.079 | 4.715 | 3.443 | 3.048 | 20.000 |
+| `block_settle_shaped` | 4 ns | 13 | 5.576 | 6.844 | 4.780 | 4.735 | 7.645 |
+| | | 14 | 7.225 | 8.877 | 6.360 | 6.051 | 10.227 |
+| | | 15 | 6.137 | 7.984 | 5.280 | 5.529 | 8.088 |
+| | | 16 | 4.152 | 6.172 | 4.020 | 4.139 | 6.813 |
+| `block_power` | 0.6 mW | 13 | 0.451 | 0.358 | 0.587 | 0.522 | 0.386 |
+| | | 14 | 0.472 | 0.375 | 0.614 | 0.545 | 0.406 |
+| | | 15 | 0.419 | 0.327 | 0.556 | 0.494 | 0.352 |
+| | | 16 | 0.498 | 0.398 | 0.646 | 0.573 | 0.435 |
+| `hold_kick` | 1 mV | 13 | 0.483 | 0.762 | 0.481 | 0.396 | 0.683 |
+| | | 14 | 1.007 | 1.481 | 0.593 | 0.421 | 1.132 |
+| | | 15 | 0.170 | 0.185 | 0.155 | 0.151 | 0.182 |
+| | | 16 | 0.453 | 0.409 | 0.502 | 0.373 | 0.425 |
+
+`trip_mc` is the worst of 40 samples at tt, with the least of the samples' worst errors beside it. A settling time of 20 ns is an output left on the wrong side of VDD/2 at the end of its hold.
+
+Design 14 cuts the spread only where the mirror dominates: its per-output spreads are 0.17 LSB to 0.37 LSB against 0.21 LSB to 0.41 LSB. Its larger mirror settles a fifth to a quarter more slowly at every corner, and it misses `block_power` and `hold_kick`, which design 13 meets. Design 15 takes the NMOS share out of the skew, and its cascodes shield the held gate and the taps, so that `hold_kick` falls to 0.19 mV and power to 0.556 mW. Its trip error at sf and fs stays, since the mirror's share is the larger, and its outputs settle more slowly than design 13's. Design 16 settles in 4.1 ns at tt, but its mirror's channel-length modulation trips it 0.61 LSB early at fs, which leaves transitions on the wrong side at code centres, and it draws 0.646 mW at ff and -40 C.
+
+Three circuits were run on the schematic only, at tt, sf and fs, and are not drawn. A mirror of 1.5/1.0 narrowed the sf-to-fs spread to 0.24 LSB at the middle tap and 0.41 LSB at the top tap, and settled in 16.0 ns at fs. A self-biased stack of each mirror unit over a 3.0/0.35 device with the same gate narrowed it to 0.27 LSB and 0.46 LSB, and settled in 18.0 ns. NMOS cascodes biased at a ninth tap, 26/32 of VDD, gave 0.45 LSB and 0.69 LSB, against 0.51 LSB and 0.75 LSB for design 13.
+
+No design meets `trip_err`, `trip_mc`, `block_settle` or `block_settle_shaped`, and Budgets gives the reason for each: the input alone spends the trip-point spread, the mirror's channel-length modulation against the diode's corner shift sets the skew error, and the power row pins the current that slews the outputs. The best figures reached stand in `signoff/pending`.
+
 ## Results
 
 The figures come from `signoff run signoff/flash4.toml` on the committed sizing table and layouts, on the extracted netlists. The run reads `SIGNOFF OPEN`: the blocks are clean in DRC, LVS, extraction and LEF, and the missed rows are in `signoff/pending`.
@@ -182,7 +279,8 @@ The figures come from `signoff run signoff/flash4.toml` on the committed sizing 
 |---|---|---|---|---|---|---|---|
 | `trip_err` | 0.1 LSB | 0.028 | 0.042 | 0.066 | 0.400 | 0.345 | missed |
 | `trip_mc` | 0.25 LSB | 1.197, worst of 40 samples (sample 7) | | | | | missed |
-| `block_settle` | 4 ns | 6.202 | 7.392 | 5.044 | 4.726 | 8.195 | missed |
+| `block_settle` | 4 ns | 6.602 | 7.711 | 5.591 | 5.039 | 8.689 | missed |
+| `block_settle_shaped` | 4 ns | 5.576 | 6.844 | 4.780 | 4.735 | 7.645 | missed |
 | `block_power` | 0.6 mW | 0.451 | 0.358 | 0.587 | 0.522 | 0.386 | met |
 | `hold_kick` | 1 mV | 0.483 | 0.762 | 0.481 | 0.396 | 0.683 | met |
 
