@@ -176,31 +176,20 @@ def test_stepped_outputs_read_by_interpolation(tmp_path):
     assert figures["inverter_b_n1_lsb"] == pytest.approx(2 * -1e-3 / LSB, abs=1e-4)
 
 
-def test_missing_vdd_fails(tmp_path):
+@pytest.mark.parametrize("environment, reason", [
+    ({"SIGNOFF_VDD": None}, "SIGNOFF_VDD is not set"),
+    ({"SIGNOFF_VDD": "1,8"}, "not a voltage"),
+    ({"SIGNOFF_VDD": ""}, "not a voltage"),
+    ({"SIGNOFF_VDD": "nan"}, "not a voltage"),
+    ({"SIGNOFF_VDD": "0"}, "not a voltage"),
+    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR is not set"),
+], ids=["no_vdd", "comma", "empty", "nan", "zero", "no_folder"])
+def test_missing_or_garbled_environment_fails(tmp_path, environment, reason):
     write_sweep(tmp_path / "trip_a.txt", {})
     write_sweep(tmp_path / "trip_b.txt", {})
-    result = post_in(tmp_path, SIGNOFF_VDD=None)
+    result = post_in(tmp_path, **environment)
     assert result.returncode == 1
-    assert "SIGNOFF_VDD is not set" in result.stderr
-    assert result.stdout == ""
-
-
-@pytest.mark.parametrize("text", ["1,8", "", "nan", "0"])
-def test_garbled_vdd_fails(tmp_path, text):
-    write_sweep(tmp_path / "trip_a.txt", {})
-    write_sweep(tmp_path / "trip_b.txt", {})
-    result = post_in(tmp_path, SIGNOFF_VDD=text)
-    assert result.returncode == 1
-    assert "not a voltage" in result.stderr
-    assert result.stdout == ""
-
-
-def test_missing_folder_variable_fails(tmp_path):
-    write_sweep(tmp_path / "trip_a.txt", {})
-    write_sweep(tmp_path / "trip_b.txt", {})
-    result = post_in(tmp_path, SIGNOFF_DIR=None)
-    assert result.returncode == 1
-    assert "SIGNOFF_DIR is not set" in result.stderr
+    assert reason in result.stderr
     assert result.stdout == ""
 
 
