@@ -230,17 +230,12 @@ def test_output_that_never_trips_fails(tmp_path):
     assert code and "p2" in message and "0 crossings" in message
 
 
-def test_falling_output_fails(tmp_path):
+# a branch output must rise and an inverter output fall as the input rises
+@pytest.mark.parametrize("channel, column, name, sense", [("a", "v(p5)", "p5", "falls"), ("b", "v(ip5)", "ip5", "rises")],
+                         ids=["branch_falls", "inverter_rises"])
+def test_output_of_wrong_sense_fails(tmp_path, channel, column, name, sense):
     write_sweep(tmp_path / "trip_a.txt", {})
     write_sweep(tmp_path / "trip_b.txt", {})
-    flip(tmp_path / "trip_a.txt", "v(p5)")
+    flip(tmp_path / f"trip_{channel}.txt", column)
     code, message = post(tmp_path)
-    assert code and "p5" in message and "falls" in message
-
-
-def test_rising_inverter_fails(tmp_path):
-    write_sweep(tmp_path / "trip_a.txt", {})
-    write_sweep(tmp_path / "trip_b.txt", {})
-    flip(tmp_path / "trip_b.txt", "v(ip5)")
-    code, message = post(tmp_path)
-    assert code and "ip5" in message and "rises" in message
+    assert code and name in message and sense in message
