@@ -15,8 +15,22 @@ class Device:
     l: tuple[float, float]
 
 
-SECTIONS = ("grid", "layers", "rules", "devices", "library")
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    widths: tuple[float, ...]
+    l: tuple[float, float]
+    sheet_ohm: float
+
+
+SECTIONS = ("grid", "layers", "rules", "devices", "resistors", "library")
 DEVICE_KEYS = ("model", "polarity", "threshold", "w", "l")
+RESISTOR_KEYS = ("model", "widths", "l", "sheet_ohm")
+
+
+def is_length(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
 
 
 def load(path=TABLE):
@@ -41,6 +55,18 @@ def load(path=TABLE):
             if (not isinstance(bounds, list) or len(bounds) != 2
                     or not all(isinstance(v, (int, float)) for v in bounds) or bounds[0] >= bounds[1]):
                 raise ValueError(f"technology table {path}: device {name} {key} must be [least, greatest]")
+    for name, entry in table["resistors"].items():
+        absent = [key for key in RESISTOR_KEYS if key not in entry]
+        if absent:
+            raise ValueError(f"technology table {path}: resistor {name} lacks {', '.join(absent)}")
+        widths, bounds = entry["widths"], entry["l"]
+        if not isinstance(widths, list) or not widths or not all(map(is_length, widths)):
+            raise ValueError(f"technology table {path}: resistor {name} widths must be a list of lengths")
+        if (not isinstance(bounds, list) or len(bounds) != 2 or not all(map(is_length, bounds))
+                or bounds[0] >= bounds[1]):
+            raise ValueError(f"technology table {path}: resistor {name} l must be [least, greatest]")
+        if not is_length(entry["sheet_ohm"]):
+            raise ValueError(f"technology table {path}: resistor {name} sheet_ohm must be a resistance")
     for name, pair in table["layers"].items():
         if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, int) for v in pair)):
             raise ValueError(f"technology table {path}: layer {name} must be [layer, datatype]")
@@ -62,6 +88,10 @@ DEVICES = {
     name: Device(name, entry["model"], entry["polarity"], entry["threshold"],
                  tuple(entry["w"]), tuple(entry["l"]))
     for name, entry in _table["devices"].items()
+}
+RESISTORS = {
+    name: Resistor(name, entry["model"], tuple(entry["widths"]), tuple(entry["l"]), entry["sheet_ohm"])
+    for name, entry in _table["resistors"].items()
 }
 
 

@@ -18,7 +18,9 @@ def test_shipped_table_loads():
     assert tech.LIBRARY == {"fingers": (1, 64), "ring_width": (0.34, 2.0), "ring_inner": (0.5, 2000.0),
                             "contact_pitch": (0.36, 2.0), "mirror_units": (1, 16),
                             "mirror_outputs": (1, 8), "centroid_devices": (2, 4),
-                            "centroid_units": (1, 32), "centroid_rows": (1, 8)}
+                            "centroid_units": (1, 32), "centroid_rows": (1, 8), "ladder_units": (2, 64)}
+    assert tech.RESISTORS["res_xhigh_po"].widths == (0.35, 0.69, 1.41, 2.85, 5.73)
+    assert tech.RESISTORS["res_xhigh_po"].l == (0.51, 100.0)
 
 
 def test_missing_table_fails(tmp_path):
@@ -44,3 +46,19 @@ def test_reversed_width_range_fails(tmp_path):
 
     with pytest.raises(ValueError, match="device nfet_01v8 w must be"):
         tech.load(reversed_table)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("widths = [0.35, 0.69, 1.41, 2.85, 5.73]", "widths = []", "resistor res_xhigh_po widths must be"),
+    ("l = [0.51, 100.0]", "l = [100.0, 0.51]", "resistor res_xhigh_po l must be"),
+    ("sheet_ohm = 2000.0", "sheet_ohm = -2000.0", "resistor res_xhigh_po sheet_ohm must be"),
+    ('model = "sky130_fd_pr__res_xhigh_po"\n', "", "resistor res_xhigh_po lacks model"),
+])
+def test_garbled_resistor_entry_fails(tmp_path, old, new, message):
+    text = tech.TABLE.read_text()
+    assert old in text
+    broken = tmp_path / "broken.toml"
+    broken.write_text(text.replace(old, new, 1))
+
+    with pytest.raises(ValueError, match=message):
+        tech.load(broken)

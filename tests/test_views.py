@@ -4,7 +4,7 @@ import pytest
 from layout import labels, read_gds, region
 
 from riolay.catalogue import PRIMITIVES
-from riolay.primitives import CommonCentroid, GuardRing, Mirror, Mos, MosPair
+from riolay.primitives import CommonCentroid, GuardRing, Mirror, Mos, MosPair, PolyLadder
 from riolay.tech import nm
 
 EXTRAS = (
@@ -17,12 +17,17 @@ EXTRAS = (
     CommonCentroid("nfet_01v8_lvt", w=0.42, l=0.15, units=(2, 2), rows=1),
     CommonCentroid("pfet_01v8", w=0.5, l=0.15, units=(3, 2, 4), rows=3, shared_gate=True),
     CommonCentroid("nfet_01v8", w=1.0, l=0.5, units=(2, 2), pattern="AB/BA", dummies=False),
+    PolyLadder(width=0.35, length=0.51, units=3, taps=(1,), dummies=False),
+    PolyLadder(width=5.73, length=5.0, units=32, taps=tuple(range(16, 24))),
 )
 CELLS = PRIMITIVES + EXTRAS
+TRANSISTOR_CELLS = tuple(cell for cell in CELLS if not isinstance(cell, PolyLadder))
 VIEWS = ("gds", "spice", "lef")
 
 
 def finger_count(cell):
+    if isinstance(cell, PolyLadder):
+        return cell.units
     if isinstance(cell, Mos):
         return cell.fingers
     if isinstance(cell, MosPair):
@@ -95,7 +100,8 @@ def test_spice_view(written):
     text = paths["spice"].read_text()
     lines = text.splitlines()
     devices = [line for line in lines if line.startswith("X")]
-    dummies = [line for line in devices if line.startswith(("XD", "XR"))]
+    prefixes = ("XD",) if isinstance(cell, PolyLadder) else ("XD", "XR")
+    dummies = [line for line in devices if line.startswith(prefixes)]
 
     assert lines[0].startswith("*") and "riolay.build" in lines[0]
     assert f".subckt {cell.name} {' '.join(cell.ports)}" in lines
@@ -123,8 +129,9 @@ def test_drawing_on_grid(written):
     assert off_grid_points(read_gds(paths["gds"])) == []
 
 
-def test_gates_match_fingers(written):
-    cell, paths = written
+@pytest.mark.parametrize("cell", TRANSISTOR_CELLS, ids=lambda cell: cell.name)
+def test_gates_match_fingers(cell, tmp_path):
+    paths = cell.write(tmp_path)
     layout = read_gds(paths["gds"])
     gates = region(layout, "poly") & region(layout, "diff")
 

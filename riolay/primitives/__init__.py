@@ -1,6 +1,7 @@
 from riolay.primitives.centroid import CommonCentroid
 from riolay.primitives.guard_ring import GuardRing
+from riolay.primitives.ladder import PolyLadder
 from riolay.primitives.mirror import Mirror
 from riolay.primitives.mos import Mos, MosPair
 
-__all__ = ["CommonCentroid", "GuardRing", "Mirror", "Mos", "MosPair"]
+__all__ = ["CommonCentroid", "GuardRing", "Mirror", "Mos", "MosPair", "PolyLadder"]

@@ -95,19 +95,21 @@ def spaced(first, last, pitch):
     return [start + k * pitch for k in range(count)]
 
 
-def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=(), name="devices"):
-    """Add a guard ring around a device drawing, clear of its diffusion and wires.
+def ring_around(drawing, tap, width=0.34, contact_pitch=0.36, net="B", bars=(), name="devices",
+                extent=("diff",), clearance=R.ring_clearance):
+    """Add a guard ring around a device drawing, clear of its devices and wires.
 
-    The diffusion inside is marked as a group under name, for the guard check.
-    Returns the ring's inner box in nm.
+    The devices are the shapes on the extent layers, diffusion for transistors
+    and poly for resistors, and they are marked as a group under name, for the
+    guard check. Returns the ring's inner box in nm.
     """
-    dx0, dy0, dx1, dy1 = drawing.bbox(("diff",))
+    dx0, dy0, dx1, dy1 = drawing.bbox(extent)
     drawing.mark("group", name, (dx0, dy0, dx1, dy1), (tap, contact_pitch))
     wx0, wy0, wx1, wy1 = drawing.bbox(("poly", "li1", "met1", "licon", "mcon", "npc", "via", "met2"))
-    x0 = min(dx0 - R.ring_clearance, wx0 - R.ring_wire_clearance)
-    y0 = min(dy0 - R.ring_clearance, wy0 - R.ring_wire_clearance)
-    x1 = max(dx1 + R.ring_clearance, wx1 + R.ring_wire_clearance)
-    y1 = max(dy1 + R.ring_clearance, wy1 + R.ring_wire_clearance)
+    x0 = min(dx0 - clearance, wx0 - R.ring_wire_clearance)
+    y0 = min(dy0 - clearance, wy0 - R.ring_wire_clearance)
+    x1 = max(dx1 + clearance, wx1 + R.ring_wire_clearance)
+    y1 = max(dy1 + clearance, wy1 + R.ring_wire_clearance)
     x0, y0 = -snap_up(-x0), -snap_up(-y0)
     x1, y1 = snap_up(x1), snap_up(y1)
     ring = GuardRing(tap, (x1 - x0) * DBU_UM, (y1 - y0) * DBU_UM, width, contact_pitch, net)
