@@ -2,9 +2,9 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from blocks.flash4.cell import Cell, renamed
 from riolay.drawing import Drawing
 from riolay.primitives import Mirror, Mos
-from riolay.primitives.base import Primitive
 from riolay.primitives.mos import enclose
 from riolay.primitives.row import RowPlan, draw_row, draw_trunk
 from riolay.tech import RULES as R, device, nm, snap_down
@@ -31,21 +31,13 @@ SWITCH_TRUNKS = {"DA": -1.25, "SELA": -0.75, "SELB": -0.25, "MIR": 0.25, "DUM": 
 INPUT_OFFSET = 3.5
 
 
-def renamed(drawing, nets):
-    """A copy of a drawing with its nets renamed and its labels dropped."""
-    result = Drawing()
-    result.rects = [replace(r, net=nets.get(r.net, r.net)) for r in drawing.rects]
-    result.marks = list(drawing.marks)
-    return result
-
-
 def load_sizes(path=SIZES):
     with open(path, "rb") as handle:
         return tomllib.load(handle)
 
 
 @dataclass(frozen=True)
-class CmpBlock(Primitive):
+class CmpBlock(Cell):
     """A comparator block drawn from the sizing table of its schematic.
 
     PMOS mirror, dummy diode and p-type switches share one n-well ring above;
@@ -78,9 +70,6 @@ class CmpBlock(Primitive):
         count = len(self.branches)
         return (("INA", "INB", "SELA", "SELB") + tuple(f"REF{k}" for k in range(1, count + 1))
                 + tuple(f"OUT{k}" for k in range(1, count + 1)) + ("VDD", "VSS"))
-
-    def subckt_body(self):
-        raise NotImplementedError("the block's netlist is its xschem schematic")
 
     def mirror(self):
         """The mirror row, each output's units together beside the diode.
@@ -164,26 +153,8 @@ class CmpBlock(Primitive):
         self.label_ports(block)
         return block.at_origin()
 
-    def label_ports(self, block):
-        for port in self.ports:
-            rects = block.net_rects(port, "met1")
-            if not rects:
-                raise ValueError(f"{self.cell}: port {port} has no met1")
-            block.label(port, max(rects, key=lambda r: (r.x1 - r.x0, -r.y0)))
-
     def lef_layers(self):
         return ("li1", "met1", "met2")
-
-    def write(self, folder):
-        """Write NAME.gds, NAME.lef and the guard check's NAME.groups.json."""
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        paths = {"gds": folder / f"{self.name}.gds", "lef": folder / f"{self.name}.lef",
-                 "groups": folder / f"{self.name}.groups.json"}
-        self.write_gds(paths["gds"])
-        paths["lef"].write_text(self.lef())
-        paths["groups"].write_text(self.record())
-        return paths
 
 
 def spaced_drains(plan):
