@@ -5,9 +5,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/flash4.toml
 SOURCES := $(shell find riolay -name '*.py' -o -name '*.toml')
-BLOCK_SOURCES := $(shell find blocks -name '*.py') schematics/cmp_block.toml
+BLOCK_SOURCES := $(shell find blocks -name '*.py') schematics/cmp_block.toml schematics/ladder.toml
 
-.PHONY: all primitives blocks views schematics schematics-source guards signoff test pytest clean
+.PHONY: all primitives blocks views schematics schematics-source guards resistors signoff test pytest clean
 
 all: signoff
 
@@ -31,7 +31,7 @@ build/blocks/done: $(VENV)/done $(SOURCES) $(BLOCK_SOURCES)
 blocks: build/blocks/done
 
 # xschem netlists of the blocks, each a subcircuit with its pins in the symbol's order
-CELLS := cmp_block_p cmp_block_n
+CELLS := cmp_block_p cmp_block_n ladder
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 build/schematics/%.spice: schematics/%.sch schematics/%.sym
@@ -64,7 +64,12 @@ pytest: primitives blocks schematics
 guards: primitives blocks
 	$(PYTHON) -m riolay.checks.guards build/primitives/*.gds build/blocks/*.gds
 
-test: pytest guards signoff
+# poly resistor sizes of the extracted ladder, which LVS does not compare
+resistors: blocks schematics
+	signoff extract signoff/flash4.toml ladder
+	$(PYTHON) -m riolay.checks.resistors build/schematics/ladder.spice build/extracted/ladder.spice
+
+test: pytest guards resistors signoff
 
 clean:
 	rm -rf build

@@ -13,11 +13,15 @@ PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 STEP = 160
 
 
+# pin offsets of the kit's precision resistor symbols, unrotated
+RESISTOR_PINS = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
+
+
 class Sheet:
-    def __init__(self, cell):
+    def __init__(self, cell, table="cmp_block.toml"):
         self.cell = cell
         self.lines = [
-            f"v {{{VERSION} written by schematics/generate.py from schematics/cmp_block.toml}}",
+            f"v {{{VERSION} written by schematics/generate.py from schematics/{table}}}",
             "G {}", "K {}", "V {}", "S {}", "E {}",
         ]
         self.labels = 0
@@ -30,6 +34,15 @@ class Sheet:
             f"{{name={name} W={spec['w']} L={spec['l']} nf=1 mult=1 model={model} spiceprefix=X}}")
         for pin, net in nets.items():
             dx, dy = pins[pin]
+            self.label(x + dx, y + dy, net)
+
+    def resistor(self, name, spec, x, y, nets):
+        model = f"{spec['model']}_{spec['width']:g}".replace(".", "p")
+        self.lines.append(
+            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
+            f"{{name={name} L={spec['length']:g} model={model} spiceprefix=X mult=1}}")
+        for pin, net in nets.items():
+            dx, dy = RESISTOR_PINS[pin]
             self.label(x + dx, y + dy, net)
 
     def unit(self, name, spec, x, y, nets):
@@ -120,9 +133,32 @@ def schematic(cell, sizes):
     return "\n".join(sheet.lines) + "\n"
 
 
-def symbol(cell, count):
-    inputs, outputs, _ = ports(count)
-    height = 20 * (len(inputs) + 1)
+def ladder_schematic(sizes):
+    """The string from VSS to VDD, a unit a device, and a shorted dummy at each end."""
+    units, taps = sizes["units"], sizes["taps"]
+    sheet = Sheet("ladder", "ladder.toml")
+    outputs = [f"TAP{node}" for node in taps]
+    for row, net in enumerate(outputs):
+        sheet.pin("opin", -300, 40 * row, net)
+    for row, net in enumerate(("VDD", "VSS")):
+        sheet.pin("iopin", -200, 40 * row, net)
+
+    def node(number):
+        if number == 0:
+            return "VSS"
+        if number == units:
+            return "VDD"
+        return f"TAP{number}" if number in taps else f"N{number}"
+
+    for k in range(1, units + 1):
+        sheet.resistor(f"R{k}", sizes["unit"], STEP * k, 0, {"P": node(k - 1), "M": node(k), "B": "VSS"})
+    for index, x in enumerate((0, STEP * (units + 1)), start=1):
+        sheet.resistor(f"RDUMMY{index}", sizes["unit"], x, 0, {"P": "VSS", "M": "VSS", "B": "VSS"})
+    return "\n".join(sheet.lines) + "\n"
+
+
+def symbol(inputs, outputs):
+    height = 20 * (max(len(inputs), len(outputs)) + 1)
     lines = [
         f"v {{{VERSION} written by schematics/generate.py}}",
         "G {}",
@@ -154,7 +190,10 @@ def main(folder=HERE):
     for cell in FIRST_TAP:
         count = sum(1 for b in sizes["branch"] if b["tap"] >= FIRST_TAP[cell])
         (Path(folder) / f"{cell}.sch").write_text(schematic(cell, sizes))
-        (Path(folder) / f"{cell}.sym").write_text(symbol(cell, count))
+        (Path(folder) / f"{cell}.sym").write_text(symbol(*ports(count)[:2]))
+    ladder = tomllib.loads((HERE / "ladder.toml").read_text())
+    (Path(folder) / "ladder.sch").write_text(ladder_schematic(ladder))
+    (Path(folder) / "ladder.sym").write_text(symbol([], [f"TAP{node}" for node in ladder["taps"]]))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from blocks.flash4.cmp_block import FIRST_TAP, CmpBlock
+from blocks.flash4.ladder import Ladder
 
 
 def main(argv=None):
@@ -13,6 +14,8 @@ def main(argv=None):
     for cell in FIRST_TAP:
         CmpBlock(cell).write(args.folder)
         print(f"build: {cell}")
+    Ladder().write(args.folder)
+    print("build: ladder")
     return 0
 
 

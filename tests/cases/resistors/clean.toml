@@ -1,0 +1,2 @@
+# The ladder's schematic and extracted netlist as they are built.
+findings = []

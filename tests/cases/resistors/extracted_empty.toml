@@ -1,0 +1,6 @@
+# An empty extracted netlist.
+error = "extracted netlist {extracted} holds no subcircuit ladder (it holds none)"
+
+[[whole]]
+netlist = "extracted"
+text = ""

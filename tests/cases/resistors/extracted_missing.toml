@@ -1,0 +1,3 @@
+# No extracted netlist.
+missing = "extracted"
+error = "extracted netlist {extracted} is missing"

@@ -1,0 +1,8 @@
+# One unit of the extracted netlist with a width suffix that the kit has no model for.
+findings = ["extracted netlist line 8: X5 calls sky130_fd_pr__res_xhigh_po_1p00, which is none of the kit's poly resistors",
+            "sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2: 34 in the schematic, 33 in the extracted netlist"]
+
+[[edit]]
+netlist = "extracted"
+old = "X5 net_69_39_5_08__a_13878_1016t0 net_75_6_1_08 VSS__label9xt10 sky130_fd_pr__res_xhigh_po_5p73 l=2\n"
+new = "X5 net_69_39_5_08__a_13878_1016t0 net_75_6_1_08 VSS__label9xt10 sky130_fd_pr__res_xhigh_po_1p00 l=2\n"

@@ -1,0 +1,7 @@
+# One unit of the extracted netlist with a w equal to its model's width.
+findings = []
+
+[[edit]]
+netlist = "extracted"
+old = "X5 net_69_39_5_08__a_13878_1016t0 net_75_6_1_08 VSS__label9xt10 sky130_fd_pr__res_xhigh_po_5p73 l=2\n"
+new = "X5 net_69_39_5_08__a_13878_1016t0 net_75_6_1_08 VSS__label9xt10 sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2\n"

@@ -1,0 +1,3 @@
+# No schematic netlist.
+missing = "schematic"
+error = "schematic {schematic} is missing"
