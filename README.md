@@ -9,7 +9,7 @@ mirror = Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2))
 mirror.write("build/mine")
 ```
 
-The primitives of this release are `Mos`, `MosPair`, `Mirror`, `CommonCentroid` and `GuardRing`. Their ports, parameters and arrangement are described in `doc/primitives.md`, with the guard-ring and dummy check that every drawn cell passes. The quantiser's comparator blocks `cmp_block_p` and `cmp_block_n` are drawn from the primitives by `python3 -m blocks.flash4` and signed off after extraction. Their schematics, sizing, layout and results are described in `doc/design.md`. What is not built or not met yet is listed in `signoff/pending`.
+The primitives of this release are `Mos`, `MosPair`, `Mirror`, `CommonCentroid`, `PolyLadder` and `GuardRing`. Their ports, parameters and arrangement are described in `doc/primitives.md`, with the guard-ring and dummy check that every drawn cell passes. The quantiser's comparator blocks `cmp_block_p` and `cmp_block_n` are drawn from the primitives by `python3 -m blocks.flash4` and signed off after extraction. Their schematics, sizing, layout and results are described in `doc/design.md`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Set-up and use
 

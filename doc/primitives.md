@@ -1,4 +1,4 @@
-# MOS primitives
+# Primitives
 
 The MOS primitives draw one row of transistor fingers on shared diffusion, with the fingers vertical and the source and drain strips between them. Each strip carries a column of licons and a li1 strip. A strip's li1 runs past the end of the diffusion, over the poly strap where there is one, to the met1 bus of its net. Drains leave the row upwards and sources downwards, and li1 passes under the met1 buses of other nets, so any number of drain nets can share a row with only li1 and met1.
 
@@ -85,6 +85,23 @@ The constructor refuses a pattern with a letter other than those of its devices,
 | `S` | Common source |
 | `B` | Body and dummies, on the ring |
 
+## PolyLadder
+
+A string of `units` equal `sky130_fd_pr__res_xhigh_po` resistors (2 to 64), the kit's p+ poly of 2 kohm a square. Each unit is a straight poly bar `width` wide, one of the kit's widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, whose body between its contact heads is `length` long (0.51 to 100 um). The units stand side by side, 0.48 um apart, and are joined at alternate ends by met1 plates over their heads, so unit k runs from node k - 1 to node k. Node 0 is `LOW` and the last node `HIGH`. Each node listed in `taps` is brought out as a port named after its number. Nodes that are not taps keep their plates but no port.
+
+Each head is a row of licon slots, 0.19 um by 2 um at a pitch of 0.71 um, under li1, with mcons to the met1 plate. The poly runs 0.08 um past the slots. The resistor marker covers the body only, and the urpm, p+ implant and npc layers cover the whole string. With `dummies` (the default) one more unit stands at each end, with both heads joined to the ring. A p+ guard ring closes the string 0.62 um from its poly, so that its implant keeps the p+ implant spacing from the string's own. The ring is the body `B`.
+
+A bent unit reads longer in LVS than it simulates, so every unit is straight. The SPICE view gives each unit as its own instance of the width's model, for example `sky130_fd_pr__res_xhigh_po_5p73`, with `w` and `l`, and lists each dummy with all three terminals on `B`. Sign-off's LVS does not compare resistor bodies, so `python3 -m riolay.checks.resistors SCHEMATIC EXTRACTED` compares the count of units of each model, width and length in an extracted netlist with those of its schematic, on the 5 nm grid. It exits 0 when they agree, 1 on any difference or on a multiplier other than 1, and 2 when a netlist is missing, cannot be read or holds no poly resistor. It compares counts only, so a longer unit that has moved to another place in the string passes, and a case in `tests/cases/resistors/` is kept as a known miss for it.
+
+The least length keeps the body that Magic extracts, 0.16 um shorter than the marker, at least 0.35 um long, which Magic's width rule for the resistor asks for.
+
+| Port | Net |
+|---|---|
+| `LOW` | Node 0 |
+| `Tk` | Node k, for each k in `taps` |
+| `HIGH` | The last node |
+| `B` | Body and dummies, on the ring |
+
 ## GuardRing
 
 A closed tap ring around an inner box. Tap `p` is a p+ ring in the substrate for NMOS devices, and tap `n` an n+ ring with the n-well that it ties, for PMOS devices. The ring carries licons and mcons at `contact_pitch` (0.36 to 2 um) along each side and a met1 ring on top, `width` wide (0.34 to 2 um). The contacts stop short of the corners, where the tap cannot enclose a licon by the 0.12 um that licon.7 asks for. Around a device the ring keeps 0.4 um from the device's diffusion, which leaves room for both implants, and 0.3 um from its poly, li1 and met1.
@@ -120,8 +137,10 @@ A gap of at most the contact pitch passes. The record must list each array as th
 | `centroid_offset_sigma` | `centroid_offset.sp` | Spread of the same figure | at most 2.6 mV | 40 samples at tt |
 | `centroid_ratio_b`, `centroid_ratio_c`, `centroid_ratio_d` | `centroid_ratio.sp` | Current of output B, C or D of the PMOS array over one, two or four times the diode's 20 uA, outputs at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C |
 | `centroid_ratio_b_mc`, `centroid_ratio_c_mc`, `centroid_ratio_d_mc` | `centroid_ratio.sp` | The same, with mismatch | -5.5% to 5.5% for B, -4.5% to 4.5% for C and D, in every sample | 40 samples at tt |
+| `ladder_tap` | `poly_ladder.sp` | Largest distance of the taps of the 8-unit ladder from 2/8, 4/8 and 6/8 of VDD, in % of VDD | at most 0.1% | tt, ss at 85 C, ff at -40 C |
+| `ladder_tap_mc` | `poly_ladder.sp` | The same, with mismatch | at most 0.93% in every sample | 40 samples at tt |
 
-The reason for each limit stands beside its row in `signoff/primitives.toml`. The tests compare each figure at one point with a known case: an ideal mirror of gain 2.042 and 1.958 must read +2.1% and -2.1%, a pair or array whose gate A sits 3 mV below its pin must read -3.0 mV, and ideal array outputs of gain 1.021, 1.958 and 4.02 must read +2.1%, -2.1% and +0.5%.
+The reason for each limit stands beside its row in `signoff/primitives.toml`. The tests compare each figure at one point with a known case: an ideal mirror of gain 2.042 and 1.958 must read +2.1% and -2.1%, a pair or array whose gate A sits 3 mV below its pin must read -3.0 mV, and ideal array outputs of gain 1.021, 1.958 and 4.02 must read +2.1%, -2.1% and +0.5%. A ladder of ideal equal units must read no tap error and its unit resistance, and one whose bottom or top unit is 1.348% larger must read 0.101% at tap 2 or -0.101% at tap 6.
 
 The centroid test (`tests/test_centroids.py`) extracts the transistors of each pair, mirror and array in the catalogue from its GDS with KLayout, names each by the labelled net of its drain, and holds the gate-area centroid of every device at the centre of the active gates within 5 nm in x and y. Its cases include patterns that it must reject. In the pair `AABB` of 2 um by 1 um fingers, device A's centroid lies two finger pitches of 1.28 um left of the centre, and the test measures -2.560 um.
 
@@ -144,10 +163,14 @@ The results below are from `signoff run signoff/primitives.toml`, which reads `S
 | `centroid_ratio_b_mc` | -1.80% | 3.61% | tt, sample 11 | -5.5% to 5.5% |
 | `centroid_ratio_c_mc` | -2.30% | 2.66% | tt, sample 40 | -4.5% to 4.5% |
 | `centroid_ratio_d_mc` | -1.64% | 2.45% | tt, sample 18 | -4.5% to 4.5% |
+| `ladder_tap` | 0.0116% | 0.0116% | ss at 85 C | at most 0.1% |
+| `ladder_tap_mc` | 0.086% | 0.590% | tt, sample 4 | at most 0.93% |
 
 The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The array's three outputs read the same error as each other and as the mirror, since every output unit carries the same current at the same terminal voltages, and only the diode's drain voltage differs from theirs. The array's bench was also run once at -40 C and 85 C on each corner with `signoff sim signoff/primitives.toml centroid_mirror --corner C --at temp=T`, outside the sign-off, and read the mirror's crossing figures, at most 0.71% at ff and 85 C.
 
 The hand estimate of the offset spread is 1.98 mV for the pair and 2.26 mV for the array. The devices have the same gate area and W/L, but the model's size factor is taken from each finger's W and L, 1.179 for the pair's fingers of 2 um by 1 um and 1.348 for the array's of 1 um by 1 um. The pair measured 8% above its estimate and the array 12% below its own, within the scatter of a 40-sample estimate. The mismatch run draws its samples device by device, so the pair's figures moved from 2.30 mV to 2.14 mV when its end dummies joined its diffusion.
+
+The ladder's units are 2.85 um by 4 um. From the kit's sheet resistance of 2000 ohm, its body length less 0.059 um and its width less 0.056 um, and a head of 188.2/(w - 0.056 + 1.41) ohm at each end, a unit is 2911 ohm at tt, and the bench reads 2908 ohm. The taps' systematic error comes from the model's dependence on the body's potential above the substrate. Each unit's body loses 0.053% of its resistance for each volt that it stands above the substrate, so the upper half of the string is lighter and the middle tap sits 0.0115% of VDD high. The bench reads 0.0116%. With the kit's mismatch coefficients of 4.64% um for the body and 6.3% um^1/2 for each head, a unit spreads by 1.33%, and tap k of n by 1.33% times sqrt(k (n - k)/n)/n, which is 0.236% at the middle tap and 0.204% at taps 2 and 6. The 40-sample run measured 0.290%, 0.202% and 0.256%. The row's limit is 3.93 times the middle tap's hand sigma, as for the array's ratios below.
 
 A ratio's mismatch row is bounded by the hand estimate of its spread times the factor within which every value lies with 99% yield, 3.66 for the mirror's 40 values and 3.93 for the array's 120, since the array's three outputs are judged together. A finger of 2 um by 2 um at 5 uA spreads by 1.82% in current, which gives 1.58% for the mirror and 1.29%, 1.11% and 1.02% for outputs B, C and D. The samples measured 1.75%, 1.12%, 1.15% and 0.98%, within the scatter of a 40-sample estimate. The three outputs share the diode, so their errors move together, and their means in this run lie 0.5% to 0.6% above zero.
 
@@ -165,6 +188,7 @@ A ratio's mismatch row is bounded by the hand estimate of its spread times the f
 | `mos_pfet_01v8_lvt_w2_l2_f6` | 83.0 | 22.8 |
 | `mos_nfet_01v8_w1_l1_f16` | 93.1 | 15.5 |
 | `mos_pfet_01v8_lvt_w2_l2_f32` | 394.2 | 111.5 |
+| `ladder_xhigh_w2p85_l4_u8_t2_4_6` | 361.0 | 15.5 |
 
 Area is that of the cell's bounding box, and wiring capacitance the total that extraction gives. Against a single `Mos` of the same fingers and ring, the matched cells cost:
 
