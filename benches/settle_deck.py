@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import sys
@@ -13,6 +14,7 @@ LEAD_SAMPLES = 2
 CENTRES = [c - 7.5 for c in range(16)]
 BRANCHES = {"p": 8, "n": 7}
 DATA = "settle.raw"
+DECKS = {"cmp_settle.sp": False, "ladder_settle.sp": True}
 
 # ladder node of each reference port, in 32nds of VDD
 TAPS = {
@@ -113,6 +115,14 @@ def ladder():
     return [f"RL{k} {ladder_node(k - 1)} {ladder_node(k)} {LADDER_UNIT}" for k in range(1, LADDER_UNITS + 1)]
 
 
+def references(drawn_ladder):
+    if not drawn_ladder:
+        return [f"* reference ladder of {LADDER_UNITS} equal units", *ladder()]
+    taps = sorted({tap for ports in TAPS.values() for tap in ports.values()})
+    return ["* drawn reference ladder",
+            "XLADDER " + " ".join(ladder_node(tap) for tap in taps) + " vdd 0 ladder"]
+
+
 def pins(block):
     """Net of each port of a block, in the order of its symbol."""
     nets = {"INA": f"ina{block}", "INB": f"inb{block}", "SELA": "sela", "SELB": "selb"}
@@ -156,23 +166,26 @@ def channel_source(name, node, values, parity):
     return lines
 
 
-def deck():
+def deck(drawn_ladder=False):
     values, _ = samples()
     stop = hold(len(values))
     select = f"{ns(FIRST_HOLD - EDGE / 2)} {ns(EDGE)} {ns(EDGE)} {ns(PERIOD - EDGE)} {ns(2 * PERIOD)}"
     saved = " ".join(OUTPUTS + SHAPED)
+    title = "block settling after full-scale steps"
+    cells = ["cmp_block_p", "cmp_block_n"]
+    if drawn_ladder:
+        title += " on the drawn reference ladder"
+        cells.append("ladder")
     return "\n".join([
-        "block settling after full-scale steps, written by benches/settle_deck.py",
-        ".include ../build/schematics/cmp_block_p.spice",
-        ".include ../build/schematics/cmp_block_n.spice",
+        f"{title}, written by benches/settle_deck.py",
+        *[f".include ../build/schematics/{cell}.spice" for cell in cells],
         "",
         "VDD vdd 0 {vdd}",
         "VMID mid 0 {vdd/2}",
         f"VSELA sela 0 PULSE(0 {{vdd}} {select})",
         f"VSELB selb 0 PULSE({{vdd}} 0 {select})",
         "",
-        f"* reference ladder of {LADDER_UNITS} equal units",
-        *ladder(),
+        *references(drawn_ladder),
         "",
         "* Vd of each channel in LSB, balanced about VDD/2 at the block inputs",
         *channel_source("VCODEA", "codea", values, 0),
@@ -202,6 +215,19 @@ def deck():
     ])
 
 
+def main():
+    parser = argparse.ArgumentParser(description="Write both settling decks beside this script, or one to a target.")
+    parser.add_argument("--ladder", action="store_true", help="the deck fed from the drawn ladder, to the target")
+    parser.add_argument("target", nargs="?", type=Path)
+    arguments = parser.parse_args()
+    if arguments.target:
+        arguments.target.write_text(deck(arguments.ladder))
+    elif arguments.ladder:
+        parser.error("--ladder needs a target")
+    else:
+        for name, drawn_ladder in DECKS.items():
+            Path(__file__).with_name(name).write_text(deck(drawn_ladder))
+
+
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("cmp_settle.sp")
-    target.write_text(deck())
+    main()

@@ -1,4 +1,6 @@
+import bisect
 import math
+import re
 import subprocess
 import sys
 from array import array
@@ -10,10 +12,21 @@ from spice import ROOT, printed, run_bench, run_post
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
 DECK = BENCHES / "cmp_settle.sp"
+LADDER_DECK = BENCHES / "ladder_settle.sp"
 PERIOD = 20e-9
 STOP = 5.2e-6
 OUTPUTS = [f"outp{k}" for k in range(1, 9)] + [f"outn{k}" for k in range(1, 8)]
 SHAPED = [output.replace("out", "bit") for output in OUTPUTS]
+
+# the second pass makes the steps of the first 129 samples later, so that each lands on the other channel
+PASS = 129 * PERIOD
+
+# block P's REFk is on the tap at (15 + k)/32 of VDD and block N's on the tap at (16 + k)/32
+REFERENCE_TAPS = {"p": {f"REF{k}": 15 + k for k in range(1, 9)}, "n": {f"REF{k}": 16 + k for k in range(1, 8)}}
+LADDER_PORTS = [f"TAP{k}" for k in range(16, 24)] + ["VDD", "VSS"]
+
+# time constants in ns of blocks P and N in each pass of the two-pass run
+PASSES = {"first": (4.1, 3.0), "second": (3.0, 3.9)}
 
 
 def simulate(folder, stand_in, params):
@@ -69,18 +82,112 @@ def ramps(**longer):
     return {name: longer.get(name, 2.0) * 1e-9 for name in OUTPUTS + SHAPED}
 
 
-def test_deck_is_current(tmp_path):
-    subprocess.run([sys.executable, BENCHES / "settle_deck.py", tmp_path / "deck.sp"], check=True)
-    assert (tmp_path / "deck.sp").read_text() == DECK.read_text()
+def one_pass(source, target, second):
+    """The raw file of a two-pass run with the steps of one pass in the places of both.
+
+    The copy joins the run where the outputs rest at the same level in both: at the centre of code 15 just after the
+    first pass's last reference read, 0.2 ns before its end at 2.62 us, and at the far end of full scale 10 ns before
+    the second pass's first step at 2.66 us.
+    """
+    head, body = source.read_bytes().split(b"Binary:\n")
+    width = int(re.search(rb"^No\. Variables: (\d+)$", head, re.M)[1])
+    data = array("d")
+    data.frombytes(body)
+    times = data[0::width]
+    shift = bisect.bisect_left(times, PASS - 1e-13)
+    if second:
+        join = bisect.bisect_left(times, 2.6199e-6 - 1e-13)
+        data = data[shift * width:(join + shift) * width] + data[join * width:]
+    else:
+        join = bisect.bisect_left(times, 2.65e-6 - 1e-13)
+        data = data[:join * width] + data[(join - shift) * width:(len(times) - shift) * width]
+    gap = times[join + shift] - times[join] if second else times[join] - times[join - shift]
+    assert abs(gap - PASS) < 1e-12, f"{source} is not on an even time grid"
+    data[0::width] = times
+    target.write_bytes(head + b"Binary:\n" + data.tobytes())
+
+
+def instances(text):
+    """Nets of each subcircuit instance in a deck, by cell."""
+    found = {}
+    for line in text.splitlines():
+        if line[:1].upper() == "X":
+            *nets, cell = [word for word in line.split()[1:] if "=" not in word]
+            found.setdefault(cell, []).append(nets)
+    return found
+
+
+def subcircuit_ports(cell):
+    text = (ROOT / "build" / "schematics" / f"{cell}.spice").read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt {cell} (.*)$", text, re.M | re.I)
+    assert match, f"no subcircuit {cell} in its netlist"
+    return match[1].split()
+
+
+@pytest.mark.parametrize("option, deck", [([], DECK), (["--ladder"], LADDER_DECK)], ids=["stand_in", "ladder"])
+def test_deck_is_current(tmp_path, option, deck):
+    subprocess.run([sys.executable, BENCHES / "settle_deck.py", *option, tmp_path / "deck.sp"], check=True)
+    assert (tmp_path / "deck.sp").read_text() == deck.read_text()
+
+
+def test_script_alone_writes_both_decks_beside_itself(tmp_path):
+    script = tmp_path / "settle_deck.py"
+    script.write_text((BENCHES / "settle_deck.py").read_text())
+    subprocess.run([sys.executable, script], check=True)
+    assert (tmp_path / "cmp_settle.sp").read_text() == DECK.read_text()
+    assert (tmp_path / "ladder_settle.sp").read_text() == LADDER_DECK.read_text()
+
+
+def test_ladder_option_without_target_fails(tmp_path):
+    script = tmp_path / "settle_deck.py"
+    script.write_text((BENCHES / "settle_deck.py").read_text())
+    result = subprocess.run([sys.executable, script, "--ladder"], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "--ladder needs a target" in result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["settle_deck.py"]
+
+
+def test_ladder_deck_takes_each_reference_from_its_tap():
+    text = LADDER_DECK.read_text()
+    assert not re.search(r"^RL", text, re.I | re.M)
+    assert ".include ../build/schematics/ladder.spice" in text.splitlines()
+
+    cells = instances(text)
+    (ladder,) = cells["ladder"]
+    assert len(ladder) == len(LADDER_PORTS) == len(set(ladder))
+    taps = dict(zip(LADDER_PORTS, ladder))
+    assert (taps["VDD"], taps["VSS"]) == ("vdd", "0")
+
+    for block, references in REFERENCE_TAPS.items():
+        ports = subcircuit_ports(f"cmp_block_{block}")
+        (nets,) = cells[f"cmp_block_{block}"]
+        assert len(nets) == len(ports)
+        assert [port for port in ports if port.startswith("REF")] == list(references)
+        connected = dict(zip(ports, nets))
+        assert {port: connected[port] for port in references} == \
+            {port: taps[f"TAP{tap}"] for port, tap in references.items()}
+
+
+# The stand-in takes the first pass's time constants until 2.64 us, while every output rests at the far end between
+# the passes, and the second pass's from then on. It treats both channels alike, so each pass holds every step of
+# one case.
+@pytest.fixture(scope="module")
+def two_passes(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("two_passes")
+    params = {"second_pass": "2.64u"}
+    for which, (block_p, block_n) in PASSES.items():
+        params |= {f"{which}_p": tau(block_p), f"{which}_n": tau(block_n)}
+    simulate(folder, "settle_rc_passes.spice", params)
+    return folder / "settle.raw"
 
 
 # The decision flips within the 100 ps select edge, so a reading may be up to 0.05 ns later than tau*ln(10).
 # The shaped output settles once the branch output has passed the inverters' switching point, between a third and
 # two thirds of VDD, and the second inverter has swung its load, within 0.35 ns.
-@pytest.mark.parametrize("block_p, block_n, expected, worst_in_p", [(4.1, 3.0, 4.1, True), (3.0, 3.9, 3.9, False)])
-def test_slowest_block_against_hand_value(tmp_path, block_p, block_n, expected, worst_in_p):
-    simulate(tmp_path, "settle_rc.spice",
-             {"rise_p": tau(block_p), "fall_p": tau(block_p), "rise_n": tau(block_n), "fall_n": tau(block_n)})
+@pytest.mark.parametrize("which, expected, worst_in_p", [("first", 4.1, True), ("second", 3.9, False)],
+                         ids=["p_slower", "n_slower"])
+def test_slowest_block_against_hand_value(tmp_path, two_passes, which, expected, worst_in_p):
+    one_pass(two_passes, tmp_path / "settle.raw", second=which == "second")
     found = figures(tmp_path)
     assert expected <= found["settle_ns"] <= expected + 0.06
     assert (found["settle_ns"] > 4.0) == (expected > 4.0)
@@ -107,8 +214,12 @@ def test_shaped_output_against_hand_value(tmp_path):
 
 
 def test_branch_that_stays_on_its_first_side_reads_a_period(tmp_path):
-    # block P rises with a 40 ns time constant, so it crosses VDD/2 after its stepped hold and before the reference is read
-    simulate(tmp_path, "settle_rc.spice", {"rise_p": "40n", "fall_p": "0.5n", "rise_n": "0.5n", "fall_n": "0.5n"})
+    # From the first step's hold edge at 80 ns a branch of block P and its shaped output rise over 60 ns, so they cross
+    # VDD/2 after the stepped hold and before the reference is read.
+    columns = swinging(ramps())
+    for name in ("outp1", "bitp1"):
+        columns[name] = [1.8 * min(1.0, max(0.0, (time - 80e-9) / 60e-9)) for time in columns["time"]]
+    write_raw(tmp_path / "settle.raw", columns)
     found = figures(tmp_path)
     assert found["settle_ns"] == pytest.approx(20.0, abs=1e-6)
     assert found["settle_worst_output"] >= 8
