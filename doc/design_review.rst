@@ -113,7 +113,9 @@ work is also a row of ``signoff/pending``.
        ss_hot, with the ladder stand-in). Designs 14 to 16 of the redesign,
        each run whole, trade one row against the other: design 16 settles
        in 4.1 ns at tt but draws 0.646 mW at ff_cold and leaves a wrong code
-       at fs.
+       at fs. On the extracted ladder (``ladder_settle``) the outputs kick
+       the middle tap by 42 mV at fs and settle in 9.30 ns; 1 pF of MIM
+       decoupling on each tap holds the kick to 3.8 mV.
      - open, in ``signoff/pending``
    * - R11
      - ``flash4`` alone needed 150 to 320 CPU minutes.
@@ -129,8 +131,10 @@ work is also a row of ``signoff/pending``.
      - medium
      - Full scale of VDD peak to peak differential, so 32 equal units give
        every tap.
-     - Ladder tap-error row, step 3.
-     - open
+     - Rows ``tap_err``, ``tap_mc`` and ``ladder_power`` in
+       ``signoff/flash4.toml`` on the extracted 32-unit ladder, all met
+       (0.0045 LSB, 0.065 LSB in 40 samples, 0.066 mW at ff_cold).
+     - closed
    * - S1
      - Every input lies within 0.5 LSB of some transition, so the ramp proof
        lets a thermometer bit trip almost 1 LSB late without a failure.

@@ -9,7 +9,7 @@ mirror = Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2))
 mirror.write("build/mine")
 ```
 
-The primitives of this release are `Mos`, `MosPair`, `Mirror`, `CommonCentroid`, `PolyLadder` and `GuardRing`. Their ports, parameters and arrangement are described in `doc/primitives.md`, with the guard-ring and dummy check that every drawn cell passes. The quantiser's comparator blocks `cmp_block_p` and `cmp_block_n` are drawn from the primitives by `python3 -m blocks.flash4` and signed off after extraction. Their schematics, sizing, layout and results are described in `doc/design.md`. What is not built or not met yet is listed in `signoff/pending`.
+The primitives of this release are `Mos`, `MosPair`, `Mirror`, `CommonCentroid`, `PolyLadder` and `GuardRing`. Their ports, parameters and arrangement are described in `doc/primitives.md`, with the guard-ring and dummy check that every drawn cell passes. The quantiser's comparator blocks `cmp_block_p` and `cmp_block_n` and its reference `ladder` are drawn from the primitives by `python3 -m blocks.flash4` and signed off after extraction. Their schematics, sizing, layout and results are described in `doc/design.md`, with the planted faults that the sign-off must catch. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -18,7 +18,7 @@ On a machine with the SKY130 kit in `$PDK_ROOT`, ngspice, xschem, Magic, Netgen,
 | Command | Does |
 |---|---|
 | `make` | Makes a Python environment in `build/venv`, builds every view and layout and netlists the schematics into `build/`, and runs the sign-off on each configuration |
-| `make test` | The same, the pytest tests, and the guard-ring and dummy check on every drawn cell |
+| `make test` | The same, the pytest tests, the guard-ring and dummy check on every drawn cell, and the resistor size check of the extracted ladder |
 
 `make views` renews the committed views in `views/` after a change to the library. `make schematics-source` renews the committed schematics in `schematics/` after a change to their sizing table, and `make schematics` netlists them into `build/schematics/`. CI runs `.ci/run`, which calls `make test` with an empty home folder and prints the open items.
 
@@ -41,13 +41,13 @@ The library draws with klayout.db, pinned in `requirements.txt`.
 
 | Path | Contents |
 |---|---|
-| `riolay/` | The library: the SKY130 table (`sky130.toml`, read by `tech.py`), drawing helpers, primitives, the catalogue of signed-off instances and the guard-ring and dummy check |
+| `riolay/` | The library: the SKY130 table (`sky130.toml`, read by `tech.py`), drawing helpers, primitives, the catalogue of signed-off instances, the guard-ring and dummy check and the resistor size check |
 | `blocks/flash4/` | The quantiser's cells, composed from the primitives |
-| `schematics/` | xschem schematics and symbols of the comparator blocks, their sizing table and its generator |
+| `schematics/` | xschem schematics and symbols of the comparator blocks and the ladder, their sizing tables and their generator |
 | `benches/` | ngspice testbenches and the scripts that read their output |
 | `views/` | Committed SPICE and LEF views of the signed-off instances, written by `python3 -m riolay.build` |
 | `signoff/` | Sign-off configurations, the locked limits and `pending` |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The primitives' manual, the comparator blocks' design note and the design review table |
 
 The limits under `signoff/*.limits.toml` are copies of the locked specification and are never edited.

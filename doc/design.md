@@ -285,3 +285,85 @@ The figures come from `signoff run signoff/flash4.toml` on the committed sizing 
 | `hold_kick` | 1 mV | 0.483 | 0.762 | 0.481 | 0.396 | 0.683 | met |
 
 In the 40-sample run the least of the samples' worst errors is 0.259 LSB, so every sample misses 0.25 LSB. None of the rows is met by a change to the limits.
+
+# Reference ladder
+
+`ladder` is a string of 32 equal `sky130_fd_pr__res_xhigh_po` units from VSS to VDD, drawn with the library's `PolyLadder`. Tap k is the node k units above VSS, at k/32 of VDD, and the eight taps of the NMOS form, 16/32 to 23/32, are brought out. Block P takes all eight and block N the seven from 17/32. The schematic is written by `schematics/generate.py` from the sizing table `schematics/ladder.toml`, one instance a unit, and the layout is drawn from the same table by `blocks/flash4/ladder.py`.
+
+| Port | Function |
+|---|---|
+| `TAP16` to `TAP23` | Taps at 16/32 to 23/32 of VDD |
+| `VDD` | Top of the string |
+| `VSS` | Bottom of the string, the ring and the units' body |
+
+## Unit
+
+Each unit is 5.73 um wide, the kit's widest, with a body 5 um long between its contact heads. At a given resistance the widest unit has the most area, and the taps' mismatch sets the length.
+
+The sign-off runs the kit's continuous resistor model. A unit of width w and body length l has a body of 2000 ohm a square over a length of l - 0.059 um and a width of w - 0.056 um, and a head of 188.2/(w - 0.056 + 1.41) ohm at each end. The sheet resistance is 1700 ohm at low R and 2300 ohm at high R, and each head 0.875 and 1.125 times its typical value. Mismatch varies the body by 4.64% um over the square root of its drawn area and each head by 6.3% um^1/2 over the square root of its width.
+
+A unit's relative spread s moves tap k of n units by VDD times s times sqrt(k (n - k)/n)/n, most at the middle tap. With an LSB of VDD/16 at the differential input and a tap error counting twice there, the middle tap's spread is 0.088 s times VDD, or 2.83 s in LSB. `tap_mc` allows 0.1 LSB over the 8 taps of each of 40 samples, 320 values, which stay within the limit with 99% yield at 4.17 of their spreads, so the middle tap may spread by 0.024 LSB and a unit by 0.85%. At w = 5.73 um a unit spreads by 1.23% at l = 2.2 um, the shortest that keeps the power row, 0.94% at 4 um and 0.84% at 5 um, so the body is 5 um long.
+
+## Hand figures
+
+| Figure | Hand | Simulated | Run |
+|---|---|---|---|
+| Unit resistance at tt | 1795 ohm | 1797 ohm | `ladder` bench at tt, from the power |
+| Ladder current at tt | 31.3 uA | 31.3 uA | the same |
+| Power at low R (ff_cold) | 0.0663 mW | 0.0663 mW | `ladder` bench at ff_cold |
+| Power at high R (ss_hot) | 0.0491 mW | 0.0491 mW | `ladder` bench at ss_hot |
+| Middle tap's systematic error | 0.0037 LSB | 0.0044 LSB | `ladder` bench at tt |
+| Middle tap's spread | 0.024 LSB | 0.025 LSB | 40-sample run at tt |
+| Tap error with unit 16 shorted | 0.516 LSB | 0.512 LSB | the fault's run at tt |
+
+The unit is 1742 ohm of body and 2 times 26.6 ohm of heads at tt, and 57.4 kohm for the string draws 31.3 uA from 1.8 V. At low R the sheet is 15% lower, so the string is 48.9 kohm and draws 0.0663 mW, 44% of the 0.15 mW row.
+
+The systematic tap error comes from the model's dependence on the body's potential above the substrate. A body loses a = 0.053% of its resistance for each volt that it stands above the substrate, so the upper units are lighter and tap k sits high by VDD (k/n) (1 - k/n) a VDD b/2, where b is the body's 97% share of a unit. At the middle tap that is 0.21 mV, or 0.0037 LSB. The metal between the units adds the rest, since the extraction includes the wires' resistance.
+
+With unit 16 shorted, tap k sits at (k - 1)/31 of VDD, so tap 16 is 16/31 of an LSB, 0.516 LSB, below its level. The bow lifts it by 0.004 LSB.
+
+The models give the resistor no temperature dependence in ngspice. The body's resistance is a behavioural expression, which does not take the temperature coefficient of its model card (about -2.3e-3 per kelvin at low R), and a unit read the same at -40 C, 27 C and 85 C within 0.25% in a separate ngspice run of the sign-off's model files. The `ladder` bench was run once outside the sign-off at the four crossings of the plan (ss at -40 C with high R and C, ff at 85 C with low R and C, ss at 85 C with low R and C, ff at -40 C with high R and C). It read 0.0043 LSB to 0.0045 LSB of tap error and 0.0491 mW to 0.0664 mW, the same as the locked corners of the same R. With that coefficient the string would be about 14% lighter at 85 C, and the power at low R and 85 C about 0.077 mW. Tap ratios do not depend on it, since every unit is at the same temperature.
+
+## Layout
+
+The 34 units, with one dummy at each end, stand side by side 0.48 um apart and are joined at alternate ends by met1 plates over their heads. A p+ guard ring 0.62 um from the poly closes the string, and the dummies' heads are joined to it. The low end's plate runs down to the ring, and the cell's `VSS` is labelled on that strap, since the string's current leaves there and a label on the ring would put tens of ohms of the ring's met1 under every tap. Each tap and `VDD` is labelled on its own plate. The cell is 212.8 um by 11.3 um (2409 um2), and it is extracted with its wire resistance.
+
+The ladder is clean in DRC, LVS, extraction and LEF. LVS does not compare resistor bodies, so `make test` runs `python3 -m riolay.checks.resistors` on the schematic's netlist and the extraction, and the 34 units agree in model, width and length.
+
+## Settling on the ladder
+
+`ladder_settle` runs the settling bench of the comparator blocks again with both extracted blocks fed from the extracted ladder in place of the 675 ohm stand-in (`benches/ladder_settle.sp`, written by `benches/settle_deck.py`). The outputs kick the taps through the reference gates, and the middle tap, 14.4 kohm from the supplies at tt, moves most. In a one-off run at fs that also saved the taps, tap 16 moved by up to 42 mV, tap 19 by 38 mV and tap 23 by 24 mV, against a code centre's 28 mV from its transition at one input. The same run with ideal capacitors on every tap, outside the sign-off, gave:
+
+| Decoupling on each tap | Largest kick, tap 16 | `ladder_settle` at fs | Shaped outputs at fs |
+|---|---|---|---|
+| none | 42.0 mV | 9.30 ns | 7.89 ns |
+| 1 pF | 3.8 mV | 8.15 ns | 7.18 ns |
+| 4 pF | 1.3 mV | 8.20 ns | 7.22 ns |
+
+With 1 pF a tap the kick is 0.07 LSB and the ladder settles the blocks faster than the stand-in, which reads 8.69 ns. The rest of the time is the blocks' own, as `block_settle` shows, so the row stays in `signoff/pending` with the decoupling that it asks for, 1 pF on each tap from the MIM arrays of step 4. The stand-in's resistance matters little against the blocks: at fs `block_settle` read 8.69, 8.74, 8.81 and 9.22 ns for stand-in units of 675, 741, 843 and 1442 ohm, in one-off runs.
+
+## Results
+
+The figures come from `signoff run signoff/flash4.toml` on the committed sizing tables and layouts, on the extracted netlists.
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs | State |
+|---|---|---|---|---|---|---|---|
+| `tap_err` | 0.05 LSB | 0.0044 | 0.0043 | 0.0045 | 0.0044 | 0.0044 | met |
+| `tap_mc` | 0.1 LSB | 0.065, worst of 40 samples | | | | | met |
+| `ladder_power` | 0.15 mW | 0.0563 | 0.0491 | 0.0663 | 0.0563 | 0.0563 | met |
+| `ladder_settle` | 4 ns | 6.912 | 7.812 | 6.138 | 5.134 | 9.299 | missed |
+
+The shaped outputs of the same run settle in 5.61, 7.47, 4.98, 5.06 and 7.89 ns. In the 40-sample run the least of the samples' worst tap errors is 0.009 LSB.
+
+# Planted faults
+
+Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the project. It changes the schematic and the layout generator together, so the copy is still clean in LVS and only a row of the specification can catch it.
+
+| Fault | Change | Must fail | Faulted figure | Clean figure |
+|---|---|---|---|---|
+| `ladder_tap_short` | Unit 16 of the ladder shorted by a met1 strip along its body, so tap 16 is joined to the node below it | `tap_err` | 0.512 LSB at every corner | 0.0043 to 0.0045 LSB |
+| `cmp_nmos_double_width` | The reference NMOS of block P's branch 1 (tap 16/32) at twice its finger width, 1.16 um | `trip_err` | 3.13, 3.83, 2.50, 3.66 and 2.62 LSB at tt, ss_hot, ff_cold, sf and fs | 0.028, 0.042, 0.066, 0.400 and 0.345 LSB |
+
+Sign-off catches `ladder_tap_short`. It refuses the catch of `cmp_nmos_double_width`, because `trip_err` already fails without the fault, so that fault stays in `signoff/pending` until `trip_err` is met. With the fault only branch 1 moves, by the same amount on both channels, and every other output keeps its clean figure.
+
+The doubled reference carries 2.04 times the current at the trip point, so by the square law the input must rise by (sqrt(2) - 1) times its 340 mV overdrive at tt, 141 mV, or 2.5 LSB, to balance it. The branch moved by 3.13 LSB (176 mV). The input's own curve in the model needs 158 mV to double its current, 2.8 LSB. The remaining 0.3 LSB was not traced; the mirror, whose diode voltage rises with the current, may account for it. The design review estimated 0.65 to 1.9 LSB at tt, below both figures. The single-ended square-law shift, 1.25 LSB before the factor of two that refers it to the differential input, would fall in that range, but the review does not give its working.
