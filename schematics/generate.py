@@ -26,24 +26,23 @@ class Sheet:
         ]
         self.labels = 0
 
-    def device(self, name, spec, x, y, nets):
-        model = spec["model"]
-        pins = PMOS_PINS if model.startswith("pfet") else NMOS_PINS
-        self.lines.append(
-            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
-            f"{{name={name} W={spec['w']} L={spec['l']} nf=1 mult=1 model={model} spiceprefix=X}}")
+    def place(self, model, x, y, attributes, pins, nets):
+        """One of the kit's symbols, with a label on each pin."""
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{{attributes}}}")
         for pin, net in nets.items():
             dx, dy = pins[pin]
             self.label(x + dx, y + dy, net)
 
+    def device(self, name, spec, x, y, nets):
+        model = spec["model"]
+        pins = PMOS_PINS if model.startswith("pfet") else NMOS_PINS
+        self.place(model, x, y, f"name={name} W={spec['w']} L={spec['l']} nf=1 mult=1 model={model} spiceprefix=X",
+                   pins, nets)
+
     def resistor(self, name, spec, x, y, nets):
         model = f"{spec['model']}_{spec['width']:g}".replace(".", "p")
-        self.lines.append(
-            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
-            f"{{name={name} L={spec['length']:g} model={model} spiceprefix=X mult=1}}")
-        for pin, net in nets.items():
-            dx, dy = RESISTOR_PINS[pin]
-            self.label(x + dx, y + dy, net)
+        self.place(model, x, y, f"name={name} L={spec['length']:g} model={model} spiceprefix=X mult=1",
+                   RESISTOR_PINS, nets)
 
     def unit(self, name, spec, x, y, nets):
         """One unit as its fingers, each its own device as drawn, side by side."""
