@@ -2,11 +2,11 @@ import json
 import re
 import subprocess
 import sys
-import tomllib
 
 import klayout.db as kdb
 import pytest
 from spice import ROOT
+from toml_cases import Cases
 
 from riolay.checks.guards import GuardsError, check
 from riolay.primitives import CommonCentroid, Mirror, MosPair
@@ -21,19 +21,8 @@ BASES = {cell.name: cell for cell in (MosPair("nfet_01v8", w=2.0, l=1.0, fingers
 FINDING = re.compile(r"^(\S+): group (\S+): (.+), at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\) um$")
 
 
-def load(name):
-    return tomllib.loads((CASES / f"{name}.toml").read_text())
-
-
-def case_names(kind):
-    """The cases of one kind, each that the check is known to miss marked as an expected failure."""
-    names = []
-    for path in sorted(CASES.glob("*.toml")):
-        case = load(path.stem)
-        if kind in case:
-            marks = [pytest.mark.xfail(reason=case["miss"], strict=True)] if "miss" in case else []
-            names.append(pytest.param(path.stem, marks=marks))
-    return names
+load = Cases(CASES).load
+case_names = Cases(CASES).names
 
 
 def apply(layout, cell, edit):

@@ -1,8 +1,8 @@
 import re
-import tomllib
 
 import pytest
 from spice import ROOT
+from toml_cases import Cases
 
 from riolay.checks.resistors import ResistorsError, check, main
 
@@ -11,19 +11,8 @@ NETLISTS = {"schematic": "ladder_schematic.spice", "extracted": "ladder_extracte
 KINDS = ("findings", "error", "fault")
 
 
-def load(name):
-    return tomllib.loads((CASES / f"{name}.toml").read_text())
-
-
-def case_names(kind):
-    """The cases of one kind, each that the check is known to miss marked as an expected failure."""
-    names = []
-    for path in sorted(CASES.glob("*.toml")):
-        case = load(path.stem)
-        if kind in case:
-            marks = [pytest.mark.xfail(reason=case["miss"], strict=True)] if "miss" in case else []
-            names.append(pytest.param(path.stem, marks=marks))
-    return names
+load = Cases(CASES).load
+case_names = Cases(CASES).names
 
 
 def write_case(case, folder):
