@@ -52,8 +52,9 @@ class Ladder(Cell):
         low = drawn.net_rects("LOW", "met1")[0]
         ring_bottom = drawing.bbox(("tap",))[1]
         drawing.rect("met1", low.x0, ring_bottom + RING_WIDTH // 2, low.x1, low.y1, net="VSS")
+        strap = drawing.rects[-1]
 
         # The ladder's current returns through VSS at the low end. A label on the
         # ring would put the ring's metal, tens of ohms, under every tap.
-        self.label_ports(drawing, {"VSS": drawing.rects[-1]})
+        self.label_ports(drawing, {"VSS": strap})
         return drawing
