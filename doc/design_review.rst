@@ -114,8 +114,8 @@ work is also a row of ``signoff/pending``.
        each run whole, trade one row against the other: design 16 settles
        in 4.1 ns at tt but draws 0.646 mW at ff_cold and leaves a wrong code
        at fs. On the extracted ladder (``ladder_settle``) the outputs kick
-       the middle tap by 42 mV at fs and settle in 9.30 ns; 1 pF of MIM
-       decoupling on each tap holds the kick to 3.8 mV.
+       the middle tap by 42 mV at fs and settle in 9.30 ns. With 1 pF of
+       decoupling on each tap the kick is 3.8 mV.
      - open, in ``signoff/pending``
    * - R11
      - ``flash4`` alone needed 150 to 320 CPU minutes.

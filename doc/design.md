@@ -366,4 +366,4 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 
 Sign-off catches `ladder_tap_short`. It refuses the catch of `cmp_nmos_double_width`, because `trip_err` already fails without the fault, so that fault stays in `signoff/pending` until `trip_err` is met. With the fault only branch 1 moves, by the same amount on both channels, and every other output keeps its clean figure.
 
-The doubled reference carries 2.04 times the current at the trip point, so by the square law the input must rise by (sqrt(2) - 1) times its 340 mV overdrive at tt, 141 mV, or 2.5 LSB, to balance it. The branch moved by 3.13 LSB (176 mV). The input's own curve in the model needs 158 mV to double its current, 2.8 LSB. The remaining 0.3 LSB was not traced; the mirror, whose diode voltage rises with the current, may account for it. The design review estimated 0.65 to 1.9 LSB at tt, below both figures. The single-ended square-law shift, 1.25 LSB before the factor of two that refers it to the differential input, would fall in that range, but the review does not give its working.
+The doubled reference carries 2.04 times the current at the trip point, so by the square law the input must rise by (sqrt(2) - 1) times its 340 mV overdrive at tt, 141 mV, or 2.5 LSB, to balance it. The branch moved by 3.13 LSB (176 mV). The input's own curve in the model needs 158 mV to double its current, 2.8 LSB. The remaining 0.3 LSB was not traced. The mirror, whose diode voltage rises with the current, may account for it. The design review estimated 0.65 to 1.9 LSB at tt, below both figures. The single-ended square-law shift, 1.25 LSB before the factor of two that refers it to the differential input, would fall in that range, but the review does not give its working.
