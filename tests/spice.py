@@ -24,7 +24,7 @@ def run_bench(deck, stand_in, folder, params=None, models=False, prints=True):
     body = [line for line in body if not line.lower().startswith((".include", ".lib"))]
     head = [title]
     if models:
-        head.append(f".lib {MODELS} tt")
+        head += model_section("tt")
     for name, value in (params or {}).items():
         head.append(f".param {name}={value}")
     head += Path(stand_in).read_text().splitlines()
@@ -41,6 +41,27 @@ def run_bench(deck, stand_in, folder, params=None, models=False, prints=True):
     if prints and not figures:
         raise SimulationError(f"{deck} printed no figure:\n{output[-2000:]}")
     return figures
+
+
+def model_section(corner):
+    """The lines of one corner's section of the kit's library, its includes made absolute.
+
+    A .lib line makes ngspice read the files of every section, about 6 s a run,
+    so a bench takes the section's own lines instead.
+    """
+    lines = MODELS.read_text().splitlines()
+    try:
+        start = lines.index(f".lib {corner}")
+        end = lines.index(f".endl {corner}", start)
+    except ValueError:
+        raise SimulationError(f"{MODELS} has no section {corner}") from None
+    section = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words[:1] == [".include"]:
+            line = f".include {MODELS.parent / words[1]}"
+        section.append(line)
+    return section
 
 
 def run_post(script, folder, vdd=1.8):
