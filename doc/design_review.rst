@@ -124,7 +124,10 @@ work is also a row of ``signoff/pending``.
        encoder's loads, short forms of fixed length and step, and the CPU time
        of each run printed.
      - ``.ci/run`` prints the CPU time of each sign-off run from step 1; the
-       bench budget is measured from step 2a.
+       bench budget is measured from step 2a. On a clean clone at step 3b,
+       ``flash4`` with its faults took 4477 s of its 4500 s, 2350 s of them
+       in ``ladder_settle``, whose 34 kit resistors make each run about twice
+       as long as the stand-in's.
      - open
    * - R12
      - A 2 V full scale cannot be tapped from a string of equal units.
