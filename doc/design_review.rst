@@ -125,8 +125,8 @@ work is also a row of ``signoff/pending``.
        of each run printed.
      - ``.ci/run`` prints the CPU time of each sign-off run from step 1; the
        bench budget is measured from step 2a. On a clean clone at step 3b,
-       ``flash4`` with its faults took 4477 s of its 4500 s, 2350 s of them
-       in ``ladder_settle``, whose 34 kit resistors make each run about twice
+       ``flash4`` with its faults took 4477 s of its 4500 s, about 2360 s of them
+       in ``ladder_settle``, whose 34 kit resistors make each run about 2.7 times
        as long as the stand-in's.
      - open
    * - R12
