@@ -322,7 +322,9 @@ The systematic tap error comes from the model's dependence on the body's potenti
 
 With unit 16 shorted, tap k sits at (k - 1)/31 of VDD, so tap 16 is 16/31 of an LSB, 0.516 LSB, below its level. The bow lifts it by 0.004 LSB.
 
-The models give the resistor no temperature dependence in ngspice. The body's resistance is a behavioural expression, which does not take the temperature coefficient of its model card (about -2.3e-3 per kelvin at low R), and a unit read the same at -40 C, 27 C and 85 C within 0.25% in a separate ngspice run of the sign-off's model files. The `ladder` bench was run once outside the sign-off at the four crossings of the plan (ss at -40 C with high R and C, ff at 85 C with low R and C, ss at 85 C with low R and C, ff at -40 C with high R and C). It read 0.0043 LSB to 0.0045 LSB of tap error and 0.0491 mW to 0.0664 mW, the same as the locked corners of the same R. With that coefficient the string would be about 14% lighter at 85 C, and the power at low R and 85 C about 0.077 mW. Tap ratios do not depend on it, since every unit is at the same temperature.
+The models give the resistor no temperature dependence in ngspice. The body's resistance is a behavioural expression, which does not take the temperature coefficient of its model card (about -2.3e-3 per kelvin at low R), and a unit read the same at -40 C, 27 C and 85 C within 0.25% in a separate ngspice run of the sign-off's model files. With that coefficient the string would be about 14% lighter at 85 C, and the power at low R and 85 C about 0.077 mW. Tap ratios do not depend on it, since every unit is at the same temperature.
+
+The `ladder` bench was run once outside the sign-off at the four crossings of the plan (ss at -40 C with high R and C, ff at 85 C with low R and C, ss at 85 C with low R and C, ff at -40 C with high R and C). It read 0.0043 LSB to 0.0045 LSB of tap error and 0.0491 mW to 0.0664 mW, the same as the locked corners of the same R.
 
 ## Layout
 
