@@ -51,10 +51,15 @@ schematics-source:
 views: primitives
 	$(PYTHON) -m riolay.build build/primitives --views views
 
-# each run prints its CPU time; OPEN exits 0 and only FAIL or ERROR stops the target
+# Each run prints its CPU time. Two workers match the two-core machine that the
+# CPU budget is set for; eight at once share memory bandwidth and read up to a
+# quarter more CPU time for the same runs. OPEN exits 0 and only FAIL or ERROR
+# stops the target.
+SIGNOFF_JOBS ?= 2
+
 signoff: primitives blocks schematics
 	@status=0; for config in $(CONFIGS); do \
-	  /usr/bin/time -f "cpu $$config: %U s user, %S s system" signoff run $$config || status=1; \
+	  /usr/bin/time -f "cpu $$config: %U s user, %S s system" signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; exit $$status
 
 pytest: primitives blocks schematics

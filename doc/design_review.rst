@@ -124,10 +124,14 @@ work is also a row of ``signoff/pending``.
        encoder's loads, short forms of fixed length and step, and the CPU time
        of each run printed.
      - ``.ci/run`` prints the CPU time of each sign-off run from step 1; the
-       bench budget is measured from step 2a. On a clean clone at step 3b,
-       ``flash4`` with its faults took 4477 s of its 4500 s, about 2360 s of them
-       in ``ladder_settle``, whose 34 kit resistors make each run about 2.7 times
-       as long as the stand-in's.
+       bench budget is measured from step 2a. On a clean clone at step 3b
+       with eight workers, ``flash4`` with its faults read 4926 s of user
+       CPU against its 4500 s, about 2460 s of them in ``ladder_settle``,
+       whose 34 kit resistors make each run about 2.5 times as long as the
+       stand-in's. Eight runs at once read 13% to 23% more CPU time than two
+       (``ladder_settle`` 397 s and ``settle`` 175 s at tt with two at once),
+       so ``make`` runs the sign-off with two workers, as on the two-core
+       machine of the budget.
      - open
    * - R12
      - A 2 V full scale cannot be tapped from a string of equal units.
