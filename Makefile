@@ -52,9 +52,8 @@ views: primitives
 	$(PYTHON) -m riolay.build build/primitives --views views
 
 # Each run prints its CPU time. Two workers match the two-core machine that the
-# CPU budget is set for; eight at once share memory bandwidth and read up to a
-# quarter more CPU time for the same runs. OPEN exits 0 and only FAIL or ERROR
-# stops the target.
+# CPU budget is set for, and eight at once read about a quarter more CPU time for
+# the same runs. OPEN exits 0 and only FAIL or ERROR stops the target.
 SIGNOFF_JOBS ?= 2
 
 signoff: primitives blocks schematics

@@ -128,10 +128,9 @@ work is also a row of ``signoff/pending``.
        with eight workers, ``flash4`` with its faults read 4926 s of user
        CPU against its 4500 s, about 2460 s of them in ``ladder_settle``,
        whose 34 kit resistors make each run about 2.5 times as long as the
-       stand-in's. Eight runs at once read 13% to 23% more CPU time than two
-       (``ladder_settle`` 397 s and ``settle`` 175 s at tt with two at once),
-       so ``make`` runs the sign-off with two workers, as on the two-core
-       machine of the budget.
+       stand-in's. A ``ladder_settle`` run at tt read 397 s with two runs at
+       once and about 490 s with eight, so ``make`` runs the sign-off with
+       two workers, as on the two-core machine of the budget.
      - open
    * - R12
      - A 2 V full scale cannot be tapped from a string of equal units.
