@@ -52,7 +52,7 @@ views: primitives
 	$(PYTHON) -m riolay.build build/primitives --views views
 
 # Each run prints its CPU time. Two workers match the two-core machine that the
-# CPU budget is set for, and eight at once read about a quarter more CPU time for
+# CPU budget is set for, and eight at once read about a third more CPU time for
 # the same runs. OPEN exits 0 and only FAIL or ERROR stops the target.
 SIGNOFF_JOBS ?= 2
 

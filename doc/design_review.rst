@@ -124,13 +124,12 @@ work is also a row of ``signoff/pending``.
        encoder's loads, short forms of fixed length and step, and the CPU time
        of each run printed.
      - ``.ci/run`` prints the CPU time of each sign-off run from step 1; the
-       bench budget is measured from step 2a. On a clean clone at step 3b
-       with eight workers, ``flash4`` with its faults read 4926 s of user
-       CPU against its 4500 s, about 2460 s of them in ``ladder_settle``,
-       whose 34 kit resistors make each run about 2.5 times as long as the
-       stand-in's. A ``ladder_settle`` run at tt read 397 s with two runs at
-       once and about 490 s with eight, so ``make`` runs the sign-off with
-       two workers, as on the two-core machine of the budget.
+       bench budget is measured from step 2a. On a clean clone at step 3b,
+       ``flash4`` with its faults read 3605 s of user CPU of its 4500 s with
+       two workers, 1763 s of them in ``ladder_settle``, whose 34 kit
+       resistors make each run about 2.5 times as long as the stand-in's.
+       With eight workers the same run read 4926 s, so ``make`` runs the
+       sign-off with two, as on the two-core machine of the budget.
      - open
    * - R12
      - A 2 V full scale cannot be tapped from a string of equal units.
