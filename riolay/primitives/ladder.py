@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from riolay.drawing import Drawing
-from riolay.primitives.base import Primitive, check_count, check_grid, check_range, size_text
+from riolay.primitives.base import Primitive, check_count, check_range, size_text
 from riolay.primitives.guard_ring import ring_around, spaced
 from riolay.tech import LIBRARY, RESISTORS, RULES as R, nm, snap_up
 
@@ -48,7 +48,6 @@ class PolyLadder(Primitive):
             raise ValueError(f"taps {self.taps} must rise, each node once")
         if not isinstance(self.dummies, bool):
             raise ValueError(f"dummies must be True or False, not {self.dummies!r}")
-        check_grid("width", self.width)
 
     @property
     def model(self):
