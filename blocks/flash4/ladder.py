@@ -1,18 +1,12 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from blocks.flash4.cell import Cell, renamed
+from blocks.flash4.cell import Cell, load_sizes, renamed
 from riolay.primitives import PolyLadder
+from riolay.primitives.ladder import RING_WIDTH
 from riolay.tech import nm
 
 SIZES = Path(__file__).resolve().parents[2] / "schematics" / "ladder.toml"
-RING_WIDTH = nm(0.34)
-
-
-def load_sizes(path=SIZES):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
 
 
 @dataclass(frozen=True)
@@ -51,7 +45,7 @@ class Ladder(Cell):
         # low end down to the ring
         low = drawn.net_rects("LOW", "met1")[0]
         ring_bottom = drawing.bbox(("tap",))[1]
-        drawing.rect("met1", low.x0, ring_bottom + RING_WIDTH // 2, low.x1, low.y1, net="VSS")
+        drawing.rect("met1", low.x0, ring_bottom + nm(RING_WIDTH) // 2, low.x1, low.y1, net="VSS")
         strap = drawing.rects[-1]
 
         # The ladder's current returns through VSS at the low end. A label on the

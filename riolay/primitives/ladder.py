@@ -11,6 +11,7 @@ KIND = RESISTORS["res_xhigh_po"]
 HEAD = R.resistor_contact_length + R.licon_poly_end
 SLOT_PITCH = R.resistor_contact_width + R.resistor_contact_space
 MCON_MARGIN = R.li1_licon_end
+RING_WIDTH = 0.34
 
 # The ring's p+ implant must stay an implant space from the resistors' own,
 # which is further out than the poly spacing that the tap alone asks.
@@ -77,10 +78,6 @@ class PolyLadder(Primitive):
             lines += [line.format(f"XD{index}", "B", "B") for index in (1, 2)]
         return lines
 
-    def nominal_ohm(self):
-        """Body resistance of one unit from the sheet resistance, without its contacts."""
-        return KIND.sheet_ohm * self.length / self.width
-
     def drawing(self):
         d = Drawing()
         w, body = nm(self.width), nm(self.length)
@@ -102,7 +99,6 @@ class PolyLadder(Primitive):
                x1 + R.resistor_npc_enclosure, top + R.resistor_npc_enclosure)
 
         # nodes on met1, joined at alternate ends
-        plates = {}
         for number in range(self.units + 1):
             side = "bottom" if number % 2 == 0 else "top"
             columns_joined = [first + k - 1 for k in (number, number + 1) if 1 <= k <= self.units]
@@ -110,10 +106,10 @@ class PolyLadder(Primitive):
             net = self.node(number)
             plate = (min(b[0] for b in boxes), boxes[0][1], max(b[2] for b in boxes), boxes[0][3])
             d.rect("met1", *plate, net=net)
-            plates[net] = plate
 
-        inner = ring_around(d, "p", net="B", name="ladder", extent=("poly",), clearance=RING_CLEARANCE)
-        half = nm(0.34) // 2
+        inner = ring_around(d, "p", width=RING_WIDTH, net="B", name="ladder", extent=("poly",),
+                            clearance=RING_CLEARANCE)
+        half = nm(RING_WIDTH) // 2
         if self.dummies:
             for column, edge in ((0, inner[0] - half), (columns - 1, inner[2] + half)):
                 for side in ("bottom", "top"):
