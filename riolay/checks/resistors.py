@@ -4,11 +4,12 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from riolay.tech import STEP_UM
+from riolay.primitives.base import size_text
+from riolay.tech import RESISTORS, STEP_UM
 
 FAMILIES = ("sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_high_po", "sky130_fd_pr__res_generic_po")
 SUFFIXED = ("sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_high_po")
-SUFFIX_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+SUFFIX_WIDTHS = {size_text(width): width for width in RESISTORS["res_xhigh_po"].widths}
 WIDTHS = {f"{family}_{suffix}": width for family in SUFFIXED for suffix, width in SUFFIX_WIDTHS.items()}
 NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?$", re.I)
 INLINE_COMMENT = re.compile(r"(;|\s\$).*$")
