@@ -1,8 +1,15 @@
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 from riolay.drawing import Drawing
 from riolay.primitives.base import Primitive
+
+
+def load_sizes(path):
+    """A cell's sizing table."""
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
 
 
 def renamed(drawing, nets):

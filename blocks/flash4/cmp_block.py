@@ -1,8 +1,7 @@
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from blocks.flash4.cell import Cell, renamed
+from blocks.flash4.cell import Cell, load_sizes, renamed
 from riolay.drawing import Drawing
 from riolay.primitives import Mirror, Mos
 from riolay.primitives.mos import enclose
@@ -29,11 +28,6 @@ SWITCH_TRUNKS = {"DA": -1.25, "SELA": -0.75, "SELB": -0.25, "MIR": 0.25, "DUM": 
 # no wire crosses the gate of a held input: a crossing couples the other
 # channel's moving nets into the held sample.
 INPUT_OFFSET = 3.5
-
-
-def load_sizes(path=SIZES):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
 
 
 @dataclass(frozen=True)
