@@ -21,12 +21,11 @@ class Resistor:
     model: str
     widths: tuple[float, ...]
     l: tuple[float, float]
-    sheet_ohm: float
 
 
 SECTIONS = ("grid", "layers", "rules", "devices", "resistors", "library")
 DEVICE_KEYS = ("model", "polarity", "threshold", "w", "l")
-RESISTOR_KEYS = ("model", "widths", "l", "sheet_ohm")
+RESISTOR_KEYS = ("model", "widths", "l")
 
 
 def is_length(value):
@@ -65,8 +64,6 @@ def load(path=TABLE):
         if (not isinstance(bounds, list) or len(bounds) != 2 or not all(map(is_length, bounds))
                 or bounds[0] >= bounds[1]):
             raise ValueError(f"technology table {path}: resistor {name} l must be [least, greatest]")
-        if not is_length(entry["sheet_ohm"]):
-            raise ValueError(f"technology table {path}: resistor {name} sheet_ohm must be a resistance")
     for name, pair in table["layers"].items():
         if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, int) for v in pair)):
             raise ValueError(f"technology table {path}: layer {name} must be [layer, datatype]")
@@ -90,7 +87,7 @@ DEVICES = {
     for name, entry in _table["devices"].items()
 }
 RESISTORS = {
-    name: Resistor(name, entry["model"], tuple(entry["widths"]), tuple(entry["l"]), entry["sheet_ohm"])
+    name: Resistor(name, entry["model"], tuple(entry["widths"]), tuple(entry["l"]))
     for name, entry in _table["resistors"].items()
 }
 

@@ -51,7 +51,6 @@ def test_reversed_width_range_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("widths = [0.35, 0.69, 1.41, 2.85, 5.73]", "widths = []", "resistor res_xhigh_po widths must be"),
     ("l = [0.51, 100.0]", "l = [100.0, 0.51]", "resistor res_xhigh_po l must be"),
-    ("sheet_ohm = 2000.0", "sheet_ohm = -2000.0", "resistor res_xhigh_po sheet_ohm must be"),
     ('model = "sky130_fd_pr__res_xhigh_po"\n', "", "resistor res_xhigh_po lacks model"),
 ])
 def test_garbled_resistor_entry_fails(tmp_path, old, new, message):
