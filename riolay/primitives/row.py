@@ -138,6 +138,12 @@ def draw_row(plan, name="row"):
         d.rect("poly", x0, cy - STRAP_HEIGHT // 2, x1, cy + STRAP_HEIGHT // 2)
         for cx in contacts:
             gate_contact(d, cx, cy, net)
+
+        # pads over neighbouring strips, as beside a dummy finger between two
+        # strips of one net, are too close for li1 spacing and are merged
+        for left, right in zip(contacts, contacts[1:]):
+            if right - left - 2 * PAD_HALF_X < R.li1_space:
+                d.rect("li1", left, cy - PAD_HALF_Y, right, cy + PAD_HALF_Y, net)
         d.rect("npc", contacts[0] - half - R.npc_enclosure, cy - half - R.npc_enclosure,
                contacts[-1] + half + R.npc_enclosure, cy + half + R.npc_enclosure)
 
