@@ -1,4 +1,4 @@
-from riolay.primitives import CommonCentroid, Mirror, Mos, MosPair, PolyLadder
+from riolay.primitives import CommonCentroid, MimArray, Mirror, Mos, MosPair, PolyLadder
 
 PRIMITIVES = (
     Mos("nfet_01v8", w=1.0, l=0.5, fingers=2),
@@ -10,6 +10,7 @@ PRIMITIVES = (
     CommonCentroid("nfet_01v8", w=1.0, l=1.0, units=(4, 4), pattern="ABBA/BAAB"),
     CommonCentroid("pfet_01v8_lvt", w=2.0, l=2.0, units=(2, 2, 4, 8), rows=4, shared_gate=True),
     PolyLadder(width=2.85, length=4.0, units=8, taps=(2, 4, 6)),
+    MimArray(side=4.0, pattern="CBC/XAX/CBC"),
 
     # single devices of the matched cells' total fingers, for their area
     Mos("nfet_01v8", w=2.0, l=1.0, fingers=8),

@@ -23,9 +23,18 @@ class Resistor:
     l: tuple[float, float]
 
 
-SECTIONS = ("grid", "layers", "rules", "devices", "resistors", "library")
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    w: tuple[float, float]
+    l: tuple[float, float]
+
+
+SECTIONS = ("grid", "layers", "rules", "devices", "resistors", "capacitors", "library")
 DEVICE_KEYS = ("model", "polarity", "threshold", "w", "l")
 RESISTOR_KEYS = ("model", "widths", "l")
+CAPACITOR_KEYS = ("model", "w", "l")
 
 
 def is_length(value):
@@ -64,6 +73,15 @@ def load(path=TABLE):
         if (not isinstance(bounds, list) or len(bounds) != 2 or not all(map(is_length, bounds))
                 or bounds[0] >= bounds[1]):
             raise ValueError(f"technology table {path}: resistor {name} l must be [least, greatest]")
+    for name, entry in table["capacitors"].items():
+        absent = [key for key in CAPACITOR_KEYS if key not in entry]
+        if absent:
+            raise ValueError(f"technology table {path}: capacitor {name} lacks {', '.join(absent)}")
+        for key in ("w", "l"):
+            bounds = entry[key]
+            if (not isinstance(bounds, list) or len(bounds) != 2 or not all(map(is_length, bounds))
+                    or bounds[0] >= bounds[1]):
+                raise ValueError(f"technology table {path}: capacitor {name} {key} must be [least, greatest]")
     for name, pair in table["layers"].items():
         if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, int) for v in pair)):
             raise ValueError(f"technology table {path}: layer {name} must be [layer, datatype]")
@@ -89,6 +107,10 @@ DEVICES = {
 RESISTORS = {
     name: Resistor(name, entry["model"], tuple(entry["widths"]), tuple(entry["l"]))
     for name, entry in _table["resistors"].items()
+}
+CAPACITORS = {
+    name: Capacitor(name, entry["model"], tuple(entry["w"]), tuple(entry["l"]))
+    for name, entry in _table["capacitors"].items()
 }
 
 

@@ -1,11 +1,12 @@
 import re
 
+import klayout.db as kdb
 import pytest
 from layout import labels, read_gds, region
 
 from riolay.catalogue import PRIMITIVES
-from riolay.primitives import CommonCentroid, GuardRing, Mirror, Mos, MosPair, PolyLadder
-from riolay.tech import nm
+from riolay.primitives import CommonCentroid, GuardRing, MimArray, Mirror, Mos, MosPair, PolyLadder
+from riolay.tech import LAYERS, nm
 
 EXTRAS = (
     Mos("nfet_01v8", w=0.42, l=0.15, fingers=3),
@@ -19,15 +20,21 @@ EXTRAS = (
     CommonCentroid("nfet_01v8", w=1.0, l=0.5, units=(2, 2), pattern="AB/BA", dummies=False),
     PolyLadder(width=0.35, length=0.51, units=3, taps=(1,), dummies=False),
     PolyLadder(width=5.73, length=5.0, units=32, taps=tuple(range(16, 24))),
+    MimArray(side=2.0, pattern="AB/BA", dummies=False),
+    MimArray(side=2.505, pattern="BAB"),
+    MimArray(side=3.0, pattern="BXB/XAX/BXB", dummies=False),
+    MimArray(side=2.0, pattern="DCBCD/CBABC/DCBCD"),
 )
 CELLS = PRIMITIVES + EXTRAS
-TRANSISTOR_CELLS = tuple(cell for cell in CELLS if not isinstance(cell, PolyLadder))
+TRANSISTOR_CELLS = tuple(cell for cell in CELLS if not isinstance(cell, (PolyLadder, MimArray)))
 VIEWS = ("gds", "spice", "lef")
 
 
 def finger_count(cell):
     if isinstance(cell, PolyLadder):
         return cell.units
+    if isinstance(cell, MimArray):
+        return sum(1 for letter in "".join(cell.grid) if letter != "X")
     if isinstance(cell, Mos):
         return cell.fingers
     if isinstance(cell, MosPair):
@@ -38,13 +45,31 @@ def finger_count(cell):
 
 
 def dummy_count(cell):
-    """End dummies, two a row, and an array's dummy rows above and below."""
+    """End dummies, two a row, an array's dummy rows above and below, and a MIM array's dummy units."""
+    if isinstance(cell, MimArray):
+        return "".join(cell.grid).count("X")
     if not cell.dummies:
         return 0
     if isinstance(cell, CommonCentroid):
         rows = cell.row_patterns
         return 2 * len(rows) + 2 * (2 * len(rows[0]) + 2)
     return 2
+
+
+def label_metal(cell, port):
+    if isinstance(cell, MimArray):
+        return "met4" if port.startswith("T") else "met3"
+    return "met1"
+
+
+def metal_labels(layout):
+    """The label texts of the top cell on every metal, with the metal and the place of each."""
+    found = []
+    for name in (name for name in LAYERS if name.endswith("_label")):
+        shapes = layout.top_cell().shapes(layout.layer(*LAYERS[name]))
+        found += [(shape.text.string, name.removesuffix("_label"), kdb.Point(shape.text.x, shape.text.y))
+                  for shape in shapes.each() if shape.is_text()]
+    return found
 
 
 def off_grid_points(layout):
@@ -75,16 +100,18 @@ def test_write_gives_three_views_a_record_and_one_cell(written, tmp_path):
     assert layout.top_cell().name == cell.name
 
 
-def test_every_port_labelled_on_met1(written):
+def test_every_port_labelled_on_its_metal(written):
     cell, paths = written
     layout = read_gds(paths["gds"])
-    met1 = region(layout, "met1").merged()
 
     for port in cell.ports:
-        points = [point for text, point in labels(layout) if text == port]
-        assert points, f"{port} has no met1 label"
-        assert all(any(polygon.inside(point) for polygon in met1.each()) for point in points), \
-            f"{port} label lies off met1"
+        metal = label_metal(cell, port)
+        shapes = region(layout, metal).merged()
+        found = [(name, point) for text, name, point in metal_labels(layout) if text == port]
+        assert found, f"{port} has no label"
+        assert all(name == metal for name, _ in found), f"{port} is labelled off {metal}"
+        assert all(any(polygon.inside(point) for polygon in shapes.each()) for _, point in found), \
+            f"{port} label lies off {metal}"
 
 
 def test_write_is_deterministic(written, tmp_path):
@@ -100,7 +127,7 @@ def test_spice_view(written):
     text = paths["spice"].read_text()
     lines = text.splitlines()
     devices = [line for line in lines if line.startswith("X")]
-    prefixes = ("XD",) if isinstance(cell, PolyLadder) else ("XD", "XR")
+    prefixes = ("XD",) if isinstance(cell, (PolyLadder, MimArray)) else ("XD", "XR")
     dummies = [line for line in devices if line.startswith(prefixes)]
 
     assert lines[0].startswith("*") and "riolay.build" in lines[0]
@@ -120,7 +147,7 @@ def test_lef_matches_gds(written):
 
     assert (box.left, box.bottom) == (0, 0)
     assert (nm(float(size.group(1))), nm(float(size.group(2)))) == (box.right, box.top)
-    assert sorted(pins) == sorted({name for name, _ in labels(layout)})
+    assert sorted(pins) == sorted({name for name, _, _ in metal_labels(layout)})
 
 
 def test_drawing_on_grid(written):

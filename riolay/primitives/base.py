@@ -89,19 +89,23 @@ class Primitive:
         lines = [f"# {self.name}: written by {GENERATOR}", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;',
                  'DIVIDERCHAR "/" ;', f"MACRO {self.name}", "  CLASS BLOCK ;",
                  f"  FOREIGN {self.name} 0 0 ;", "  ORIGIN 0 0 ;", f"  SIZE {um(x1)} BY {um(y1)} ;"]
+        # each port's pin lies on the metal of its label
+        pin_layers = {port: "met1" for port in self.ports}
+        for text in reversed(drawing.labels):
+            pin_layers[text.net] = text.layer
         for port in self.ports:
-            rects = drawing.net_rects(port, "met1")
+            rects = drawing.net_rects(port, pin_layers[port])
             if not rects:
                 continue
             use = "GROUND" if port in ("VSS",) else "POWER" if port == "VDD" else "SIGNAL"
             lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT",
-                      "      LAYER met1 ;"]
+                      f"      LAYER {pin_layers[port]} ;"]
             lines += rect_lines(merged(rects), "        ")
             lines += ["    END", f"  END {port}"]
         lines.append("  OBS")
         for layer in self.lef_layers():
             rects = [r for r in drawing.rects if r.layer == layer
-                     and (layer != "met1" or r.net not in self.ports)]
+                     and (r.net not in self.ports or pin_layers[r.net] != layer)]
             if rects:
                 lines.append(f"    LAYER {layer} ;")
                 lines += rect_lines(merged(rects), "      ")

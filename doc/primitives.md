@@ -16,10 +16,10 @@ Every primitive is a frozen dataclass. Its constructor checks each parameter aga
 | `ports` | The port names in subcircuit order |
 | `layout(target=None)` | A klayout.db cell, in a new layout or in `target` |
 | `spice()` | The subcircuit, one instance a finger and each dummy as its own instance |
-| `lef()` | The abstract, with each labelled port as a met1 pin and all other li1 and met1 under OBS |
+| `lef()` | The abstract, with each labelled port as a pin on the metal of its label and all other metal of the primitive under OBS |
 | `write(folder)` | `NAME.gds`, `NAME.spice`, `NAME.lef` and the record `NAME.groups.json` |
 
-Every port is labelled on met1 in the top cell. Layouts are drawn with their lower left corner at the origin.
+Every port is labelled in the top cell, on met1 except in `MimArray`. Layouts are drawn with their lower left corner at the origin.
 
 The record names each ring and the matched rows inside it, with their boxes in um: a ringed group's diffusion, its tap type and contact pitch, each row with dummies by the box of its active diffusion and its gate length, and each array of such rows by the box of its rows. It is what the guard-ring and dummy check reads.
 
@@ -102,6 +102,32 @@ The least length keeps the body that Magic extracts, 0.16 um shorter than the ma
 | `HIGH` | The last node |
 | `B` | Body and dummies, on the ring |
 
+## MimArray
+
+An array of square units of the kit's MIM capacitor `sky130_fd_pr__cap_mim_m3_1`, with the units of each group placed about one centre. The capm is the top plate and the met3 below it the bottom plate. Each group has its own top and bottom plate, so that the array serves a binary-weighted capacitor DAC or a set of matched capacitors.
+
+| Parameter | Default | Range | Gives |
+|---|---|---|---|
+| `side` | 4.0 | 2 to 30 um, on the 5 nm grid | The side of each unit's capm, the range of the kit's capacitor generator |
+| `pattern` | `CBC/XAX/CBC` | Rows of equal length, separated by `/`, from the top | The place of each unit. The letters A, B, C and so on name the groups, from A without a gap, and X a dummy unit |
+| `dummies` | True | True or False | A ring of dummy units one unit wide around the pattern |
+
+| Port | Net |
+|---|---|
+| `TA`, `TB`, ... | Top plate of each group, labelled on met4 |
+| `BA`, `BB`, ... | Bottom plate of each group, labelled on met3 |
+| `DUM` | Both plates of every dummy unit, labelled on met3. It is present when the array has a dummy |
+
+The units stand on a grid of equal pitch, so each group's centroid is the centroid of its places in the pattern. The constructor refuses a side out of range or off the grid, rows of unequal length, a letter other than A to W and X, a group letter that is skipped, a pattern with no group, and a group whose centroid is not the centre of the pattern. The default pattern gives groups of one, two and four units, each centred.
+
+Each unit is a capm square of `side` on a met3 plate 0.14 um larger on every side. A via3 array at a pitch of 0.4 um, 0.14 um inside the capm, joins the capm to a met4 plate over it. The bottom plate leaves by a met3 stub at the middle of the unit's right side, through a via2 to a met2 lane in the channel to the right of its column. The lanes are ordered so that the lowest unit's lane lies nearest the column, and no stub crosses a lane. They run down to one met3 bus for each group below the array, with `DUM` lowest, and rise through a via2 to their own bus only. The top plate leaves by a met4 stub at the right end of its plate, up to a met4 lane in the channel above its row, which runs to one met3 bus for each group at the right of the array. The rightmost unit's lane lies lowest. A lane crosses the buses of other groups over them and drops through a via3 to its own. A dummy's met4 plate reaches a via3 on its own met3 stub, so that its plates are joined and it needs only its lane on met2. Every met3 stub and bus keeps 1.34 um from each capm that it does not surround, as Magic's capm.11 asks even of met3 on the capm's own net, and the met2 lanes need no such space. The column spacing is set by the stubs of a column's units, and the row spacing by the most lanes in one channel.
+
+Beyond each unit's own plates, the top and bottom wiring of one group meets only where a met4 lane crosses a met2 lane. A top lane still passes beside the plates of the rows above and below its channel. Where those belong to its own group, their fringe adds to the group. Every unit carries the same 1.5 fF of its own met4 plate over its met3 plate in extraction, so the ratios are moved only by the lanes. The default array reads 0.035% at tt. Other patterns are not signed off. In `AB/BA` at 4 um, extraction gives group B 0.18 fF more wiring between its plates than group A, 0.25% of the group, since B's upper lane runs beside B's plate in the row above.
+
+The SPICE view gives each unit as its own instance with `w` and `l` equal to `side` and no multiplier, top plate first, as Magic extracts the device (capm, then met3). Each dummy is listed with both terminals on `DUM`, and LVS drops it as a shorted device. The LEF pins lie on the metal of their labels: every met4 shape of a top plate and every met3 shape of a bottom plate or of `DUM`. All other met2, met3 and met4 lies under OBS.
+
+The model that sign-off and the tests run is that of the kit's combined library. It gives a unit 2 fF/um2 over its capm with each side 0.15 um longer at tt and no perimeter term, and spreads a unit by 0.47% um over the square root of that area. The kit's binned library takes each side 0.025 um shorter at tt, adds 0.19 fF/um of perimeter, and spreads a unit by 2.8% um, six times as much.
+
 ## GuardRing
 
 A closed tap ring around an inner box. Tap `p` is a p+ ring in the substrate for NMOS devices, and tap `n` an n+ ring with the n-well that it ties, for PMOS devices. The ring carries licons and mcons at `contact_pitch` (0.36 to 2 um) along each side and a met1 ring on top, `width` wide (0.34 to 2 um). The contacts stop short of the corners, where the tap cannot enclose a licon by the 0.12 um that licon.7 asks for. Around a device the ring keeps 0.4 um from the device's diffusion, which leaves room for both implants, and 0.3 um from its poly, li1 and met1.
@@ -128,49 +154,55 @@ A gap of at most the contact pitch passes. The record must list each array as th
 
 | Row | Bench | Figure | Limit | Corners |
 |---|---|---|---|---|
-| `mirror_ratio` | `mirror_ratio.sp` | Output current of the 1:2 mirror over twice its 10 uA input, output at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C |
+| `mirror_ratio` | `mirror_ratio.sp` | Output current of the 1:2 mirror over twice its 10 uA input, output at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C, sf, fs |
 | `mirror_ratio_crossing` | `mirror_ratio.sp` | The same | -2% to 2% | each of those corners at -40 C and at 85 C |
 | `mirror_ratio_mc` | `mirror_ratio.sp` | The same, with mismatch | -6% to 6% in every sample | 40 samples at tt |
 | `pair_offset` | `pair_offset.sp` | Gate B minus gate A of the NMOS pair when feedback balances the drain currents, 20 uA tail | -8 mV to 8 mV in every sample | 40 samples at tt |
 | `pair_offset_sigma` | `pair_offset.sp` | Spread of the same figure | at most 2.6 mV | 40 samples at tt |
 | `centroid_offset` | `centroid_offset.sp` | The same for the NMOS array `ABBA/BAAB` | -8 mV to 8 mV in every sample | 40 samples at tt |
 | `centroid_offset_sigma` | `centroid_offset.sp` | Spread of the same figure | at most 2.6 mV | 40 samples at tt |
-| `centroid_ratio_b`, `centroid_ratio_c`, `centroid_ratio_d` | `centroid_ratio.sp` | Current of output B, C or D of the PMOS array over one, two or four times the diode's 20 uA, outputs at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C |
+| `centroid_ratio_b`, `centroid_ratio_c`, `centroid_ratio_d` | `centroid_ratio.sp` | Current of output B, C or D of the PMOS array over one, two or four times the diode's 20 uA, outputs at VDD/2, minus one | -2% to 2% | tt, ss at 85 C, ff at -40 C, sf, fs |
 | `centroid_ratio_b_mc`, `centroid_ratio_c_mc`, `centroid_ratio_d_mc` | `centroid_ratio.sp` | The same, with mismatch | -5.5% to 5.5% for B, -4.5% to 4.5% for C and D, in every sample | 40 samples at tt |
-| `ladder_tap` | `poly_ladder.sp` | Largest distance of the taps of the 8-unit ladder from 2/8, 4/8 and 6/8 of VDD, in % of VDD | at most 0.1% | tt, ss at 85 C, ff at -40 C |
+| `ladder_tap` | `poly_ladder.sp` | Largest distance of the taps of the 8-unit ladder from 2/8, 4/8 and 6/8 of VDD, in % of VDD | at most 0.1% | tt, ss at 85 C, ff at -40 C, sf, fs |
 | `ladder_tap_mc` | `poly_ladder.sp` | The same, with mismatch | at most 0.93% in every sample | 40 samples at tt |
+| `mim_ratio` | `mim_ratio.sp` | The larger of C_B/C_A over 2 and C_C/C_A over 4, minus one, with its sign, where each group's capacitance is its bottom plate's current at 1 MHz with 1 V on its top plate and every other plate held | -0.5% to 0.5% | tt, ss at 85 C, ff at -40 C, sf, fs |
+| `mim_ratio_mc` | `mim_ratio.sp` | The same, with mismatch | -0.6% to 0.6% in every sample | 40 samples at tt |
 
-The reason for each limit stands beside its row in `signoff/primitives.toml`. The tests compare each figure at one point with a known case: an ideal mirror of gain 2.042 and 1.958 must read +2.1% and -2.1%, a pair or array whose gate A sits 3 mV below its pin must read -3.0 mV, and ideal array outputs of gain 1.021, 1.958 and 4.02 must read +2.1%, -2.1% and +0.5%. A ladder of ideal equal units must read no tap error and its unit resistance, and one whose bottom or top unit is 1.348% larger must read 0.101% at tap 2 or -0.101% at tap 6.
+The reason for each limit stands beside its row in `signoff/primitives.toml`. The tests compare each figure at one point with a known case: an ideal mirror of gain 2.042 and 1.958 must read +2.1% and -2.1%, a pair or array whose gate A sits 3 mV below its pin must read -3.0 mV, and ideal array outputs of gain 1.021, 1.958 and 4.02 must read +2.1%, -2.1% and +0.5%. A ladder of ideal equal units must read no tap error and its unit resistance, and one whose bottom or top unit is 1.348% larger must read 0.101% at tap 2 or -0.101% at tap 6. A MIM array of ideal capacitors with one group 0.525% off its ratio and the other up to 0.5% off, each ratio the worse in turn and of either sign, must read the worse error with its sign, and coupling between one group's top plate and another's bottom plate must not count.
 
 The centroid test (`tests/test_centroids.py`) extracts the transistors of each pair, mirror and array in the catalogue from its GDS with KLayout, names each by the labelled net of its drain, and holds the gate-area centroid of every device at the centre of the active gates within 5 nm in x and y. Its cases include patterns that it must reject. In the pair `AABB` of 2 um by 1 um fingers, device A's centroid lies two finger pitches of 1.28 um left of the centre, and the test measures -2.560 um.
 
 ## Results
 
-The results below are from `signoff run signoff/primitives.toml`, which reads `SIGNOFF PASS`.
+The results below are from `signoff run signoff/primitives.toml` at the five corners of the quantiser's specification, which reads `SIGNOFF PASS`. The skewed corners sf and fs were added with the MIM array, and they widen the mirrors' errors, which the three corners before them held within 0.05%.
 
 | Row | Least | Greatest | Worst at | Limit |
 |---|---|---|---|---|
-| `mirror_ratio` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
-| `mirror_ratio_crossing` | -0.54% | 0.71% | ff at 85 C | -2% to 2% |
+| `mirror_ratio` | -0.44% | 0.55% | fs | -2% to 2% |
+| `mirror_ratio_crossing` | -0.72% | 1.03% | fs at 85 C | -2% to 2% |
 | `mirror_ratio_mc` | -4.45% | 3.14% | tt, sample 5 | -6% to 6% |
 | `pair_offset` | -3.13 mV | 4.80 mV | tt, sample 30 | -8 mV to 8 mV |
 | `pair_offset_sigma` | 2.14 mV | 2.14 mV | tt, 40 samples | at most 2.6 mV |
 | `centroid_offset` | -3.28 mV | 4.51 mV | tt, sample 8 | -8 mV to 8 mV |
 | `centroid_offset_sigma` | 1.99 mV | 1.99 mV | tt, 40 samples | at most 2.6 mV |
-| `centroid_ratio_b` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
-| `centroid_ratio_c` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
-| `centroid_ratio_d` | -0.05% | 0.05% | ss at 85 C | -2% to 2% |
+| `centroid_ratio_b` | -0.44% | 0.55% | fs | -2% to 2% |
+| `centroid_ratio_c` | -0.44% | 0.55% | fs | -2% to 2% |
+| `centroid_ratio_d` | -0.44% | 0.55% | fs | -2% to 2% |
 | `centroid_ratio_b_mc` | -1.80% | 3.61% | tt, sample 11 | -5.5% to 5.5% |
 | `centroid_ratio_c_mc` | -2.30% | 2.66% | tt, sample 40 | -4.5% to 4.5% |
 | `centroid_ratio_d_mc` | -1.64% | 2.45% | tt, sample 18 | -4.5% to 4.5% |
 | `ladder_tap` | 0.0116% | 0.0116% | ss at 85 C | at most 0.1% |
 | `ladder_tap_mc` | 0.086% | 0.590% | tt, sample 4 | at most 0.93% |
+| `mim_ratio` | 0.0300% | 0.0407% | ff at -40 C | -0.5% to 0.5% |
+| `mim_ratio_mc` | -0.242% | 0.262% | tt, sample 24 | -0.6% to 0.6% |
 
-The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. It is largest at ff and 85 C, where that voltage is least. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The array's three outputs read the same error as each other and as the mirror, since every output unit carries the same current at the same terminal voltages, and only the diode's drain voltage differs from theirs. The array's bench was also run once at -40 C and 85 C on each corner with `signoff sim signoff/primitives.toml centroid_mirror --corner C --at temp=T`, outside the sign-off, and read the mirror's crossing figures, at most 0.71% at ff and 85 C.
+The mirror's error is mostly channel-length modulation, because the output is held at VDD/2 and the diode's drain sits at one source-gate voltage below VDD. Of the three corners that the primitives were first run at, it is largest at ff and 85 C, where that voltage is least. The skewed corners read more, up to 1.03% at fs and 85 C, which was not traced further. With a length of 1 um, `signoff sim signoff/primitives.toml mirror --corner ff_cold --at temp=85` read 3.7%, so the signed-off mirror has a length of 2 um and the crossing temperatures are a row of their own. The array's three outputs read the same error as each other and as the mirror, since every output unit carries the same current at the same terminal voltages, and only the diode's drain voltage differs from theirs. The array's bench was also run once at -40 C and 85 C on each corner with `signoff sim signoff/primitives.toml centroid_mirror --corner C --at temp=T`, outside the sign-off, on each of the three corners that it had then, and read the mirror's crossing figures, at most 0.71% at ff and 85 C.
 
 The hand estimate of the offset spread is 1.98 mV for the pair and 2.26 mV for the array. The devices have the same gate area and W/L, but the model's size factor is taken from each finger's W and L, 1.179 for the pair's fingers of 2 um by 1 um and 1.348 for the array's of 1 um by 1 um. The pair measured 8% above its estimate and the array 12% below its own, within the scatter of a 40-sample estimate. The mismatch run draws its samples device by device, so the pair's figures moved from 2.30 mV to 2.14 mV when its end dummies joined its diffusion.
 
 The ladder's units are 2.85 um by 4 um. From the kit's sheet resistance of 2000 ohm, its body length less 0.059 um and its width less 0.056 um, and a head of 188.2/(w - 0.056 + 1.41) ohm at each end, a unit is 2911 ohm at tt, and the bench reads 2908 ohm. The taps' systematic error comes from the model's dependence on the body's potential above the substrate. Each unit's body loses 0.053% of its resistance for each volt that it stands above the substrate, so the upper half of the string is lighter and the middle tap sits 0.0115% of VDD high. The bench reads 0.0116%. With the kit's mismatch coefficients of 4.64% um for the body and 6.3% um^1/2 for each head, a unit spreads by 1.33%, and tap k of n by 1.33% times sqrt(k (n - k)/n)/n, which is 0.236% at the middle tap and 0.204% at taps 2 and 6. The 40-sample run measured 0.290%, 0.202% and 0.256%. The row's limit is 3.93 times the middle tap's hand sigma, as for the array's ratios below.
+
+The MIM array's units are 4 um square. The model gives 2 fF/um2 over 4.15 um by 4.15 um, 34.445 fF, and the bench reads that on the SPICE view. Extracted, group A reads 35.94 fF at tt, 41.68 fF at ss at 85 C and 30.76 fF at ff at -40 C, where the model's capacitance per area and side growth follow the corner. The 1.50 fF over the model at tt is the met4 plate over the met3 plate, which Magic counts as wiring since it does not take the capm between them as a shield. Group C's lanes pass its other plates, so C reads 0.035% high at tt and B 0.005% low. By hand a unit spreads by 0.113%, the ratio of B to A by 0.139% and that of C by 0.127%. The 40-sample run measured 0.126% and 0.122%, where extraction's 1.5 fF a unit lowers the hand figures by 4%, and a 300-sample run of `signoff sim signoff/primitives.toml mim --schematic --samples 300` measured 0.119% for a unit and 0.143% and 0.137% for the ratios.
 
 A ratio's mismatch row is bounded by the hand estimate of its spread times the factor within which every value lies with 99% yield, 3.66 for the mirror's 40 values and 3.93 for the array's 120, since the array's three outputs are judged together. A finger of 2 um by 2 um at 5 uA spreads by 1.82% in current, which gives 1.58% for the mirror and 1.29%, 1.11% and 1.02% for outputs B, C and D. The samples measured 1.75%, 1.12%, 1.15% and 0.98%, within the scatter of a 40-sample estimate. The three outputs share the diode, so their errors move together, and their means in this run lie 0.5% to 0.6% above zero.
 
@@ -189,6 +221,7 @@ A ratio's mismatch row is bounded by the hand estimate of its spread times the f
 | `mos_nfet_01v8_w1_l1_f16` | 93.1 | 15.5 |
 | `mos_pfet_01v8_lvt_w2_l2_f32` | 394.2 | 111.5 |
 | `ladder_xhigh_w2p85_l4_u8_t2_4_6` | 361.0 | 15.5 |
+| `mim_m3_s4_cbc_xax_cbc` | 1254.6 | 102.3 |
 
 Area is that of the cell's bounding box, and wiring capacitance the total that extraction gives. Against a single `Mos` of the same fingers and ring, the matched cells cost:
 
