@@ -13,8 +13,9 @@ PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 STEP = 160
 
 
-# pin offsets of the kit's precision resistor symbols, unrotated
+# pin offsets of the kit's precision resistor and MIM capacitor symbols, unrotated
 RESISTOR_PINS = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
+CAPACITOR_PINS = {"c0": (0, -30), "c1": (0, 30)}
 
 
 class Sheet:
@@ -43,6 +44,10 @@ class Sheet:
         model = f"{spec['model']}_{spec['width']:g}".replace(".", "p")
         self.place(model, x, y, f"name={name} L={spec['length']:g} model={model} spiceprefix=X mult=1",
                    RESISTOR_PINS, nets)
+
+    def capacitor(self, name, side, x, y, nets):
+        self.place("cap_mim_m3_1", x, y, f"name={name} model=cap_mim_m3_1 W={side:g} L={side:g} MF=1 spiceprefix=X",
+                   CAPACITOR_PINS, nets)
 
     def unit(self, name, spec, x, y, nets):
         """One unit as its fingers, each its own device as drawn, side by side."""
@@ -156,6 +161,34 @@ def ladder_schematic(sizes):
     return "\n".join(sheet.lines) + "\n"
 
 
+def track_hold_schematic(sizes):
+    """One side: a transmission gate from VIN to HOLD, half-size dummies on HOLD, and the MIM unit.
+
+    Each row runs VIN, HOLD, HOLD, VIN, so its dummy finger sits between the
+    two switch fingers, and its end dummies are off devices on VIN.
+    """
+    sheet = Sheet("track_hold", "track_hold.toml")
+    for row, net in enumerate(("VIN", "PHI", "PHIB")):
+        sheet.pin("ipin", -400, 40 * row, net)
+    sheet.pin("opin", -300, 0, "HOLD")
+    for row, net in enumerate(("VDD", "VSS")):
+        sheet.pin("iopin", -200, 40 * row, net)
+
+    rows = [("N", sizes["switch_n"], "PHI", "PHIB", "VSS", 0), ("P", sizes["switch_p"], "PHIB", "PHI", "VDD", 200)]
+    for kind, spec, gate, dummy_gate, body, y in rows:
+        finger = {**spec, "fingers": 1}
+        for index in range(spec["fingers"]):
+            sheet.device(f"M{kind}{index + 1}", finger, STEP * index, y,
+                         {"D": "HOLD", "G": gate, "S": "VIN", "B": body})
+        x = STEP * spec["fingers"]
+        sheet.device(f"MD{kind}", finger, x, y, {"D": "HOLD", "G": dummy_gate, "S": "HOLD", "B": body})
+        for index in range(2):
+            sheet.device(f"MDUMMY_{kind}_{index + 1}", finger, x + STEP * (index + 1), y,
+                         {"D": "VIN", "G": body, "S": body, "B": body})
+    sheet.capacitor("C1", sizes["hold"]["side"], 0, 400, {"c0": "HOLD", "c1": "VSS"})
+    return "\n".join(sheet.lines) + "\n"
+
+
 def symbol(inputs, outputs):
     height = 20 * (max(len(inputs), len(outputs)) + 1)
     lines = [
@@ -193,6 +226,9 @@ def main(folder=HERE):
     ladder = tomllib.loads((HERE / "ladder.toml").read_text())
     (Path(folder) / "ladder.sch").write_text(ladder_schematic(ladder))
     (Path(folder) / "ladder.sym").write_text(symbol([], [f"TAP{node}" for node in ladder["taps"]]))
+    track_hold = tomllib.loads((HERE / "track_hold.toml").read_text())
+    (Path(folder) / "track_hold.sch").write_text(track_hold_schematic(track_hold))
+    (Path(folder) / "track_hold.sym").write_text(symbol(["VIN", "PHI", "PHIB"], ["HOLD"]))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ SCHEMATICS = ROOT / "schematics"
 
 def test_schematics_are_current(tmp_path):
     subprocess.run([sys.executable, SCHEMATICS / "generate.py", tmp_path], check=True)
-    for cell in ("cmp_block_p", "cmp_block_n"):
+    for cell in ("cmp_block_p", "cmp_block_n", "ladder", "track_hold"):
         for view in ("sch", "sym"):
             name = f"{cell}.{view}"
             assert (tmp_path / name).read_text() == (SCHEMATICS / name).read_text(), name

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from blocks.flash4.cmp_block import FIRST_TAP, CmpBlock
 from blocks.flash4.ladder import Ladder
+from blocks.flash4.track_hold import TrackHold
 
 
 def main(argv=None):
@@ -16,6 +17,8 @@ def main(argv=None):
         print(f"build: {cell}")
     Ladder().write(args.folder)
     print("build: ladder")
+    TrackHold().write(args.folder)
+    print("build: track_hold")
     return 0
 
 
