@@ -1,0 +1,157 @@
+import math
+
+import pytest
+
+from spice import ROOT, SimulationError, run_bench
+
+BENCHES = ROOT / "benches"
+SCHEMATIC = ROOT / "build" / "schematics" / "track_hold.spice"
+VDD = 1.8
+KT = 1.380649e-23 * 300.15
+TRACK_HOLD = ".subckt track_hold VIN PHI PHIB HOLD VDD VSS"
+BLOCK = (".subckt cmp_block_p INA INB SELA SELB " + " ".join(f"REF{k}" for k in range(1, 9)) + " "
+         + " ".join(f"OUT{k}" for k in range(1, 9)) + " VDD VSS")
+TAPS = range(16, 24)
+CIN_LEVELS = [8, *TAPS, 24]
+MIM = 2e-15 * (2.1 + 0.15) ** 2
+
+# The switch tracks from the start of PHI's rise to the start of its fall, 19 ns, over which a conductance that
+# follows PHI along its 100 ps edge acts for 18.95 ns, and for 0.05 ns more along the falling edge.
+TRACKING = 18.95e-9
+FALLING = 0.05e-9
+FULL_SCALE = VDD / 2
+
+
+def block(held):
+    """A stand-in for block P with the given lines on INA, and each output tied low for the load inverters."""
+    return [BLOCK, *held, *(f"ROUT{k} OUT{k} VSS 1meg" for k in range(1, 9)), ".ends"]
+
+
+def stand_in(*lines):
+    return [TRACK_HOLD, *lines, ".ends"]
+
+
+def run(folder, deck, track_hold, held):
+    path = folder / "cells.spice"
+    path.write_text("\n".join(track_hold + block(held)) + "\n")
+    return run_bench(BENCHES / deck, path, folder / "run", params={"vdd": VDD}, models=True)
+
+
+def sampled_noise_mv(capacitance):
+    return 2e3 * math.sqrt(KT / capacitance)
+
+
+def test_noise_of_ideal_switch_just_past_limit(tmp_path):
+    # 8.2 fF in all, split unequally between the hold capacitor and the block's input
+    track_hold = stand_in("RSWITCH VIN HOLD 100k", "CHOLD HOLD VSS 5f")
+    figures = run(tmp_path, "th_noise.sp", track_hold, ["CINA INA VSS 3.2f"])
+    expected = sampled_noise_mv(8.2e-15)
+    assert expected == pytest.approx(1.4218, abs=1e-4)
+    for k in TAPS:
+        assert figures[f"noise_{k}_mv"] == pytest.approx(expected, rel=0.02)
+    assert figures["noise_mv"] == pytest.approx(expected, rel=0.02)
+    assert figures["noise_mv"] > 1.41
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's switch noise at zero drain voltage reads 6% to 12% under kT/C of "
+                   "the held node, and the switches add 2.8 fF to that node, so the schematic reads 12% under the "
+                   "hand value")
+def test_noise_of_schematic_against_hand_value(tmp_path):
+    figures = run(tmp_path, "th_noise.sp", SCHEMATIC.read_text().splitlines(), ["CINA INA VSS 18f"])
+    expected = sampled_noise_mv(MIM + 18e-15)
+    assert expected == pytest.approx(0.7677, abs=1e-4)
+    assert figures["noise_mv"] == pytest.approx(expected, rel=0.1)
+
+
+def test_cin_of_lone_mim_against_hand_value(tmp_path):
+    track_hold = stand_in("XC VIN VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1")
+    figures = run(tmp_path, "th_cin.sp", track_hold, ["RINA INA VSS 1g"])
+    assert MIM == pytest.approx(10.125e-15)
+    for phase in ("track", "hold"):
+        for k in CIN_LEVELS:
+            assert figures[f"cin_{phase}_{k}_ff"] == pytest.approx(MIM * 1e15, rel=0.01)
+        assert figures[f"cin_{phase}_ff"] == pytest.approx(MIM * 1e15, rel=0.01)
+
+
+# The pin's capacitor returns to a node that follows the input at 1 - a - b V of its level V, so that the pin
+# reads a + 2 b V times the capacitor. The pin is lowest and highest at either end, just past the holding
+# row's 5 fF at one of them, and a closed switch adds 30 fF, just past the tracking row's 35 fF.
+@pytest.mark.parametrize("low, high", [(5.05e-15, 4e-15), (4e-15, 5.05e-15)], ids=["lowest", "highest"])
+def test_cin_worst_level_in_either_order(tmp_path, low, high):
+    slope = (high - low) / (VDD / 2)
+    a, b = (low - slope * VDD / 4) / 1e-15, slope / 2e-15
+    track_hold = stand_in("CPIN VIN FOLLOW 1f", f"BFOLLOW FOLLOW VSS V = V(VIN) * (1 - {a:.9g} - {b:.9g} * V(VIN))",
+                          f"BSWITCH VIN HOLD I = V(VIN, HOLD) * V(PHI) / {VDD} / 1e3", "CHOLD HOLD VSS 10f")
+    figures = run(tmp_path, "th_cin.sp", track_hold, ["CINA INA VSS 20f"])
+    for k in CIN_LEVELS:
+        pin = (low + slope * (VDD * k / 32 - VDD / 4)) * 1e15
+        assert figures[f"cin_hold_{k}_ff"] == pytest.approx(pin, rel=1e-4)
+        assert figures[f"cin_track_{k}_ff"] == pytest.approx(pin + 30, rel=1e-4)
+    assert figures["cin_hold_ff"] == pytest.approx(5.05, rel=1e-4)
+    assert figures["cin_track_ff"] == pytest.approx(35.05, rel=1e-4)
+
+
+def pedestal_stand_in(centre, gain):
+    """A switch that opens once PHI falls below 2/3 VDD, and then a step of gain (VIN - centre) as PHIB rises past
+    VDD/2, coupled through 1 fF into the held node's 20 fF of other capacitance."""
+    return stand_in(f"BSWITCH VIN HOLD I = V(VIN, HOLD) * max(V(PHI) - {2 * VDD / 3:.9g}, 0) / {VDD / 3:.9g} / 1e3",
+                    f"BSTEP STEP VSS V = {gain} * (V(VIN) - {centre}) * max(V(PHIB) - {VDD / 2}, 0) / {VDD / 2}",
+                    "CSTEP STEP HOLD 1f", "CHOLD HOLD VSS 11f")
+
+
+# The largest step sits at the lowest or the highest tap and has either sign, each just past the 2.8 mV row,
+# and the far end's step of the other sign is nearly as large.
+@pytest.mark.parametrize("centre, gain, worst", [
+    (1.1, 0.3, 16), (1.1, -0.3, 16), (1.09, 0.295, 23), (1.09, -0.295, 23),
+], ids=["lowest_falls", "lowest_rises", "highest_rises", "highest_falls"])
+def test_pedestal_worst_in_either_order_and_sign(tmp_path, centre, gain, worst):
+    figures = run(tmp_path, "th_sample.sp", pedestal_stand_in(centre, gain), ["CINA INA VSS 9f"])
+
+    def step_mv(k):
+        return 1e3 * gain * (VDD * k / 32 - centre) / 21
+
+    for k in TAPS:
+        assert figures[f"pedestal_{k}_mv"] == pytest.approx(step_mv(k), rel=1e-3, abs=1e-4)
+    assert figures["pedestal_mv"] == pytest.approx(abs(step_mv(worst)), rel=1e-3)
+    assert 2.8 < figures["pedestal_mv"] < 2.9
+    other = 23 if worst == 16 else 16
+    assert 2.6 < abs(step_mv(other)) < figures["pedestal_mv"]
+
+
+def tracking_errors_mv(rise_ohm, fall_ohm, capacitance):
+    """The gaps left by the step up and then the step down, which starts from the first step's gap."""
+    rise = FULL_SCALE * math.exp(-TRACKING / (rise_ohm * capacitance))
+    start = FULL_SCALE - rise * math.exp(-FALLING / (rise_ohm * capacitance))
+    return 1e3 * rise, 1e3 * start * math.exp(-TRACKING / (fall_ohm * capacitance))
+
+
+def ohms_for(error_mv, capacitance):
+    return TRACKING / (capacitance * math.log(FULL_SCALE / (error_mv * 1e-3)))
+
+
+# The switch's resistance depends on the direction of the step, so that one direction leaves just over 1 mV and
+# the other 0.6 mV, in both orders.
+@pytest.mark.parametrize("rise_mv, fall_mv", [(1.02, 0.6), (0.6, 1.02)], ids=["rise", "fall"])
+def test_tracking_error_worst_direction_in_either_order(tmp_path, rise_mv, fall_mv):
+    capacitance = 20e-15
+    rise_ohm, fall_ohm = ohms_for(rise_mv, capacitance), ohms_for(fall_mv, capacitance)
+    track_hold = stand_in(f"BSWITCH VIN HOLD I = V(VIN, HOLD) * V(PHI) / {VDD} / "
+                          f"(V(VIN) > {VDD / 2} ? {rise_ohm:.9g} : {fall_ohm:.9g})", "CHOLD HOLD VSS 10f")
+    figures = run(tmp_path, "th_sample.sp", track_hold, ["CINA INA VSS 10f"])
+    rise, fall = tracking_errors_mv(rise_ohm, fall_ohm, capacitance)
+    assert figures["track_rise_mv"] == pytest.approx(rise, rel=2e-3)
+    assert figures["track_fall_mv"] == pytest.approx(fall, rel=2e-3)
+    assert figures["track_err_mv"] == pytest.approx(max(rise, fall), rel=2e-3)
+    assert 1.0 < figures["track_err_mv"] < 1.05
+
+
+@pytest.mark.parametrize("deck", ["th_sample.sp", "th_noise.sp", "th_cin.sp"])
+def test_missing_track_hold_fails(tmp_path, deck):
+    with pytest.raises(SimulationError):
+        run(tmp_path, deck, [], ["CINA INA VSS 10f"])
+
+
+@pytest.mark.parametrize("deck", ["th_sample.sp", "th_noise.sp", "th_cin.sp"])
+def test_garbled_track_hold_fails(tmp_path, deck):
+    with pytest.raises(SimulationError):
+        run(tmp_path, deck, stand_in("RSWITCH VIN", "CHOLD HOLD VSS 10f"), ["CINA INA VSS 10f"])
