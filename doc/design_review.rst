@@ -33,7 +33,10 @@ work is also a row of ``signoff/pending``.
      - The noise deck composes the extracted ``track_hold``, ``ladder`` and
        comparator blocks with DC-held controls and finds each trip point by a
        DC sweep.
-     - ``noise`` bench and its RC cross-check, step 4.
+     - ``noise`` bench and its RC cross-check, step 4. For the track-and-hold
+       part, the ``th_noise`` row on the extracted cell, loaded by block P's
+       input, reads 0.548 mV to 0.644 mV against 1.41 mV; the front end's
+       noise bench closes the risk.
      - open
    * - R3
      - Steps of 1/4 LSB a channel make each code width uncertain by 1/4 LSB.
@@ -87,7 +90,10 @@ work is also a row of ``signoff/pending``.
      - high
      - Noise figure as the rms sum of the tracking hold-node noise, doubled,
        and the comparator's own noise; hold capacitance of at least 10 fF.
-     - ``noise`` bench and its RC cross-check, step 4.
+     - ``noise`` bench and its RC cross-check, step 4. For the track-and-hold
+       part, the ``th_noise`` row on the extracted cell, loaded by block P's
+       input, reads 0.548 mV to 0.644 mV against 1.41 mV; the front end's
+       noise bench closes the risk.
      - open
    * - R9
      - A minimum input transistor spreads the middle code by 0.52 LSB.

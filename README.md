@@ -1,6 +1,6 @@
 # Riolay
 
-Riolay is a Python library of typed layout primitives for the SKY130 process, and a 4-bit pseudo-differential flash quantiser built from them as its proof. Each primitive is a frozen dataclass whose fields are its electrical and geometric parameters. It draws its own diffusion, poly, contacts, local interconnect and first metal with klayout.db, and writes three views of itself, one cell per file: `NAME.gds`, `NAME.spice` and `NAME.lef`.
+Riolay is a Python library of typed layout primitives for the SKY130 process, and a 4-bit pseudo-differential flash quantiser built from them as its proof. Each primitive is a frozen dataclass whose fields are its electrical and geometric parameters. It draws its own diffusion, poly, contacts, local interconnect and metal with klayout.db, and writes three views of itself, one cell per file: `NAME.gds`, `NAME.spice` and `NAME.lef`.
 
 ```python
 from riolay.primitives import Mirror
@@ -9,7 +9,7 @@ mirror = Mirror("pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2))
 mirror.write("build/mine")
 ```
 
-The primitives of this release are `Mos`, `MosPair`, `Mirror`, `CommonCentroid`, `PolyLadder` and `GuardRing`. Their ports, parameters and arrangement are described in `doc/primitives.md`, with the guard-ring and dummy check that every drawn cell passes. The quantiser's comparator blocks `cmp_block_p` and `cmp_block_n` and its reference `ladder` are drawn from the primitives by `python3 -m blocks.flash4` and signed off after extraction. Their schematics, sizing, layout and results are described in `doc/design.md`, with the planted faults that the sign-off must catch. What is not built or not met yet is listed in `signoff/pending`.
+The primitives of this release are `Mos`, `MosPair`, `Mirror`, `CommonCentroid`, `PolyLadder`, `MimArray` and `GuardRing`. Their ports, parameters and arrangement are described in `doc/primitives.md`, with the guard-ring and dummy check that every drawn cell passes. The quantiser's comparator blocks `cmp_block_p` and `cmp_block_n`, its reference `ladder` and one side of its track-and-hold, `track_hold`, are drawn from the primitives by `python3 -m blocks.flash4` and signed off after extraction. Their schematics, sizing, layout and results are described in `doc/design.md`, with the planted faults that the sign-off must catch. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -43,11 +43,11 @@ The library draws with klayout.db, pinned in `requirements.txt`.
 |---|---|
 | `riolay/` | The library: the SKY130 table (`sky130.toml`, read by `tech.py`), drawing helpers, primitives, the catalogue of signed-off instances, the guard-ring and dummy check and the resistor size check |
 | `blocks/flash4/` | The quantiser's cells, composed from the primitives |
-| `schematics/` | xschem schematics and symbols of the comparator blocks and the ladder, their sizing tables and their generator |
+| `schematics/` | xschem schematics and symbols of the comparator blocks, the ladder and the track-and-hold, their sizing tables and their generator |
 | `benches/` | ngspice testbenches and the scripts that read their output |
 | `views/` | Committed SPICE and LEF views of the signed-off instances, written by `python3 -m riolay.build` |
 | `signoff/` | Sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The primitives' manual, the comparator blocks' design note and the design review table |
+| `doc/` | The primitives' manual, the quantiser's design note and the design review table |
 
 The limits under `signoff/*.limits.toml` are copies of the locked specification and are never edited.

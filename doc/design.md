@@ -357,6 +357,109 @@ The figures come from `signoff run signoff/flash4.toml` on the committed sizing 
 
 The shaped outputs of the same run settle in 5.61, 7.47, 4.98, 5.06 and 7.89 ns. In the 40-sample run the least of the samples' worst tap errors is 0.009 LSB.
 
+# Track-and-hold
+
+`track_hold` is one side of one channel of the track-and-hold. A transmission gate joins `VIN` to `HOLD` while `PHI` is high and `PHIB` low, and opens on the falling edge of `PHI`, the sampling edge. `HOLD` carries one MIM unit to VSS and the gate of one input transistor of a comparator block. The quantiser uses four of them, a P side and an N side for each channel. The schematic is written by `schematics/generate.py` from the sizing table `schematics/track_hold.toml`, and the layout is drawn from the same table by `blocks/flash4/track_hold.py`.
+
+| Port | Function |
+|---|---|
+| `VIN` | Input, one side of the differential input |
+| `PHI`, `PHIB` | Sampling phase and its complement, `PHI` high while tracking |
+| `HOLD` | Held node, to the input transistor of a comparator block |
+| `VDD`, `VSS` | 1.8 V and ground, also the bodies of the PMOS and NMOS devices |
+
+## Devices
+
+| Device | Model | Fingers | W/L (um) | Gate | Source and drain |
+|---|---|---|---|---|---|
+| NMOS switch | `nfet_01v8` | 2 | 0.42/0.15 | `PHI` | `VIN`, `HOLD` |
+| PMOS switch | `pfet_01v8` | 2 | 0.42/0.15 | `PHIB` | `VIN`, `HOLD` |
+| NMOS dummy | `nfet_01v8` | 1 | 0.42/0.15 | `PHIB` | `HOLD`, `HOLD` |
+| PMOS dummy | `pfet_01v8` | 1 | 0.42/0.15 | `PHI` | `HOLD`, `HOLD` |
+| Hold capacitor | `cap_mim_m3_1` | 1 unit | 2.1 by 2.1 | | top plate `HOLD`, bottom plate VSS |
+
+Each row also has an off end dummy at each end, between `VIN` and its body. The switches are the kit's least width, since every femtofarad that they add loads the input pin. A dummy is half of its switch and turns on as the switch turns off, so it takes back the channel charge that the switch leaves on `HOLD`, and its two overlaps cancel the switch's overlap on that side. The NMOS carries the low end of the input range and the PMOS the high end. Within the blocks' window, 0.9 V to 1.29 V, the NMOS is nearly off, since its threshold at 0.9 V of source is 0.80 V to 1.03 V over the corners.
+
+The sign-off's combined model gives a MIM unit 2 fF/um2 over each side taken 0.15 um longer, so the 2.1 um unit is 10.1 fF at tt, 12.3 fF at high C and 8.3 fF at low C. It is the kit's least size that reaches 10 fF at tt.
+
+## Hand figures
+
+The hand figures take the operating points of the switches from one-off runs of the schematic at each corner with the input at VDD/2, and the tracking capacitance at `VIN` from the same runs. The simulated figures come from the same schematic, from `th_noise` and from one-off runs of a 100 ps sampling edge and of an AC sweep, with and without the dummies.
+
+| Corner | Tracking capacitance | Switch resistance | Tracking time constant, hand | Simulated | Noise, hand | `th_noise` |
+|---|---|---|---|---|---|---|
+| tt | 35.0 fF | 15.4 kohm | 0.54 ns | 0.50 ns | 0.688 mV | 0.681 mV |
+| ss_hot | 37.2 fF | 24.3 kohm | 0.90 ns | 0.84 ns | 0.729 mV | 0.713 mV |
+| ff_cold | 33.1 fF | 12.4 kohm | 0.41 ns | 0.38 ns | 0.624 mV | 0.627 mV |
+| sf | 34.7 fF | 6.3 kohm | 0.22 ns | 0.21 ns | 0.692 mV | 0.681 mV |
+| fs | 35.1 fF | 16.4 kohm | 0.57 ns | 0.56 ns | 0.688 mV | 0.681 mV |
+
+The time constant is the switch resistance times the tracking capacitance, and the simulated figure is 1/(2 pi f) at the -3 dB frequency from `VIN` to `HOLD`. At VDD/2 both switches are weak, and the time constant falls to 0.24 ns to 0.42 ns at 23/32 of VDD. A full-scale step settles to 1 mV in 6.8 time constants, 6.1 ns at the slowest, well inside the 19 ns of tracking.
+
+The noise is 2 sqrt(kT/C) of the tracking capacitance at the corner's temperature, doubled because an error e at one held node moves a transition by 2e of the differential input. Over the window `th_noise` reads at most 0.713 mV on the schematic. Block P's gate, about 19.5 fF, more than doubles the 10 fF that the noise alone would ask, so the noise is far inside its row.
+
+Without the dummies, the step at the sampling edge is set by the charge that the gates couple into `HOLD` after each switch turns off, and by half of each switch's channel charge. The NMOS turns off when `PHI` falls below the input plus its threshold, and its gate overlap on `HOLD`, 0.207 fF, then couples the rest of the fall. The PMOS turns off when `PHIB` rises above the input less its threshold, and its overlap, 0.057 fF, couples the rest of the rise. The channel charges are the fingers' gate area, 0.126 um2 at 8.3 fF/um2, times the overdrive. The overlaps come from one-off AC runs between each phase and `HOLD` with the switches open.
+
+| Corner | NMOS channel | PMOS channel | Overlaps | Step without dummies, hand | Simulated | With dummies, simulated |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.055 fC | -0.272 fC | -7.0 mV | -7.9 mV | 0.000 mV |
+| ss_hot | 0 | 0.075 fC | -0.263 fC | -6.1 mV | -6.5 mV | -0.001 mV |
+| ff_cold | 0 | 0.026 fC | -0.281 fC | -8.1 mV | -9.3 mV | 0.000 mV |
+| sf | 0.101 fC | 0 | -0.249 fC | -8.7 mV | -10.9 mV | 0.010 mV |
+| fs | 0 | 0.232 fC | -0.282 fC | -4.7 mV | -4.6 mV | -0.011 mV |
+
+The NMOS overlap is nearly four times the PMOS one, and it dominates the step. With the dummies the hand figure is zero to first order, and the schematic steps by at most 0.28 mV over the window and the corners, at fs and 23/32 of VDD.
+
+## Layout
+
+Each switch row runs `VIN`, `HOLD`, `HOLD`, `VIN`, with the dummy finger between the two `HOLD` strips, so the dummy shares its strips with the switch. The NMOS row sits in a p ring and the PMOS row above it in an n ring. The rows face each other with their `HOLD` buses and the switches' gate straps, and `VIN`, the dummies' gate straps and the end dummies lie on the outer sides. A short met2 trunk joins the two `HOLD` buses between the rings, with `PHI` and `PHIB` on trunks at equal distances to either side and `VIN` further out. `HOLD` climbs through met3 to the capacitor's met4 top plate right of the rings, and the capacitor's met3 bottom plate comes down through met2 to the p ring. The cell is 9.8 um by 11.2 um.
+
+A first layout put `PHI`'s trunk beside `HOLD`'s and ran the `HOLD` trunk across the PMOS row. The extraction gave `HOLD` 0.81 fF to `PHI` against 0.40 fF to `PHIB`, and the extracted pedestal was 18.6 mV. With the rows facing each other the two couplings are 0.669 fF and 0.648 fF, and the pedestal is 1.2 mV at most, most of which is that difference of 0.02 fF. `HOLD` couples 0.115 fF to `VIN`, which leaks 0.3% of a move of the input into the held value.
+
+The wiring of both cells adds about 8.7 fF at `VIN` in tracking, 6.3 fF of it in `track_hold` itself, and Magic counts part of the capacitor's plate overlap as wiring on top of the device. The cell is clean in DRC, LVS, extraction and LEF, and the guard check accepts both rings and the rows' end dummies.
+
+## Benches
+
+The benches load `HOLD` with input `INA` of the extracted `cmp_block_p`, with channel A selected, `INB` at VDD/2 and the taps from ideal sources, and drive the phases from sources with 100 ps edges.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| `th_sample` | `benches/th_sample.sp` | `track_err_mv`, the larger distance of `HOLD` from `VIN` at the start of the sampling edge, 19 ns after a full-scale step in either direction. `pedestal_mv`, the largest step of `HOLD` from the start of the sampling edge to 1 ns after it, with the input at each tap's level |
+| `th_noise` | `benches/th_noise.sp` | `noise_mv`, the noise at `HOLD` with the switch closed, from 1 Hz to 100 GHz, doubled, largest over the taps' levels |
+| `th_cin` | `benches/th_cin.sp` | `cin_track_ff` and `cin_hold_ff`, the capacitance at `VIN` at 10 MHz, tracking and holding, largest from VDD/4 to 3VDD/4 |
+
+## Results
+
+The figures come from `signoff sim` of each bench at each corner on the extracted cells of the committed layouts.
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs | State |
+|---|---|---|---|---|---|---|---|
+| `th_pedestal` | 2.8 mV | 1.097 | 1.030 | 1.154 | 1.028 | 1.200 | met |
+| `th_track` | 1 mV | 0.007 | 0.011 | 0.004 | 0.005 | 0.010 | met |
+| `th_noise` | 1.41 mV | 0.606 | 0.644 | 0.548 | 0.612 | 0.607 | met |
+| `th_cin_track` | 35 fF | 44.09 | 46.35 | 42.13 | 44.39 | 44.30 | missed |
+| `th_cin_hold` | 5 fF | 4.60 | 4.71 | 4.48 | 4.54 | 4.68 | met |
+
+The extracted noise reads below the schematic's, since the wiring adds capacitance at `HOLD`. The kit's switch model gives 0.93 of kT/C at zero drain voltage, so `noise_mv` reads a few percent low, and the test against sqrt(kT/C) of the drawn capacitance keeps that case as a listed miss.
+
+`th_cin_track` misses at every corner, and it is in `signoff/pending`. Block P's input takes about 19.5 fF, the capacitor 10.1 fF (12.3 fF at high C), the switches about 4.5 fF and the wiring about 8.7 fF. On the schematic, three sizings were run at the five corners: the committed one reads 35.4 fF at tt and 37.8 fF at ss_hot, the kit's least unit of 2 um reads 34.5 fF and 36.8 fF, and the least unit without the end dummies 33.4 fF and 35.6 fF. The row needs a smaller input transistor in the blocks, which `trip_mc` asks to grow, or a hold capacitor below 10 fF. A tracking side of 46.4 fF and a holding side of 4.7 fF leave no room for the pin's wiring in the 50 fF input capacitance row.
+
+## DNL budget
+
+A code width is the distance between two neighbouring transitions, so each contribution below enters with the worst sum of its effect on both. The middle code, between the blocks, also takes every error common to the held nodes four times over.
+
+| Contribution | Row | Limit | Worst effect on a code width | Measured | Effect |
+|---|---|---|---|---|---|
+| Trip points, systematic | `trip_err` | 0.1 LSB | 0.2 LSB | 0.400 LSB | 0.80 LSB |
+| Trip points with mismatch | `trip_mc` | 0.25 LSB, taking in the above | 0.5 LSB | 1.197 LSB | 2.39 LSB |
+| Ladder taps, systematic | `tap_err` | 0.05 LSB | 0.1 LSB | 0.0045 LSB | 0.009 LSB |
+| Ladder taps with mismatch | `tap_mc` | 0.1 LSB, taking in the above | 0.2 LSB | 0.065 LSB | 0.13 LSB |
+| Pedestal, common to both sides | `th_pedestal` | 2.8 mV | 0.1 LSB | 1.20 mV | 0.043 LSB |
+| Kick on a held gate | `hold_kick` | 1 mV | 0.036 LSB | 0.762 mV | 0.027 LSB |
+| Tracking error | `th_track` | 1 mV | 0.036 LSB | 0.011 mV | 0.0004 LSB |
+
+The ladder's rows are already given at the differential input. With every row at its limit, the trip points' mismatch row alone spends the 0.5 LSB DNL row, and the worst-case sum of the rows that take in the others is 0.87 LSB, so the budget holds only because the ladder's, pedestal's and kick's shares are far below their limits and the spreads add in power, not in sum. With the measured figures the trip points alone exceed the DNL row, which is why `trip_err` and `trip_mc` are in `signoff/pending`. The sampling path, pedestal and tracking together take under 0.05 LSB.
+
 # Planted faults
 
 Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the project. It changes the schematic and the layout generator together, so the copy is still clean in LVS and only a row of the specification can catch it.
