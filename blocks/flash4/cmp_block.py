@@ -132,12 +132,7 @@ class CmpBlock(Cell):
         pmos = ringed(Drawing(), reversed(pmos_rows), device(mirror_spec["model"]), "mirror", "VDD", 0,
                       upwards=True)
 
-        # stack the groups
-        block = Drawing()
-        block.add(nmos)
-        _, _, _, nmos_top = nmos.bbox()
-        _, pmos_y0, _, _ = pmos.bbox()
-        block.add(pmos, 0, nmos_top + RING_GAP - pmos_y0)
+        block = stacked(nmos, pmos)
 
         # trunks and labels
         for net, place_um in SWITCH_TRUNKS.items():
@@ -149,6 +144,16 @@ class CmpBlock(Cell):
 
     def lef_layers(self):
         return ("li1", "met1", "met2")
+
+
+def stacked(nmos, pmos):
+    """The PMOS group placed a ring gap above the NMOS group, in one drawing."""
+    block = Drawing()
+    block.add(nmos)
+    _, _, _, nmos_top = nmos.bbox()
+    _, pmos_y0, _, _ = pmos.bbox()
+    block.add(pmos, 0, nmos_top + RING_GAP - pmos_y0)
+    return block
 
 
 def spaced_drains(plan):

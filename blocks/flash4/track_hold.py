@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from blocks.flash4.cell import Cell, load_sizes, renamed
-from blocks.flash4.cmp_block import RING_GAP, ringed
+from blocks.flash4.cmp_block import ringed, stacked
 from riolay.drawing import Drawing
 from riolay.primitives.mim import MimArray
 from riolay.primitives.row import RowPlan, draw_trunk
@@ -71,11 +71,7 @@ class TrackHold(Cell):
                       device(switch_p["model"]), "switch_p", "VDD", 0, upwards=True)
 
         # stack the rings and join the rows
-        cell = Drawing()
-        cell.add(nmos)
-        _, _, _, nmos_top = nmos.bbox()
-        _, pmos_y0, _, _ = pmos.bbox()
-        cell.add(pmos, 0, nmos_top + RING_GAP - pmos_y0)
+        cell = stacked(nmos, pmos)
         for net, place_um in TRUNKS.items():
             draw_trunk(cell, net, nm(place_um))
 
