@@ -41,6 +41,11 @@ def is_length(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
 
 
+def is_range(bounds):
+    return (isinstance(bounds, list) and len(bounds) == 2 and all(map(is_length, bounds))
+            and bounds[0] < bounds[1])
+
+
 def load(path=TABLE):
     """Read and check a technology table; a missing or garbled one raises ValueError."""
     path = Path(path)
@@ -70,17 +75,14 @@ def load(path=TABLE):
         widths, bounds = entry["widths"], entry["l"]
         if not isinstance(widths, list) or not widths or not all(map(is_length, widths)):
             raise ValueError(f"technology table {path}: resistor {name} widths must be a list of lengths")
-        if (not isinstance(bounds, list) or len(bounds) != 2 or not all(map(is_length, bounds))
-                or bounds[0] >= bounds[1]):
+        if not is_range(bounds):
             raise ValueError(f"technology table {path}: resistor {name} l must be [least, greatest]")
     for name, entry in table["capacitors"].items():
         absent = [key for key in CAPACITOR_KEYS if key not in entry]
         if absent:
             raise ValueError(f"technology table {path}: capacitor {name} lacks {', '.join(absent)}")
         for key in ("w", "l"):
-            bounds = entry[key]
-            if (not isinstance(bounds, list) or len(bounds) != 2 or not all(map(is_length, bounds))
-                    or bounds[0] >= bounds[1]):
+            if not is_range(entry[key]):
                 raise ValueError(f"technology table {path}: capacitor {name} {key} must be [least, greatest]")
     for name, pair in table["layers"].items():
         if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, int) for v in pair)):
