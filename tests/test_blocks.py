@@ -1,8 +1,6 @@
-import re
-
 import klayout.db as kdb
 import pytest
-from layout import labels, read_gds, region
+from layout import check_cell_views, check_port_labels, read_gds, region
 from spice import ROOT
 
 from blocks.flash4.cmp_block import FIRST_TAP, CmpBlock
@@ -23,24 +21,11 @@ def schematic_devices(cell):
 
 
 def test_one_cell_and_its_views(written):
-    block, paths = written
-    layout = read_gds(paths["gds"])
-
-    assert sorted(paths) == ["gds", "groups", "lef"]
-    assert layout.cells() == 1
-    assert layout.top_cell().name == block.name
-    assert re.search(rf"^MACRO {block.name}$", paths["lef"].read_text(), re.M)
+    check_cell_views(*written)
 
 
 def test_every_port_labelled_on_its_metal(written):
-    block, paths = written
-    layout = read_gds(paths["gds"])
-    met1 = region(layout, "met1").merged()
-    texts = labels(layout)
-
-    assert sorted(name for name, _ in texts) == sorted(block.ports)
-    for name, point in texts:
-        assert any(polygon.inside(point) for polygon in met1.each()), name
+    check_port_labels(*written)
 
 
 def test_a_gate_for_every_schematic_finger_and_two_dummies_a_row(written):

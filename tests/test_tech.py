@@ -55,25 +55,13 @@ def test_reversed_width_range_fails(tmp_path):
     ("widths = [0.35, 0.69, 1.41, 2.85, 5.73]", "widths = []", "resistor res_xhigh_po widths must be"),
     ("l = [0.51, 100.0]", "l = [100.0, 0.51]", "resistor res_xhigh_po l must be"),
     ('model = "sky130_fd_pr__res_xhigh_po"\n', "", "resistor res_xhigh_po lacks model"),
-])
-def test_garbled_resistor_entry_fails(tmp_path, old, new, message):
-    text = tech.TABLE.read_text()
-    assert old in text
-    broken = tmp_path / "broken.toml"
-    broken.write_text(text.replace(old, new, 1))
-
-    with pytest.raises(ValueError, match=message):
-        tech.load(broken)
-
-
-@pytest.mark.parametrize("old, new, message", [
     ("w = [2.0, 30.0]", "w = [30.0, 2.0]", "capacitor cap_mim_m3_1 w must be"),
     ("l = [2.0, 30.0]", "l = [2.0]", "capacitor cap_mim_m3_1 l must be"),
     ("l = [2.0, 30.0]", 'l = [2.0, "30"]', "capacitor cap_mim_m3_1 l must be"),
     ('model = "sky130_fd_pr__cap_mim_m3_1"\n', "", "capacitor cap_mim_m3_1 lacks model"),
     ("[capacitors.cap_mim_m3_1]", "[capacitor.cap_mim_m3_1]", "missing section capacitors"),
 ])
-def test_garbled_capacitor_entry_fails(tmp_path, old, new, message):
+def test_garbled_resistor_or_capacitor_entry_fails(tmp_path, old, new, message):
     text = tech.TABLE.read_text()
     assert old in text
     broken = tmp_path / "broken.toml"

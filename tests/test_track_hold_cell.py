@@ -2,7 +2,7 @@ import re
 import tomllib
 
 import pytest
-from layout import labels, read_gds, region
+from layout import check_cell_views, check_port_labels, read_gds, region
 from spice import ROOT
 
 from blocks.flash4.track_hold import TrackHold
@@ -24,24 +24,11 @@ def schematic_lines():
 
 
 def test_one_cell_and_its_views(written):
-    cell, paths = written
-    layout = read_gds(paths["gds"])
-
-    assert sorted(paths) == ["gds", "groups", "lef"]
-    assert layout.cells() == 1
-    assert layout.top_cell().name == "track_hold"
-    assert re.search(r"^MACRO track_hold$", paths["lef"].read_text(), re.M)
+    check_cell_views(*written)
 
 
 def test_every_port_labelled_on_its_metal(written):
-    cell, paths = written
-    layout = read_gds(paths["gds"])
-    met1 = region(layout, "met1").merged()
-    texts = labels(layout)
-
-    assert sorted(name for name, _ in texts) == sorted(cell.ports)
-    for name, point in texts:
-        assert any(polygon.inside(point) for polygon in met1.each()), name
+    check_port_labels(*written)
 
 
 def test_a_gate_for_every_schematic_transistor(written):
