@@ -63,6 +63,18 @@ def test_noise_of_schematic_against_hand_value(tmp_path):
     assert figures["noise_mv"] == pytest.approx(expected, rel=0.1)
 
 
+# The capacitance that sets the sampled noise is the tracking node's own, which th_cin measures at the pin.
+# It also holds the pin's share of the switches, about 1 fF, so the hand figure reads a little low.
+def test_noise_of_schematic_against_its_tracking_capacitance(tmp_path):
+    lines = SCHEMATIC.read_text().splitlines()
+    noise = run(tmp_path, "th_noise.sp", lines, ["CINA INA VSS 18f"])
+    capacitance = run(tmp_path, "th_cin.sp", lines, ["CINA INA VSS 18f"])
+    for k in TAPS:
+        total = capacitance[f"cin_track_{k}_ff"] * 1e-15
+        assert MIM + 18e-15 < total < MIM + 24e-15
+        assert noise[f"noise_{k}_mv"] == pytest.approx(sampled_noise_mv(total), rel=0.1)
+
+
 def test_cin_of_lone_mim_against_hand_value(tmp_path):
     track_hold = stand_in("XC VIN VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1")
     figures = run(tmp_path, "th_cin.sp", track_hold, ["RINA INA VSS 1g"])
