@@ -444,6 +444,8 @@ The extracted noise reads below the schematic's, since the wiring adds capacitan
 
 `th_cin_track` misses at every corner, and it is in `signoff/pending`. Block P's input takes about 19.5 fF, the capacitor 10.1 fF (12.3 fF at high C), the switches about 4.5 fF and the wiring about 8.7 fF. On the schematic, three sizings were run at the five corners: the committed one reads 35.4 fF at tt and 37.8 fF at ss_hot, the kit's least unit of 2 um reads 34.5 fF and 36.8 fF, and the least unit without the end dummies 33.4 fF and 35.6 fF. The row needs a smaller input transistor in the blocks, which `trip_mc` asks to grow, or a hold capacitor below 10 fF. A tracking side of 46.4 fF and a holding side of 4.7 fF leave no room for the pin's wiring in the 50 fF input capacitance row.
 
+The three benches were run once outside the sign-off at the four crossings of the plan (ss at -40 C with high R and C, ff at 85 C with low R and C, ss at 85 C with low R and C, ff at -40 C with high R and C), with `signoff sim` on the extracted cells. The pedestal read 0.97 mV to 1.30 mV, the tracking error at most 0.011 mV, the noise 0.516 mV to 0.687 mV and the holding side 4.48 fF to 4.71 fF, all within their rows. The tracking side read 42.1 fF to 46.6 fF, its worst at ss and -40 C.
+
 ## DNL budget
 
 A code width is the distance between two neighbouring transitions, so each contribution below enters with the worst sum of its effect on both. The middle code, between the blocks, also takes every error common to the held nodes four times over.

@@ -202,7 +202,7 @@ The hand estimate of the offset spread is 1.98 mV for the pair and 2.26 mV for t
 
 The ladder's units are 2.85 um by 4 um. From the kit's sheet resistance of 2000 ohm, its body length less 0.059 um and its width less 0.056 um, and a head of 188.2/(w - 0.056 + 1.41) ohm at each end, a unit is 2911 ohm at tt, and the bench reads 2908 ohm. The taps' systematic error comes from the model's dependence on the body's potential above the substrate. Each unit's body loses 0.053% of its resistance for each volt that it stands above the substrate, so the upper half of the string is lighter and the middle tap sits 0.0115% of VDD high. The bench reads 0.0116%. With the kit's mismatch coefficients of 4.64% um for the body and 6.3% um^1/2 for each head, a unit spreads by 1.33%, and tap k of n by 1.33% times sqrt(k (n - k)/n)/n, which is 0.236% at the middle tap and 0.204% at taps 2 and 6. The 40-sample run measured 0.290%, 0.202% and 0.256%. The row's limit is 3.93 times the middle tap's hand sigma, as for the array's ratios below.
 
-The MIM array's units are 4 um square. The model gives 2 fF/um2 over 4.15 um by 4.15 um, 34.445 fF, and the bench reads that on the SPICE view. Extracted, group A reads 35.94 fF at tt, 41.68 fF at ss at 85 C and 30.76 fF at ff at -40 C, where the model's capacitance per area and side growth follow the corner. The 1.50 fF over the model at tt is the met4 plate over the met3 plate, which Magic counts as wiring since it does not take the capm between them as a shield. Group C's lanes pass its other plates, so C reads 0.035% high at tt and B 0.005% low. By hand a unit spreads by 0.113%, the ratio of B to A by 0.139% and that of C by 0.127%. The 40-sample run measured 0.126% and 0.122%, where extraction's 1.5 fF a unit lowers the hand figures by 4%, and a 300-sample run of `signoff sim signoff/primitives.toml mim --schematic --samples 300` measured 0.119% for a unit and 0.143% and 0.137% for the ratios.
+The MIM array's units are 4 um square. The model gives 2 fF/um2 over 4.15 um by 4.15 um, 34.445 fF, and the bench reads that on the SPICE view. Extracted, group A reads 35.94 fF at tt, 41.68 fF at ss at 85 C and 30.76 fF at ff at -40 C, where the model's capacitance per area and side growth follow the corner. The 1.50 fF over the model at tt is the met4 plate over the met3 plate, which Magic counts as wiring since it does not take the capm between them as a shield. Group C's lanes pass its other plates, so C reads 0.035% high at tt and B 0.005% low. By hand a unit spreads by 0.113%, the ratio of B to A by 0.139% and that of C by 0.127%. The 40-sample run measured 0.126% and 0.122%, where extraction's 1.5 fF a unit lowers the hand figures by 4%, and a 300-sample run of `signoff sim signoff/primitives.toml mim --schematic --samples 300` measured 0.119% for a unit and 0.143% and 0.137% for the ratios. The array's bench was also run once at the four crossings of the quantiser's plan (ss and ff at -40 C and 85 C, each with high and with low R and C) with `signoff sim signoff/primitives.toml mim`, outside the sign-off, and read 0.0300% with high C and 0.0407% with low C.
 
 A ratio's mismatch row is bounded by the hand estimate of its spread times the factor within which every value lies with 99% yield, 3.66 for the mirror's 40 values and 3.93 for the array's 120, since the array's three outputs are judged together. A finger of 2 um by 2 um at 5 uA spreads by 1.82% in current, which gives 1.58% for the mirror and 1.29%, 1.11% and 1.02% for outputs B, C and D. The samples measured 1.75%, 1.12%, 1.15% and 0.98%, within the scatter of a 40-sample estimate. The three outputs share the diode, so their errors move together, and their means in this run lie 0.5% to 0.6% above zero.
 
