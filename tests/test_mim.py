@@ -133,6 +133,14 @@ def test_gds_holds_one_capm_square_a_unit(cell, count, tmp_path):
         assert (shape.bbox().width(), shape.bbox().height()) == (nm(cell.side), nm(cell.side))
 
 
+# met3.6 asks 0.24 um2 of every met3 shape, and the bottom bus of a single column is as short as its lane
+@pytest.mark.parametrize("cell", [MimArray(side=2.1, pattern="A", dummies=False), MimArray(side=2.0, pattern="A/A")])
+def test_single_column_buses_keep_met3_area(cell, tmp_path):
+    layout = read_gds(cell.write(tmp_path)["gds"])
+    for polygon in region(layout, "met3").merged().each():
+        assert polygon.area() >= 240000, polygon
+
+
 @pytest.mark.parametrize("cell", [MimArray(), MimArray(side=2.0, pattern="BXB/XAX/BXB", dummies=False)],
                          ids=lambda cell: cell.name)
 def test_every_group_centred(cell):
