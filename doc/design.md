@@ -440,7 +440,7 @@ The figures come from `signoff sim` of each bench at each corner on the extracte
 | `th_cin_track` | 35 fF | 44.09 | 46.35 | 42.13 | 44.39 | 44.30 | missed |
 | `th_cin_hold` | 5 fF | 4.60 | 4.71 | 4.48 | 4.54 | 4.68 | met |
 
-The extracted noise reads below the schematic's, since the wiring adds capacitance at `HOLD`. The kit's switch model gives 0.93 of kT/C at zero drain voltage, so `noise_mv` reads a few percent low, and the test against sqrt(kT/C) of the drawn capacitance keeps that case as a listed miss.
+The extracted noise reads below the schematic's, since the wiring adds capacitance at `HOLD`. The kit's switch model gives 0.93 of kT/C at zero drain voltage, so `noise_mv` reads a few percent low. A test on the schematic, with an ideal 18 fF for the block's input, holds `noise_mv` at each level within 10% of 2 sqrt(kT/C) of the tracking capacitance that `th_cin` measures there, and it reads 3.5% to 5% low. Against the capacitor and the 18 fF alone, which leave out the switches' 2.8 fF, it reads 12% low, and that case stays in the tests as a listed miss.
 
 `th_cin_track` misses at every corner, and it is in `signoff/pending`. Block P's input takes about 19.5 fF, the capacitor 10.1 fF (12.3 fF at high C), the switches about 4.5 fF and the wiring about 8.7 fF. On the schematic, three sizings were run at the five corners: the committed one reads 35.4 fF at tt and 37.8 fF at ss_hot, the kit's least unit of 2 um reads 34.5 fF and 36.8 fF, and the least unit without the end dummies 33.4 fF and 35.6 fF. The row needs a smaller input transistor in the blocks, which `trip_mc` asks to grow, or a hold capacitor below 10 fF. A tracking side of 46.4 fF and a holding side of 4.7 fF leave no room for the pin's wiring in the 50 fF input capacitance row.
 
