@@ -446,6 +446,8 @@ The extracted noise reads below the schematic's, since the wiring adds capacitan
 
 The three benches were run once outside the sign-off at the four crossings of the plan (ss at -40 C with high R and C, ff at 85 C with low R and C, ss at 85 C with low R and C, ff at -40 C with high R and C), with `signoff sim` on the extracted cells. The pedestal read 0.97 mV to 1.30 mV, the tracking error at most 0.011 mV, the noise 0.516 mV to 0.687 mV and the holding side 4.48 fF to 4.71 fF, all within their rows. The tracking side read 42.1 fF to 46.6 fF, its worst at ss and -40 C.
 
+A one-off 40-sample run of `th_sample` at tt on the extracted cells, outside the sign-off, spread the pedestal by 0.31 mV at 23/32 to 0.66 mV at 16/32 of VDD about its typical figure, and the worst sample read 2.47 mV, inside the row. The tracking error stayed under 0.009 mV.
+
 ## DNL budget
 
 A code width is the distance between two neighbouring transitions, so each contribution below enters with the worst sum of its effect on both. The middle code, between the blocks, also takes every error common to the held nodes four times over.
@@ -459,8 +461,9 @@ A code width is the distance between two neighbouring transitions, so each contr
 | Pedestal, common to both sides | `th_pedestal` | 2.8 mV | 0.1 LSB | 1.20 mV | 0.043 LSB |
 | Kick on a held gate | `hold_kick` | 1 mV | 0.036 LSB | 0.762 mV | 0.027 LSB |
 | Tracking error | `th_track` | 1 mV | 0.036 LSB | 0.011 mV | 0.0004 LSB |
+| Pedestal mismatch between the sides | none, a one-off run | | | 0.66 mV, one sigma a side | 0.017 LSB, one sigma |
 
-The ladder's rows are already given at the differential input. With every row at its limit, the trip points' mismatch row alone spends the 0.5 LSB DNL row, and the worst-case sum of the rows that take in the others is 0.87 LSB, so the budget holds only because the ladder's, pedestal's and kick's shares are far below their limits and the spreads add in power, not in sum. With the measured figures the trip points alone exceed the DNL row, which is why `trip_err` and `trip_mc` are in `signoff/pending`. The sampling path, pedestal and tracking together take under 0.05 LSB.
+The ladder's rows are already given at the differential input. With every row at its limit, the trip points' mismatch row alone spends the 0.5 LSB DNL row, and the worst-case sum of the rows that take in the others is 0.87 LSB, so the budget holds only because the ladder's, pedestal's and kick's shares are far below their limits and the spreads add in power, not in sum. With the measured figures the trip points alone exceed the DNL row, which is why `trip_err` and `trip_mc` are in `signoff/pending`. The pedestal's spread is independent between the two sides, so it moves the middle code by 2 sqrt(2) times a side's spread, 1.9 mV. The sampling path, pedestal and tracking together take under 0.05 LSB, and under 0.07 LSB with three sigmas of that spread.
 
 # Planted faults
 
