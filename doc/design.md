@@ -463,7 +463,7 @@ A code width is the distance between two neighbouring transitions, so each contr
 | Tracking error | `th_track` | 1 mV | 0.036 LSB | 0.011 mV | 0.0004 LSB |
 | Pedestal mismatch between the sides | none, a one-off run | | | 0.66 mV, one sigma a side | 0.017 LSB, one sigma |
 
-The ladder's rows are already given at the differential input. With every row at its limit, the trip points' mismatch row alone spends the 0.5 LSB DNL row, and the worst-case sum of the rows that take in the others is 0.87 LSB, so the budget holds only because the ladder's, pedestal's and kick's shares are far below their limits and the spreads add in power, not in sum. With the measured figures the trip points alone exceed the DNL row, which is why `trip_err` and `trip_mc` are in `signoff/pending`. The pedestal's spread is independent between the two sides, so it moves the middle code by 2 sqrt(2) times a side's spread, 1.9 mV. The sampling path, pedestal and tracking together take under 0.05 LSB, and under 0.07 LSB with three sigmas of that spread.
+The ladder's rows are already given at the differential input. With every row at its limit, the trip points' mismatch row alone spends the 0.5 LSB DNL row, and the worst-case sum of the rows that take in the others is 0.87 LSB, so the budget holds only because the ladder's, pedestal's and kick's shares are far below their limits and the spreads add in power, not in sum. With the measured figures the trip points alone exceed the DNL row, which is why `trip_err` and `trip_mc` are in `signoff/pending`. The pedestal's spread is independent between the two sides, so it moves the middle code by 2 sqrt(2) times a side's spread, 1.9 mV. The sampling path, pedestal and tracking together take under 0.05 LSB, and under 0.1 LSB with three sigmas of that spread.
 
 # Planted faults
 
