@@ -10,8 +10,8 @@ from riolay.tech import RULES as R, STEP, device, nm, snap_down
 
 SIZES = Path(__file__).resolve().parents[2] / "schematics" / "track_hold.toml"
 
-# Each row runs VIN, HOLD, HOLD, VIN: the two switch fingers share nothing
-# with each other, and the dummy finger between them has both strips on HOLD.
+# Each row runs VIN, HOLD, HOLD, VIN, so the dummy finger sits between the two
+# switch fingers with both of its strips on HOLD.
 STRIPS = ("VIN", "HOLD", "HOLD", "VIN")
 
 # Trunk places in um from the rows' axis. HOLD sits between the two phases,
@@ -128,8 +128,9 @@ def switch_plan(spec, gate, dummy_gate, inner):
 
 def via_stack(cell, x, y):
     """via2 and via3 at (x, y) on a met2 trunk, with their met2 and met3 pads."""
-    cell.rect("met2", x - even(R.via2_size + 2 * R.met2_via2_enclosure) // 2, y - R.via2_size // 2 - R.met2_via2_end,
-              x + even(R.via2_size + 2 * R.met2_via2_enclosure) // 2, y + R.via2_size // 2 + R.met2_via2_end, "HOLD")
+    half_x = even(R.via2_size + 2 * R.met2_via2_enclosure) // 2
+    half_y = R.via2_size // 2 + R.met2_via2_end
+    cell.rect("met2", x - half_x, y - half_y, x + half_x, y + half_y, "HOLD")
     cell.square("via2", x, y, R.via2_size)
     cell.square("met3", x, y, STACK_PAD, "HOLD")
     cell.square("via3", x, y, R.via3_size)
