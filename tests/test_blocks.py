@@ -1,6 +1,7 @@
 import klayout.db as kdb
 import pytest
 from layout import check_cell_views, check_port_labels, read_gds, region
+from messages import naming
 from spice import ROOT
 
 from blocks.flash4.cmp_block import FIRST_TAP, CmpBlock
@@ -84,5 +85,5 @@ def test_mirror_keeps_each_output_together_beside_the_diode(written):
 
 
 def test_unknown_cell_refused():
-    with pytest.raises(ValueError, match=r"(^|\s)cell(\s|$)"):
+    with pytest.raises(ValueError, match=naming("cell")):
         CmpBlock("cmp_block_q")

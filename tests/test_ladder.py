@@ -2,6 +2,7 @@ import re
 
 import klayout.db as kdb
 import pytest
+from messages import naming
 
 from blocks.flash4.ladder import Ladder
 from riolay.primitives import PolyLadder
@@ -12,10 +13,6 @@ BASE = dict(width=2.85, length=4.0, units=8, taps=(2, 4, 6))
 
 def make(**change):
     return PolyLadder(**{**BASE, **change})
-
-
-def naming(parameter):
-    return rf"(^|\s){re.escape(parameter)}(\s|$)"
 
 
 @pytest.mark.parametrize("width", [0.34, 0.36, 1.0, 5.74, 6.0, "5.73", True])

@@ -3,6 +3,7 @@ import tomllib
 
 import pytest
 from layout import read_gds, region
+from messages import naming
 from spice import ROOT, SimulationError, run_bench
 
 from riolay.catalogue import PRIMITIVES
@@ -18,11 +19,6 @@ UNIT_FF = 30.0
 # taken 0.15 um longer at tt, with no perimeter term.
 AREA_FF_UM2 = 2.0
 SIDE_GROWTH_UM = 0.15
-
-
-def naming(parameter):
-    """A pattern for a message that names the parameter as a whole word."""
-    return rf"(^|\s){re.escape(parameter)}(\s|$)"
 
 
 # parameters

@@ -1,6 +1,6 @@
-import re
 
 import pytest
+from messages import naming
 
 from riolay.primitives import CommonCentroid, GuardRing, Mirror, Mos, MosPair
 from riolay.primitives.mos import common_centroid
@@ -28,11 +28,6 @@ RING_RANGES = {"width": (0.34, 2.0), "contact_pitch": (0.36, 2.0),
 
 def make(cls, **change):
     return cls(**{**BASES[cls], **change})
-
-
-def naming(parameter):
-    """A pattern for a message that names the parameter as a whole word."""
-    return rf"(^|\s){re.escape(parameter)}(\s|$)"
 
 
 def past(bounds):
