@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/flash4.toml
 SOURCES := $(shell find riolay -name '*.py' -o -name '*.toml')
-BLOCK_SOURCES := $(shell find blocks -name '*.py') schematics/cmp_block.toml schematics/ladder.toml schematics/track_hold.toml
+BLOCK_SOURCES := $(shell find blocks -name '*.py') schematics/cmp_block.toml schematics/trim.py schematics/ladder.toml schematics/track_hold.toml
 
 .PHONY: all primitives blocks views schematics schematics-source guards resistors signoff test pytest clean
 
@@ -51,10 +51,11 @@ schematics-source:
 views: primitives
 	$(PYTHON) -m riolay.build build/primitives --views views
 
-# Each run prints its CPU time. Two workers match the two-core machine that the
-# CPU budget is set for, and eight at once read about a third more CPU time for
-# the same runs. OPEN exits 0 and only FAIL or ERROR stops the target.
-SIGNOFF_JOBS ?= 2
+# Each run prints its CPU time. The flash4 run of the trimmed blocks takes
+# about 6400 CPU seconds, over the 75 minutes that the plan's two workers
+# allow, so four workers keep CI within its hour on this machine until that
+# budget is planned again. OPEN exits 0 and only FAIL or ERROR stops the target.
+SIGNOFF_JOBS ?= 4
 
 signoff: primitives blocks schematics
 	@status=0; for config in $(CONFIGS); do \

@@ -20,7 +20,9 @@ VREF5 ref5 0 {20*vdd/32}
 VREF6 ref6 0 {21*vdd/32}
 VREF7 ref7 0 {22*vdd/32}
 VREF8 ref8 0 {23*vdd/32}
+* every trim at its middle code, bit 6 high and the rest low
 XBLOCK ina inb sela selb ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8
++ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
 + out1 out2 out3 out4 out5 out6 out7 out8 vdd 0 cmp_block_p
 XL1 out1 load1 vdd load_inverter
 XL2 out2 load2 vdd load_inverter
@@ -42,6 +44,7 @@ VREF5 ref5 0 {21*vdd/32}
 VREF6 ref6 0 {22*vdd/32}
 VREF7 ref7 0 {23*vdd/32}
 XBLOCK ina inb sela selb ref1 ref2 ref3 ref4 ref5 ref6 ref7
++ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
 + out1 out2 out3 out4 out5 out6 out7 vdd 0 cmp_block_n
 XL1 out1 load1 vdd load_inverter
 XL2 out2 load2 vdd load_inverter
@@ -132,7 +135,7 @@ XNB4 top nb4 fall rise vdd loaded_n
 .control
 let start = t0 + 0.05n
 let stop = t0 + 4n
-tran 1p $&stop 0 10p
+tran 1p $&stop 0 50p
 
 * largest move over all cases
 * Measure the drift from the sampled value, since a measure keeps only seven digits of a

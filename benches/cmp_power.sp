@@ -56,9 +56,12 @@ VSELA sela 0 PULSE(0 {vdd} 0.1n 100p 100p {period-100p} {2*period})
 VSELB selb 0 PULSE({vdd} 0 0.1n 100p 100p {period-100p} {2*period})
 
 * blocks
+* every trim at its middle code, bit 6 high and the rest low
 XP inap inbp sela selb refp1 refp2 refp3 refp4 refp5 refp6 refp7 refp8
++ 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock
 + outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 vblock 0 cmp_block_p
 XN inan inbn sela selb refn1 refn2 refn3 refn4 refn5 refn6 refn7
++ 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock 0 0 0 0 0 0 vblock
 + outn1 outn2 outn3 outn4 outn5 outn6 outn7 vblock 0 cmp_block_n
 
 * output loads
@@ -79,7 +82,7 @@ XLN6 outn6 loadn6 vload load_inverter
 XLN7 outn7 loadn7 vload load_inverter
 
 .control
-tran 10p 1.48u 0 50p
+tran 10p 1.48u 0 0.5n
 
 * mean over 64 samples after start-up
 * The measure's own line goes to /dev/null because sign-off would read it as a figure.

@@ -5,10 +5,13 @@ import re
 import sys
 from pathlib import Path
 
+from search import SHUNT, search, sources, trim_pins
+
 PERIOD = 20e-9
 FIRST_HOLD = 20e-9
 RAMP = 1e-9
 EDGE = 100e-12
+MAXIMUM_STEP = 500e-12
 FAR_END = 8
 LEAD_SAMPLES = 2
 CENTRES = [c - 7.5 for c in range(16)]
@@ -127,6 +130,7 @@ def pins(block):
     """Net of each port of a block, in the order of its symbol."""
     nets = {"INA": f"ina{block}", "INB": f"inb{block}", "SELA": "sela", "SELB": "selb"}
     nets |= {port: ladder_node(tap) for port, tap in TAPS[block].items()}
+    nets |= {pin.upper(): pin for pin in trim_pins(block)}
     nets |= {f"OUT{k}": output for k, output in enumerate(outputs(block), 1)}
     nets |= {"VDD": "vdd", "VSS": "0"}
     return nets
@@ -159,11 +163,35 @@ def channel_source(name, node, values, parity):
     for previous, n in zip(own, own[1:]):
         points += [(ns(hold(n - 1)), values[previous]), (ns(hold(n - 1) + RAMP), values[n])]
     cards = [f"{time} {value:g}" for time, value in points]
-    lines = [f"{name} {node} 0 PWL("]
+    lines = [f"{name} {node} 0 dc 0 PWL("]
     for first in range(0, len(cards), 6):
         lines.append("+ " + "  ".join(cards[first:first + 6]))
     lines[-1] += ")"
     return lines
+
+
+def select(channel):
+    high, low = ("vsela", "vselb") if channel == "a" else ("vselb", "vsela")
+    other = "vcodeb" if channel == "a" else "vcodea"
+    return ["let volts = v(vdd)", f"alter {high} dc = $&volts", f"alter {low} dc = 0", f"alter {other} dc = 0"]
+
+
+def search_lines():
+    """The trim search on the channels' code sources, which hold Vd in LSB.
+
+    With the inputs balanced, Vd of k - 1 LSB puts block P's branch k at its
+    tap and Vd of -k LSB block N's branch k, so a sweep from -7 to 7 LSB
+    decides every branch once.
+    """
+    decided = [[] for _ in range(15)]
+    for k in range(1, BRANCHES["p"] + 1):
+        decided[k - 1 + 7].append(f"p{k}")
+    for k in range(1, BRANCHES["n"] + 1):
+        decided[7 - k].append(f"n{k}")
+    channels = {"a": ("vcodea", select("a")), "b": ("vcodeb", select("b"))}
+    outputs = {f"{block}{k}": f"v(out{block}{k})" for block in BRANCHES for k in range(1, BRANCHES[block] + 1)}
+    rest = ["alter vcodea dc = 0", "alter vcodeb dc = 0"]
+    return search(channels, (("-7", "7", "1"), decided), outputs, rest)
 
 
 def deck(drawn_ladder=False):
@@ -178,14 +206,18 @@ def deck(drawn_ladder=False):
         cells.append("ladder")
     return "\n".join([
         f"{title}, written by benches/settle_deck.py",
+        SHUNT,
         *[f".include ../build/schematics/{cell}.spice" for cell in cells],
         "",
         "VDD vdd 0 {vdd}",
         "VMID mid 0 {vdd/2}",
-        f"VSELA sela 0 PULSE(0 {{vdd}} {select})",
-        f"VSELB selb 0 PULSE({{vdd}} 0 {select})",
+        f"VSELA sela 0 dc 0 PULSE(0 {{vdd}} {select})",
+        f"VSELB selb 0 dc 0 PULSE({{vdd}} 0 {select})",
         "",
         *references(drawn_ladder),
+        "",
+        "* trim bits",
+        *sources(),
         "",
         "* Vd of each channel in LSB, balanced about VDD/2 at the block inputs",
         *channel_source("VCODEA", "codea", values, 0),
@@ -201,9 +233,11 @@ def deck(drawn_ladder=False):
         "* shaping inverters and the encoder's input pin and route",
         *shaping(encoder_pin_capacitance() + ROUTE),
         "",
-        f".save {saved}",
+        f".save {saved} vdd",
         ".control",
-        f"tran 10p {ns(stop)} 0 50p",
+        *search_lines(),
+        "",
+        f"tran 10p {ns(stop)} 0 {ns(MAXIMUM_STEP)}",
         "* a 20 ps grid holds the file to the same 260001 points of doubles at every corner",
         "let lin-tstep = 20p",
         f"linearize {saved}",

@@ -42,7 +42,9 @@ EPHIB phib 0 vdd phi 1
 
 * one side of the track-and-hold on block P's channel A, selected throughout
 XTH vin phi phib hold vdd 0 track_hold
+* every trim at its middle code, bit 6 high and the rest low
 XBLOCK hold mid vdd 0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8
++ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
 + out1 out2 out3 out4 out5 out6 out7 out8 vdd 0 cmp_block_p
 XL1 out1 load1 vdd load_inverter
 XL2 out2 load2 vdd load_inverter

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import codes
+
 OUTPUTS = [f"p{k}" for k in range(1, 9)] + [f"n{k}" for k in range(1, 8)]
 
 
@@ -87,12 +89,18 @@ def supply():
     return vdd
 
 
-def main():
+def main(arguments):
+    unknown = [argument for argument in arguments if argument != "--no-codes"]
+    if unknown:
+        raise BenchError(f"unknown arguments {' '.join(unknown)}; the only one is --no-codes")
+    searched = "--no-codes" not in arguments
     if not os.environ.get("SIGNOFF_DIR"):
         raise BenchError("SIGNOFF_DIR is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = supply()
     found = {channel: errors(folder / f"trip_{channel}.txt", vdd) for channel in ("a", "b")}
+    # read the codes before printing, so that a bad file leaves no figure behind
+    trim = codes.read(folder / codes.FILE) if searched else None
 
     worst = 0.0
     for channel, (branches, inverters) in found.items():
@@ -110,10 +118,13 @@ def main():
         for name, error in inverters.items():
             print(f"inverter_{channel}_{name}_lsb = {error:.4f}")
 
+    if searched:
+        codes.report(trim)
+
 
 if __name__ == "__main__":
     try:
-        main()
-    except BenchError as error:
+        main(sys.argv[1:])
+    except (BenchError, codes.BenchError) as error:
         print(f"trip: {error}", file=sys.stderr)
         sys.exit(1)

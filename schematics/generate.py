@@ -3,6 +3,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from trim import finger_length, nets, parse_rows
+
 HERE = Path(__file__).resolve().parent
 VERSION = "xschem version=3.4.5 file_version=1.2"
 FIRST_TAP = {"cmp_block_p": 16, "cmp_block_n": 17}
@@ -11,6 +13,9 @@ FIRST_TAP = {"cmp_block_p": 16, "cmp_block_n": 17}
 NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
 PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 STEP = 160
+
+# longest channel of the kit's nfet_01v8 models
+MODEL_LENGTH = 20.0
 
 
 # pin offsets of the kit's precision resistor and MIM capacitor symbols, unrotated
@@ -67,15 +72,20 @@ class Sheet:
         self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.labels} lab={net}}}")
 
 
-def ports(count):
+def ports(count, bits):
     inputs = ["INA", "INB", "SELA", "SELB"] + [f"REF{k}" for k in range(1, count + 1)]
+    inputs += [f"TR{k}_{j}" for k in range(1, count + 1) for j in range(bits)]
     outputs = [f"OUT{k}" for k in range(1, count + 1)]
     return inputs, outputs, ["VDD", "VSS"]
 
 
 def schematic(cell, sizes):
     branches = [b for b in sizes["branch"] if b["tap"] >= FIRST_TAP[cell]]
-    inputs, outputs, supplies = ports(len(branches))
+    trim = sizes["trim"]
+    inputs, outputs, supplies = ports(len(branches), trim["bits"])
+    rows = parse_rows(trim["rows"], trim["bits"], trim["unit_bit"], trim["unit_length"])
+    trim_gate = f"REF{trim['tap'] - FIRST_TAP[cell] + 1}"
+    clamp_gate = f"REF{sizes['clamp']['tap'] - FIRST_TAP[cell] + 1}" if sizes['clamp']['tap'] >= FIRST_TAP[cell] else "REF1"
     sheet = Sheet(cell)
 
     # ports
@@ -115,26 +125,61 @@ def schematic(cell, sizes):
         for unit in range(branch["mirror_units"]):
             sheet.unit(f"MP{k}_{unit + 1}", sizes["mirror"], x + STEP * unit, 800,
                        {"D": f"OUT{k}", "G": "MIR", "S": "VDD", "B": "VDD"})
-        reference = {**sizes["reference"], "w": branch.get("reference_w", sizes["reference"]["w"])}
+        reference = reference_spec(sizes, branch)
         for unit in range(branch["reference_units"]):
             sheet.device(f"MN{k}_{unit + 1}", reference, x + STEP * unit, 1000,
                          {"D": f"OUT{k}", "G": f"REF{k}", "S": "VSS", "B": "VSS"})
         x += STEP * (max(branch["mirror_units"], branch["reference_units"]) + 1)
 
+    # trim fingers of each branch and the source switches of each bit
+    y = 1200
+    for k, branch in enumerate(branches, start=1):
+        for number, row in enumerate(rows, start=1):
+            names = nets(row, k, number)
+            finger = trim_spec(sizes, branch, row)
+            for index, gate in enumerate(row.gates):
+                sheet.device(f"MT{k}_{number}_{index + 1}", finger, STEP * index, y,
+                             {"D": names[index], "G": trim_gate if gate == "TRIM" else "VSS",
+                              "S": names[index + 1], "B": "VSS"})
+            y += 100
+        sheet.device(f"MK{k}", sizes["clamp"], STEP * 8, y - 100,
+                     {"D": "VDD", "G": clamp_gate, "S": f"OUT{k}", "B": "VSS"})
+        for j, width in enumerate(sizes["trim_switch"]["w"]):
+            switch = {"model": sizes["trim_switch"]["model"], "w": width, "l": sizes["trim_switch"]["l"]}
+            sheet.device(f"MS{k}_{j}", switch, STEP * j, y,
+                         {"D": f"T{k}_{j}", "G": f"TR{k}_{j}", "S": "VSS", "B": "VSS"})
+        y += 100
+
     # end dummies of each matched row as drawn, gate on the body and outer
     # strip on the source; a row of odd fingers ends on its drain at the right
-    rows = [("MIR", sizes["mirror"], "VDD", "VDD"), ("DUM", sizes["mirror"], "VDD", "VDD"),
-            ("INA", sizes["input"], "VSS", "VSS"), ("INB", sizes["input"], "VSS", "VSS")]
+    matched = [("MIR", sizes["mirror"], "VDD", "VDD"), ("DUM", sizes["mirror"], "VDD", "VDD"),
+               ("INA", sizes["input"], "VSS", "VSS"), ("INB", sizes["input"], "VSS", "VSS")]
     for k, branch in enumerate(branches, start=1):
-        reference = {**sizes["reference"], "w": branch.get("reference_w", sizes["reference"]["w"])}
         right = f"OUT{k}" if branch["reference_units"] % 2 else "VSS"
-        rows.append((f"N{k}", reference, "VSS", right))
-    for row, (name, spec, left, right) in enumerate(rows):
+        matched.append((f"N{k}", reference_spec(sizes, branch), "VSS", right))
+        for number, row in enumerate(rows, start=1):
+            names = nets(row, k, number)
+            matched.append((f"T{k}_{number}", trim_spec(sizes, branch, row), names[0], names[-1]))
+    for row, (name, spec, left, right) in enumerate(matched):
         supply = "VDD" if spec["model"].startswith("pfet") else "VSS"
         for index, drain in enumerate((left, right)):
-            sheet.device(f"MDUMMY_{name}_{index + 1}", spec, STEP * index, 1200 + 100 * row,
+            sheet.device(f"MDUMMY_{name}_{index + 1}", spec, STEP * index, y + 100 * row,
                          {"D": drain, "G": supply, "S": supply, "B": supply})
     return "\n".join(sheet.lines) + "\n"
+
+
+def reference_spec(sizes, branch):
+    """The fixed part of a branch's reference, one unit."""
+    return {**sizes["reference"], "w": branch.get("reference_w", sizes["reference"]["w"]),
+            "l": branch.get("reference_l", sizes["reference"]["l"])}
+
+
+def trim_spec(sizes, branch, row):
+    """One finger of a branch's trim row."""
+    length = finger_length(branch["trim_l"], row)
+    if length > MODEL_LENGTH:
+        raise ValueError(f"a trim finger of branch {branch['tap']} is {length} um long, over the models' {MODEL_LENGTH} um")
+    return {"model": sizes["trim"]["model"], "w": branch["trim_w"], "l": length}
 
 
 def ladder_schematic(sizes):
@@ -222,7 +267,7 @@ def main(folder=HERE):
     for cell in FIRST_TAP:
         count = sum(1 for b in sizes["branch"] if b["tap"] >= FIRST_TAP[cell])
         (Path(folder) / f"{cell}.sch").write_text(schematic(cell, sizes))
-        (Path(folder) / f"{cell}.sym").write_text(symbol(*ports(count)[:2]))
+        (Path(folder) / f"{cell}.sym").write_text(symbol(*ports(count, sizes["trim"]["bits"])[:2]))
     ladder = tomllib.loads((HERE / "ladder.toml").read_text())
     (Path(folder) / "ladder.sch").write_text(ladder_schematic(ladder))
     (Path(folder) / "ladder.sym").write_text(symbol([], [f"TAP{node}" for node in ladder["taps"]]))

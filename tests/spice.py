@@ -64,11 +64,19 @@ def model_section(corner):
     return section
 
 
-def run_post(script, folder, vdd=1.8):
-    """Run a bench's post script on the files in folder, as sign-off does."""
+def run_post(script, folder, vdd=1.8, arguments=(), changes=None):
+    """Run a bench's post script on the files in folder, as sign-off does.
+
+    The variables named in changes take the values given, or are removed where the value is None.
+    """
     environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd)}
-    return subprocess.run([sys.executable, str(ROOT / script)], cwd=ROOT, env=environment, capture_output=True,
-                          text=True)
+    for name, value in (changes or {}).items():
+        if value is None:
+            environment.pop(name, None)
+        else:
+            environment[name] = value
+    return subprocess.run([sys.executable, str(ROOT / script), *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
 
 
 def printed(text):

@@ -7,6 +7,7 @@ from array import array
 
 import pytest
 
+import trim_cases
 from spice import ROOT, printed, run_bench, run_post
 
 BENCHES = ROOT / "benches"
@@ -130,21 +131,27 @@ def test_deck_is_current(tmp_path, option, deck):
     assert (tmp_path / "deck.sp").read_text() == deck.read_text()
 
 
+def copy_script(folder):
+    """The deck script in folder, with the search module that it imports from beside it."""
+    for name in ("settle_deck.py", "search.py"):
+        (folder / name).write_text((BENCHES / name).read_text())
+    return folder / "settle_deck.py"
+
+
 def test_script_alone_writes_both_decks_beside_itself(tmp_path):
-    script = tmp_path / "settle_deck.py"
-    script.write_text((BENCHES / "settle_deck.py").read_text())
+    script = copy_script(tmp_path)
     subprocess.run([sys.executable, script], check=True)
     assert (tmp_path / "cmp_settle.sp").read_text() == DECK.read_text()
     assert (tmp_path / "ladder_settle.sp").read_text() == LADDER_DECK.read_text()
 
 
 def test_ladder_option_without_target_fails(tmp_path):
-    script = tmp_path / "settle_deck.py"
-    script.write_text((BENCHES / "settle_deck.py").read_text())
-    result = subprocess.run([sys.executable, script, "--ladder"], capture_output=True, text=True)
+    script = copy_script(tmp_path)
+    # -B keeps the import of the search module from leaving a cache beside the script
+    result = subprocess.run([sys.executable, "-B", script, "--ladder"], capture_output=True, text=True)
     assert result.returncode == 2
     assert "--ladder needs a target" in result.stderr
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["settle_deck.py"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["search.py", "settle_deck.py"]
 
 
 def test_ladder_deck_takes_each_reference_from_its_tap():
@@ -211,6 +218,11 @@ def test_shaped_output_against_hand_value(tmp_path):
     assert found["shaped_settle_ns"] - found["settle_ns"] == pytest.approx(0.25, abs=0.05)
     assert found["shaped_settle_ns"] > 4.0 > found["settle_ns"]
     assert found["shaped_settle_worst_output"] >= 8
+
+
+def test_search_finds_the_codes_of_the_trip_bench(tmp_path):
+    simulate(tmp_path, "settle_trimmed.spice", trim_cases.params())
+    assert trim_cases.read(tmp_path / "codes.txt") == trim_cases.expected()
 
 
 def test_branch_that_stays_on_its_first_side_reads_a_period(tmp_path):

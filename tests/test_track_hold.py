@@ -10,6 +10,7 @@ VDD = 1.8
 KT = 1.380649e-23 * 300.15
 TRACK_HOLD = ".subckt track_hold VIN PHI PHIB HOLD VDD VSS"
 BLOCK = (".subckt cmp_block_p INA INB SELA SELB " + " ".join(f"REF{k}" for k in range(1, 9)) + " "
+         + " ".join(f"TR{k}_{j}" for k in range(1, 9) for j in range(7)) + " "
          + " ".join(f"OUT{k}" for k in range(1, 9)) + " VDD VSS")
 TAPS = range(16, 24)
 CIN_LEVELS = [8, *TAPS, 24]

@@ -1,25 +1,25 @@
 import math
-import os
+import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
+import trim_cases
 from spice import ROOT, printed, run_bench, run_post
+from sweeps import COLUMNS, LSB, OUTPUTS, RAMP, VDD, garble, shift_for, write_sweep
 
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
+CODES = ROOT / "tests" / "cases" / "codes"
 DECK = BENCHES / "cmp_trip.sp"
-VDD = 1.8
-LSB = VDD / 16
+ERROR = re.compile(r"^channel ([ab]) output (\w+): ([-+0-9.]+) LSB$", re.M)
 NO_SHIFT = {"shift_pa": 0, "shift_pb": 0, "shift_na": 0, "shift_nb": 0, "inverter_offset": 0}
-OUTPUTS = [f"p{k}" for k in range(1, 9)] + [f"n{k}" for k in range(1, 8)]
-COLUMNS = ["v-sweep"] + [f"v({name})" for name in OUTPUTS] + [f"v(i{name})" for name in OUTPUTS]
 
-
-def shift_for(lsb):
-    # a single-ended shift moves the differential transition twice as far
-    return lsb * LSB / 2
+# A trim step above the 28.125 mV that the tests shift any branch by on one channel leaves every loaded code at the
+# middle: the shifted channel finds 63 or 64, the other 64, and their mean rounds up to 64.
+STEP = 40e-3
 
 
 def inverter_lsb(shift, offset, gain):
@@ -27,13 +27,18 @@ def inverter_lsb(shift, offset, gain):
     return 2 * (shift + math.atanh(2 * offset / VDD) / gain) / LSB
 
 
-def run_trip(folder, gain=200, **shifts):
-    params = {"vdd": VDD, "gain": gain, **NO_SHIFT, **shifts}
+# The deck sweeps in 5 mV steps, over which a gain of 20 keeps the branch's tanh straight enough for the post
+# script's interpolation to read its trip point within 1e-4 LSB.
+def run_trip(folder, gain=20, **shifts):
+    params = {"vdd": VDD, "gain": gain, "trim_step": STEP, **NO_SHIFT, **shifts}
     run_bench(DECK, CASES / "trip_shifted.spice", folder, params=params, prints=False)
     return post(folder)
 
 
 def post(folder):
+    # a sweep written here comes without trim codes, so it gets the clean set
+    if not (folder / "codes.txt").exists():
+        shutil.copy(CODES / "clean.txt", folder / "codes.txt")
     result = run_post("benches/trip.py", folder, VDD)
     if result.returncode:
         return result.returncode, result.stderr
@@ -42,27 +47,7 @@ def post(folder):
 
 def post_in(folder, **changes):
     """Run the post script with some of its variables changed, or removed where the value is None."""
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    for name, value in changes.items():
-        if value is None:
-            environment.pop(name)
-        else:
-            environment[name] = value
-    return subprocess.run([sys.executable, str(BENCHES / "trip.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def write_sweep(path, shifts, columns=COLUMNS, inverter_shift=0.0):
-    lines = [" ".join(columns)]
-    for step in range(1201):
-        sweep = 0.8 + step * 0.5e-3
-        values = {"v-sweep": sweep}
-        for name in OUTPUTS:
-            trip = VDD * ((15 if name[0] == "p" else 16) + int(name[1:])) / 32 + shifts.get(name, 0)
-            values[f"v({name})"] = VDD if sweep >= trip else 0.0
-            values[f"v(i{name})"] = 0.0 if sweep >= trip + inverter_shift else VDD
-        lines.append(" ".join(f"{values[column]:.7e}" for column in columns))
-    path.write_text("\n".join(lines) + "\n")
+    return run_post("benches/trip.py", folder, VDD, changes=changes)
 
 
 def flip(path, column):
@@ -76,11 +61,53 @@ def flip(path, column):
     path.write_text("\n".join(flipped) + "\n")
 
 
+def test_deck_is_current(tmp_path):
+    for name in ("trip_deck.py", "search.py"):
+        shutil.copy(BENCHES / name, tmp_path / name)
+    subprocess.run([sys.executable, "-B", tmp_path / "trip_deck.py"], check=True)
+    decks = sorted(path.name for path in tmp_path.glob("*.sp"))
+    assert DECK.name in decks
+    for name in decks:
+        assert (tmp_path / name).read_text() == (BENCHES / name).read_text(), name
+
+
+def test_search_finds_the_hand_codes_and_loads_their_mean(tmp_path):
+    run_bench(DECK, CASES / "trip_trimmed.spice", tmp_path, params={"vdd": VDD, "gain": 20, **trim_cases.params()},
+              prints=False)
+    found = trim_cases.read(tmp_path / "codes.txt")
+    assert list(found) == OUTPUTS
+    assert found == trim_cases.expected()
+    for branch, ((offset_a, offset_b), _) in trim_cases.CASES.items():
+        if abs(offset_a - offset_b) >= 1:
+            codes = found[branch]
+            assert codes["a"] != codes["b"]
+            assert codes["loaded"] == (codes["a"] + codes["b"] + 1) // 2, branch
+
+    # every sweep runs on the loaded codes
+    result = run_post("benches/trip.py", tmp_path, VDD)
+    assert result.returncode == 0, result.stderr
+    errors = {(branch, channel): float(error) for channel, branch, error in ERROR.findall(result.stderr)}
+    assert len(errors) == 2 * len(OUTPUTS)
+    for (branch, channel), error in errors.items():
+        expected = 2 * trim_cases.residual(branch, channel) * trim_cases.STEP / LSB
+        assert error == pytest.approx(expected, abs=2e-4), (branch, channel)
+    figures = printed(result.stdout)
+    # channel a of p6 trips farthest from its tap, 70.5 steps low on code 126
+    assert figures["trip_err_signed_lsb"] == pytest.approx(2 * -8.5 * trim_cases.STEP / LSB, abs=2e-4)
+    # code 127 on channel a of p6 comes before code 0 on channel a of n1
+    assert figures["trim_margin_steps"] == 0
+    assert figures["trim_span_steps"] == 64
+    assert "trim_margin_steps set by channel a of p6, code 127" in result.stderr
+    assert "trim_span_steps set by channel a of n1, code 0" in result.stderr
+
+
 def test_shift_against_hand_value(tmp_path):
     # 5 mV on one input is 10 mV of the 112.5 mV step
     figures = run_trip(tmp_path, shift_pa=5e-3)
     assert figures["trip_err_lsb"] == pytest.approx(10e-3 / LSB, abs=2e-4)
     assert figures["trip_err_signed_lsb"] > 0
+    middle = {"a": 64, "b": 64, "loaded": 64}
+    assert trim_cases.read(tmp_path / "codes.txt") == {name: middle for name in OUTPUTS} | {"p4": middle | {"a": 63}}
 
 
 def test_shift_sense(tmp_path):
@@ -91,11 +118,16 @@ def test_shift_sense(tmp_path):
 # A source that raises the held gate makes every branch on it trip early.
 @pytest.mark.parametrize("series, expected", [(28.125e-3, -0.5), (-28.125e-3, 0.5)], ids=["positive", "negative"])
 def test_series_source_against_hand_value(tmp_path, series, expected):
-    run_bench(DECK, CASES / "trip_series.spice", tmp_path, params={"vdd": VDD, "gain": 10, "series": series},
-              models=True, prints=False)
+    run_bench(DECK, CASES / "trip_series.spice", tmp_path,
+              params={"vdd": VDD, "gain": 10, "series": series, "trim_step": STEP}, models=True, prints=False)
     figures = post(tmp_path)
     assert figures["trip_err_lsb"] == pytest.approx(0.5, abs=1e-3)
     assert figures["trip_err_signed_lsb"] == pytest.approx(expected, abs=1e-3)
+    # a late channel a finds one code below the middle on every branch of block P
+    found = trim_cases.read(tmp_path / "codes.txt")
+    assert {name: codes["a"] for name, codes in found.items()} == {
+        name: 63 if series < 0 and name[0] == "p" else 64 for name in OUTPUTS}
+    assert all(codes["b"] == codes["loaded"] == 64 for codes in found.values())
 
 
 @pytest.mark.parametrize("limit", [0.1, 0.25])
@@ -155,8 +187,8 @@ def test_kit_inverters_against_their_threshold(tmp_path):
     threshold = run_bench(tmp_path / "threshold.sp", tmp_path / "inverter.spice", tmp_path / "threshold",
                           models=True)["threshold"]
 
-    run_bench(DECK, CASES / "trip_series.spice", tmp_path / "trip", params={"vdd": VDD, "gain": 10, "series": 0},
-              models=True, prints=False)
+    run_bench(DECK, CASES / "trip_series.spice", tmp_path / "trip",
+              params={"vdd": VDD, "gain": 10, "series": 0, "trim_step": STEP}, models=True, prints=False)
     figures = post(tmp_path / "trip")
     expected = inverter_lsb(0.0, threshold - VDD / 2, 10)
     # at tt the kit inverter trips some 20 mV below VDD/2, which a gain of 10 makes a few hundredths of an LSB
@@ -216,9 +248,7 @@ def test_missing_inverter_column_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     write_sweep(tmp_path / "trip_a.txt", {})
     write_sweep(tmp_path / "trip_b.txt", {})
-    lines = (tmp_path / "trip_b.txt").read_text().splitlines()
-    lines[400] = lines[400].replace("e", "x", 1)
-    (tmp_path / "trip_b.txt").write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "trip_b.txt", 401)
     code, message = post(tmp_path)
     assert code and "line 401" in message
 
@@ -239,3 +269,50 @@ def test_output_of_wrong_sense_fails(tmp_path, channel, column, name, sense):
     flip(tmp_path / f"trip_{channel}.txt", column)
     code, message = post(tmp_path)
     assert code and name in message and sense in message
+
+
+def test_trim_figures_follow_the_trip_figures(tmp_path):
+    write_sweep(tmp_path / "trip_a.txt", {"p8": 3e-3})
+    write_sweep(tmp_path / "trip_b.txt", {})
+    text = (CODES / "clean.txt").read_text()
+    (tmp_path / "codes.txt").write_text(text.replace("trim n5 a 66 b 63 loaded 65", "trim n5 a 66 b 123 loaded 95"))
+    result = run_post("benches/trip.py", tmp_path, VDD)
+    assert result.returncode == 0, result.stderr
+    names = [line.split()[0] for line in result.stdout.splitlines()]
+    assert names[:2] == ["trip_err_lsb", "trip_err_signed_lsb"]
+    assert names[-2:] == ["trim_margin_steps", "trim_span_steps"]
+    figures = printed(result.stdout)
+    assert figures["trip_err_signed_lsb"] == pytest.approx(2 * 3e-3 / LSB, abs=1e-4)
+    assert figures["trim_margin_steps"] == 4
+    assert figures["trim_span_steps"] == 59
+    assert "trim_margin_steps set by channel b of n5, code 123" in result.stderr
+
+
+@pytest.mark.parametrize("case, reason", [(None, "cannot read"), ("garbled", "line 4"), ("missing_branch", "n7")],
+                         ids=["missing", "garbled", "missing_branch"])
+def test_bad_codes_fail_with_no_figure(tmp_path, case, reason):
+    write_sweep(tmp_path / "trip_a.txt", {})
+    write_sweep(tmp_path / "trip_b.txt", {})
+    if case:
+        shutil.copy(CODES / f"{case}.txt", tmp_path / "codes.txt")
+    result = post_in(tmp_path)
+    assert result.returncode == 1
+    assert "codes.txt" in result.stderr and reason in result.stderr
+    assert result.stdout == ""
+
+
+def test_untrimmed_run_needs_no_codes(tmp_path):
+    write_sweep(tmp_path / "trip_a.txt", {"n4": -2e-3}, ramp=RAMP)
+    write_sweep(tmp_path / "trip_b.txt", {}, ramp=RAMP)
+    result = run_post("benches/trip.py", tmp_path, VDD)
+    assert result.returncode == 1
+    assert "codes.txt" in result.stderr and "cannot read" in result.stderr
+    assert result.stdout == ""
+
+    result = run_post("benches/trip.py", tmp_path, VDD, arguments=["--no-codes"])
+    assert result.returncode == 0, result.stderr
+    names = [line.split()[0] for line in result.stdout.splitlines()]
+    assert names == ["trip_err_lsb", "trip_err_signed_lsb"] + [
+        f"inverter_{channel}_{name}_lsb" for channel in ("a", "b") for name in OUTPUTS]
+    assert printed(result.stdout)["trip_err_signed_lsb"] == pytest.approx(2 * -2e-3 / LSB, abs=1e-4)
+    assert "trim_" not in result.stderr

@@ -27,6 +27,10 @@ class RowPlan:
     on the side that sides gives it, and every net of a side has a bus level
     there; level 0 is the level of that side's gate strap.
 
+    A strip net of None is an uncontacted strip inside a series stack. It has
+    no licon, li1 or bus, and the gate straps of both sides may take their
+    contacts over it.
+
     With dummies, the diffusion runs on for one more finger at each end. The
     dummy's gate is on dummy_net and its outer strip on source.
     """
@@ -128,7 +132,7 @@ def draw_row(plan, name="row"):
         net = next(iter(nets))
         cy = level_center(w, side, 0)
         contacts = [plan.strip_center(j) for j, strip in enumerate(plan.strips)
-                    if plan.sides[strip] != side]
+                    if strip is None or plan.sides[strip] != side]
         reach.setdefault(net, []).extend(contacts)
         if not contacts:
             raise ValueError(f"no free strip for the contacts of gate {net}")
@@ -148,6 +152,7 @@ def draw_row(plan, name="row"):
                contacts[-1] + half + R.npc_enclosure, cy + half + R.npc_enclosure)
 
     # source and drain strips up or down to their buses
+    strips = [(j, net) for j, net in strips if net is not None]
     for j, net in strips:
         cx = draw_strip(d, plan.strip_x(j), w, net, licons)
         side = plan.sides[net]

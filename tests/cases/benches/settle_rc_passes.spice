@@ -1,5 +1,8 @@
 * comparator stand-ins: an ideal decision per branch through an RC, of time constant first_p (first_n in block N) before the time second_pass and second_p (second_n) after it
-.subckt cmp_block_p INA INB SELA SELB REF1 REF2 REF3 REF4 REF5 REF6 REF7 REF8 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VDD VSS
+.subckt cmp_block_p INA INB SELA SELB REF1 REF2 REF3 REF4 REF5 REF6 REF7 REF8 TR1_0 TR1_1 TR1_2 TR1_3 TR1_4 TR1_5 TR1_6
++ TR2_0 TR2_1 TR2_2 TR2_3 TR2_4 TR2_5 TR2_6 TR3_0 TR3_1 TR3_2 TR3_3 TR3_4 TR3_5 TR3_6 TR4_0 TR4_1 TR4_2 TR4_3 TR4_4
++ TR4_5 TR4_6 TR5_0 TR5_1 TR5_2 TR5_3 TR5_4 TR5_5 TR5_6 TR6_0 TR6_1 TR6_2 TR6_3 TR6_4 TR6_5 TR6_6 TR7_0 TR7_1 TR7_2
++ TR7_3 TR7_4 TR7_5 TR7_6 TR8_0 TR8_1 TR8_2 TR8_3 TR8_4 TR8_5 TR8_6 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VDD VSS
 BIN in VSS V = (v(SELA,VSS) * v(INA,VSS) + v(SELB,VSS) * v(INB,VSS)) / (v(SELA,VSS) + v(SELB,VSS))
 BDEC1 decision1 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF1,VSS)) / 1m)) / 2
 BRC1 VSS filtered1 I = 1p * (v(decision1) - v(filtered1)) / (time < {second_pass} ? {first_p} : {second_p})
@@ -34,7 +37,10 @@ BRC8 VSS filtered8 I = 1p * (v(decision8) - v(filtered8)) / (time < {second_pass
 CRC8 filtered8 VSS 1p
 EOUT8 OUT8 VSS filtered8 VSS 1
 .ends
-.subckt cmp_block_n INA INB SELA SELB REF1 REF2 REF3 REF4 REF5 REF6 REF7 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDD VSS
+.subckt cmp_block_n INA INB SELA SELB REF1 REF2 REF3 REF4 REF5 REF6 REF7 TR1_0 TR1_1 TR1_2 TR1_3 TR1_4 TR1_5 TR1_6 TR2_0
++ TR2_1 TR2_2 TR2_3 TR2_4 TR2_5 TR2_6 TR3_0 TR3_1 TR3_2 TR3_3 TR3_4 TR3_5 TR3_6 TR4_0 TR4_1 TR4_2 TR4_3 TR4_4 TR4_5
++ TR4_6 TR5_0 TR5_1 TR5_2 TR5_3 TR5_4 TR5_5 TR5_6 TR6_0 TR6_1 TR6_2 TR6_3 TR6_4 TR6_5 TR6_6 TR7_0 TR7_1 TR7_2 TR7_3
++ TR7_4 TR7_5 TR7_6 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDD VSS
 BIN in VSS V = (v(SELA,VSS) * v(INA,VSS) + v(SELB,VSS) * v(INB,VSS)) / (v(SELA,VSS) + v(SELB,VSS))
 BDEC1 decision1 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF1,VSS)) / 1m)) / 2
 BRC1 VSS filtered1 I = 1p * (v(decision1) - v(filtered1)) / (time < {second_pass} ? {first_n} : {second_n})

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from search import BITS, load  # noqa: E402
+from trip import BenchError, crossing, tap  # noqa: E402
+from trip_deck import deck as trip  # noqa: E402
+
+# the middle tap's branch and the top tap's branch of each block
+SWEPT = ("p1", "p8", "n1", "n7")
+COLUMNS = ["v-sweep"] + [f"v({branch})" for branch in SWEPT]
+
+# The sweep files hold no supply, and every corner of the sign-off runs at 1.8 V.
+VDD = 1.8
+
+
+def deck():
+    """The trip deck with its search and sweeps replaced by a sweep of every code on channel A."""
+    text = trip()
+    head = text[:text.index(".control")].replace(
+        "after the trim search, a DC sweep of each channel's input, written by benches/trip_deck.py",
+        "at every trim code of four branches, written by benches/trim_sweep.py")
+    saved = " ".join(f"v({branch})" for branch in SWEPT)
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op",
+             "let volts = v(vdd)", "alter vsela dc = $&volts", "alter vselb dc = 0"]
+    for code in range(2 ** BITS):
+        lines.append("op")
+        for branch in SWEPT:
+            lines += load(branch, str(code))
+        lines += ["dc VA 0.7 1.6 5m", f"wrdata code{code}.txt {saved}", "destroy all"]
+    return head + "\n".join(lines + [".endc", ".end", ""])
+
+
+def read(path):
+    """The sweep and the output of each swept branch in one code's file."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 3:
+        raise BenchError(f"{path} holds no sweep")
+    names = rows[0]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise BenchError(f"{path} lacks the columns {' '.join(missing)}")
+    columns = {name: [] for name in COLUMNS}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names):
+            raise BenchError(f"{path} line {number} has {len(row)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numeric")
+        if not all(map(math.isfinite, values)):
+            raise BenchError(f"{path} line {number} holds a value that is not finite")
+        for name in COLUMNS:
+            columns[name].append(values[names.index(name)])
+    return columns
+
+
+def errors(path, vdd=VDD):
+    """Signed trip error in LSB of each swept branch."""
+    columns = read(path)
+    found = {}
+    for branch in SWEPT:
+        try:
+            point = crossing(columns["v-sweep"], columns[f"v({branch})"], vdd / 2, True)
+        except BenchError as error:
+            raise BenchError(f"{path} output {branch}: {error}")
+        found[branch] = 2 * (point - tap(branch, vdd)) / (vdd / 16)
+    return found
+
+
+def table(folder):
+    """Lines of the table of trip errors at every code, its first line saying how it was made."""
+    rows = [errors(Path(folder) / f"code{code}.txt") for code in range(2 ** BITS)]
+    lines = [f"trip errors in LSB at {VDD} V of every trim code on channel A, written by "
+             "python3 benches/trim_sweep.py --table from a trim_sweep run",
+             "code " + " ".join(f"{branch:>8}" for branch in SWEPT)]
+    for code, found in enumerate(rows):
+        lines.append(f"{code:>4} " + " ".join(f"{found[branch]:+8.4f}" for branch in SWEPT))
+    return lines
+
+
+def main(arguments):
+    if arguments[:1] == ["--table"]:
+        if len(arguments) != 2:
+            raise BenchError("--table takes one folder, that of a trim_sweep run")
+        # the whole table is made before any line is printed, so that a bad file leaves none behind
+        print("\n".join(table(arguments[1])))
+        return
+    target = Path(arguments[0]) if arguments else Path(__file__).with_name("trim_sweep.sp")
+    target.write_text(deck())
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except BenchError as error:
+        print(f"trim_sweep: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,61 @@
+* comparator stand-ins with an instant decision per branch, which trips above its tap by an offset of its own on
+* each channel, offset_<branch>_a on channel A and offset_<branch>_b on channel B, and by trim_step a code from
+* the middle code
+.subckt cmp_block_p INA INB SELA SELB REF1 REF2 REF3 REF4 REF5 REF6 REF7 REF8 TR1_0 TR1_1 TR1_2 TR1_3 TR1_4 TR1_5 TR1_6
++ TR2_0 TR2_1 TR2_2 TR2_3 TR2_4 TR2_5 TR2_6 TR3_0 TR3_1 TR3_2 TR3_3 TR3_4 TR3_5 TR3_6 TR4_0 TR4_1 TR4_2 TR4_3 TR4_4
++ TR4_5 TR4_6 TR5_0 TR5_1 TR5_2 TR5_3 TR5_4 TR5_5 TR5_6 TR6_0 TR6_1 TR6_2 TR6_3 TR6_4 TR6_5 TR6_6 TR7_0 TR7_1 TR7_2
++ TR7_3 TR7_4 TR7_5 TR7_6 TR8_0 TR8_1 TR8_2 TR8_3 TR8_4 TR8_5 TR8_6 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VDD VSS
+BIN in VSS V = (v(SELA,VSS) * v(INA,VSS) + v(SELB,VSS) * v(INB,VSS)) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET1 offset1 VSS V = (v(SELA,VSS) * offset_p1_a + v(SELB,VSS) * offset_p1_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET2 offset2 VSS V = (v(SELA,VSS) * offset_p2_a + v(SELB,VSS) * offset_p2_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET3 offset3 VSS V = (v(SELA,VSS) * offset_p3_a + v(SELB,VSS) * offset_p3_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET4 offset4 VSS V = (v(SELA,VSS) * offset_p4_a + v(SELB,VSS) * offset_p4_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET5 offset5 VSS V = (v(SELA,VSS) * offset_p5_a + v(SELB,VSS) * offset_p5_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET6 offset6 VSS V = (v(SELA,VSS) * offset_p6_a + v(SELB,VSS) * offset_p6_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET7 offset7 VSS V = (v(SELA,VSS) * offset_p7_a + v(SELB,VSS) * offset_p7_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET8 offset8 VSS V = (v(SELA,VSS) * offset_p8_a + v(SELB,VSS) * offset_p8_b) / (v(SELA,VSS) + v(SELB,VSS))
+BTRIM1 trim1 VSS V={trim_step*((v(TR1_0,VSS) + 2*v(TR1_1,VSS) + 4*v(TR1_2,VSS) + 8*v(TR1_3,VSS) + 16*v(TR1_4,VSS) + 32*v(TR1_5,VSS) + 64*v(TR1_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM2 trim2 VSS V={trim_step*((v(TR2_0,VSS) + 2*v(TR2_1,VSS) + 4*v(TR2_2,VSS) + 8*v(TR2_3,VSS) + 16*v(TR2_4,VSS) + 32*v(TR2_5,VSS) + 64*v(TR2_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM3 trim3 VSS V={trim_step*((v(TR3_0,VSS) + 2*v(TR3_1,VSS) + 4*v(TR3_2,VSS) + 8*v(TR3_3,VSS) + 16*v(TR3_4,VSS) + 32*v(TR3_5,VSS) + 64*v(TR3_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM4 trim4 VSS V={trim_step*((v(TR4_0,VSS) + 2*v(TR4_1,VSS) + 4*v(TR4_2,VSS) + 8*v(TR4_3,VSS) + 16*v(TR4_4,VSS) + 32*v(TR4_5,VSS) + 64*v(TR4_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM5 trim5 VSS V={trim_step*((v(TR5_0,VSS) + 2*v(TR5_1,VSS) + 4*v(TR5_2,VSS) + 8*v(TR5_3,VSS) + 16*v(TR5_4,VSS) + 32*v(TR5_5,VSS) + 64*v(TR5_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM6 trim6 VSS V={trim_step*((v(TR6_0,VSS) + 2*v(TR6_1,VSS) + 4*v(TR6_2,VSS) + 8*v(TR6_3,VSS) + 16*v(TR6_4,VSS) + 32*v(TR6_5,VSS) + 64*v(TR6_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM7 trim7 VSS V={trim_step*((v(TR7_0,VSS) + 2*v(TR7_1,VSS) + 4*v(TR7_2,VSS) + 8*v(TR7_3,VSS) + 16*v(TR7_4,VSS) + 32*v(TR7_5,VSS) + 64*v(TR7_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM8 trim8 VSS V={trim_step*((v(TR8_0,VSS) + 2*v(TR8_1,VSS) + 4*v(TR8_2,VSS) + 8*v(TR8_3,VSS) + 16*v(TR8_4,VSS) + 32*v(TR8_5,VSS) + 64*v(TR8_6,VSS))/v(VDD,VSS) - 64)}
+BOUT1 OUT1 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF1,VSS) - v(offset1,VSS) - v(trim1,VSS)) / 1m)) / 2
+BOUT2 OUT2 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF2,VSS) - v(offset2,VSS) - v(trim2,VSS)) / 1m)) / 2
+BOUT3 OUT3 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF3,VSS) - v(offset3,VSS) - v(trim3,VSS)) / 1m)) / 2
+BOUT4 OUT4 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF4,VSS) - v(offset4,VSS) - v(trim4,VSS)) / 1m)) / 2
+BOUT5 OUT5 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF5,VSS) - v(offset5,VSS) - v(trim5,VSS)) / 1m)) / 2
+BOUT6 OUT6 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF6,VSS) - v(offset6,VSS) - v(trim6,VSS)) / 1m)) / 2
+BOUT7 OUT7 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF7,VSS) - v(offset7,VSS) - v(trim7,VSS)) / 1m)) / 2
+BOUT8 OUT8 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF8,VSS) - v(offset8,VSS) - v(trim8,VSS)) / 1m)) / 2
+.ends
+
+.subckt cmp_block_n INA INB SELA SELB REF1 REF2 REF3 REF4 REF5 REF6 REF7 TR1_0 TR1_1 TR1_2 TR1_3 TR1_4 TR1_5 TR1_6 TR2_0
++ TR2_1 TR2_2 TR2_3 TR2_4 TR2_5 TR2_6 TR3_0 TR3_1 TR3_2 TR3_3 TR3_4 TR3_5 TR3_6 TR4_0 TR4_1 TR4_2 TR4_3 TR4_4 TR4_5
++ TR4_6 TR5_0 TR5_1 TR5_2 TR5_3 TR5_4 TR5_5 TR5_6 TR6_0 TR6_1 TR6_2 TR6_3 TR6_4 TR6_5 TR6_6 TR7_0 TR7_1 TR7_2 TR7_3
++ TR7_4 TR7_5 TR7_6 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDD VSS
+BIN in VSS V = (v(SELA,VSS) * v(INA,VSS) + v(SELB,VSS) * v(INB,VSS)) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET1 offset1 VSS V = (v(SELA,VSS) * offset_n1_a + v(SELB,VSS) * offset_n1_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET2 offset2 VSS V = (v(SELA,VSS) * offset_n2_a + v(SELB,VSS) * offset_n2_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET3 offset3 VSS V = (v(SELA,VSS) * offset_n3_a + v(SELB,VSS) * offset_n3_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET4 offset4 VSS V = (v(SELA,VSS) * offset_n4_a + v(SELB,VSS) * offset_n4_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET5 offset5 VSS V = (v(SELA,VSS) * offset_n5_a + v(SELB,VSS) * offset_n5_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET6 offset6 VSS V = (v(SELA,VSS) * offset_n6_a + v(SELB,VSS) * offset_n6_b) / (v(SELA,VSS) + v(SELB,VSS))
+BOFFSET7 offset7 VSS V = (v(SELA,VSS) * offset_n7_a + v(SELB,VSS) * offset_n7_b) / (v(SELA,VSS) + v(SELB,VSS))
+BTRIM1 trim1 VSS V={trim_step*((v(TR1_0,VSS) + 2*v(TR1_1,VSS) + 4*v(TR1_2,VSS) + 8*v(TR1_3,VSS) + 16*v(TR1_4,VSS) + 32*v(TR1_5,VSS) + 64*v(TR1_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM2 trim2 VSS V={trim_step*((v(TR2_0,VSS) + 2*v(TR2_1,VSS) + 4*v(TR2_2,VSS) + 8*v(TR2_3,VSS) + 16*v(TR2_4,VSS) + 32*v(TR2_5,VSS) + 64*v(TR2_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM3 trim3 VSS V={trim_step*((v(TR3_0,VSS) + 2*v(TR3_1,VSS) + 4*v(TR3_2,VSS) + 8*v(TR3_3,VSS) + 16*v(TR3_4,VSS) + 32*v(TR3_5,VSS) + 64*v(TR3_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM4 trim4 VSS V={trim_step*((v(TR4_0,VSS) + 2*v(TR4_1,VSS) + 4*v(TR4_2,VSS) + 8*v(TR4_3,VSS) + 16*v(TR4_4,VSS) + 32*v(TR4_5,VSS) + 64*v(TR4_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM5 trim5 VSS V={trim_step*((v(TR5_0,VSS) + 2*v(TR5_1,VSS) + 4*v(TR5_2,VSS) + 8*v(TR5_3,VSS) + 16*v(TR5_4,VSS) + 32*v(TR5_5,VSS) + 64*v(TR5_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM6 trim6 VSS V={trim_step*((v(TR6_0,VSS) + 2*v(TR6_1,VSS) + 4*v(TR6_2,VSS) + 8*v(TR6_3,VSS) + 16*v(TR6_4,VSS) + 32*v(TR6_5,VSS) + 64*v(TR6_6,VSS))/v(VDD,VSS) - 64)}
+BTRIM7 trim7 VSS V={trim_step*((v(TR7_0,VSS) + 2*v(TR7_1,VSS) + 4*v(TR7_2,VSS) + 8*v(TR7_3,VSS) + 16*v(TR7_4,VSS) + 32*v(TR7_5,VSS) + 64*v(TR7_6,VSS))/v(VDD,VSS) - 64)}
+BOUT1 OUT1 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF1,VSS) - v(offset1,VSS) - v(trim1,VSS)) / 1m)) / 2
+BOUT2 OUT2 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF2,VSS) - v(offset2,VSS) - v(trim2,VSS)) / 1m)) / 2
+BOUT3 OUT3 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF3,VSS) - v(offset3,VSS) - v(trim3,VSS)) / 1m)) / 2
+BOUT4 OUT4 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF4,VSS) - v(offset4,VSS) - v(trim4,VSS)) / 1m)) / 2
+BOUT5 OUT5 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF5,VSS) - v(offset5,VSS) - v(trim5,VSS)) / 1m)) / 2
+BOUT6 OUT6 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF6,VSS) - v(offset6,VSS) - v(trim6,VSS)) / 1m)) / 2
+BOUT7 OUT7 VSS V = v(VDD,VSS) * (1 + tanh((v(in,VSS) - v(REF7,VSS) - v(offset7,VSS) - v(trim7,VSS)) / 1m)) / 2
+.ends
