@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 This table follows the findings of the design review of the plan (R1 to R12),
-the cases of the second review (S1 to S3) and the findings of the review of
-the comparator redesign (T1 to T5). A finding is closed when the
+the cases of the second review (S1 to S3), the findings of the review of
+the comparator redesign (T1 to T5) and those of the review of the
+calibration plan (C1 to C5). A finding is closed when the
 test or run named beside it exists and passes. A finding whose part is not
 built yet names the release step that brings it and stays open; its open
 work is also a row of ``signoff/pending``.
@@ -105,8 +106,11 @@ work is also a row of ``signoff/pending``.
        (worst 1.197 LSB on the extracted blocks). The redesign ran designs
        13 to 16 whole through ``signoff run signoff/flash4.toml``; the best
        reads 1.016 LSB (design 14), and the budget shows the input alone
-       spending the spread that the row allows.
-     - open, in ``signoff/pending``
+       spending the spread that the row allows. With the trim of step 4b the
+       extracted blocks read 0.127 LSB in the worst of 40 samples, and
+       ``trip_mc`` is met; the middle code's DNL itself waits for the
+       linearity bench.
+     - open
    * - R10
      - Widening the references for sf settling raises the blocks to 0.95 mW at
        fs.
@@ -121,7 +125,10 @@ work is also a row of ``signoff/pending``.
        in 4.1 ns at tt but draws 0.646 mW at ff_cold and leaves a wrong code
        at fs. On the extracted ladder (``ladder_settle``) the outputs kick
        the middle tap by 42 mV at fs and settle in 9.30 ns. With 1 pF of
-       decoupling on each tap the kick is 3.8 mV.
+       decoupling on each tap the kick is 3.8 mV. The trimmed blocks of step
+       4b miss both rows in the sign-off run: the output clamps that keep the
+       trim's channel charge off the outputs draw 0.791 mW at ff_cold, and
+       ``block_settle`` reads 13.55 ns at ss_hot.
      - open, in ``signoff/pending``
    * - R11
      - ``flash4`` alone needed 150 to 320 CPU minutes.
@@ -228,6 +235,63 @@ work is also a row of ``signoff/pending``.
      - Row ``block_settle_shaped`` and ``tests/test_settle.py``. The row is
        missed (7.65 ns at fs) and is in ``signoff/pending``.
      - closed
+   * - C1
+     - A trim of the input's current on the held node holds three to five
+       times the input's gate area and takes the input pin over 50 fF.
+     - high
+     - No trim device sits on a held node. Every trim finger is a reference
+       finger with its gate on tap 17/32, and each branch's code is the mean
+       of the codes found on channels A and B, so each channel keeps half of
+       the inputs' difference, which the DNL budget carries.
+     - The schematic generator puts the trim on the reference side only
+       (``MT`` and ``MS`` devices in ``schematics/generate.py``), and
+       ``test_search_finds_the_hand_codes_and_loads_their_mean`` in
+       ``tests/test_trip.py`` holds the mean. The ``th_cin`` rows of the
+       sign-off run are unchanged by the trim. The calibration switch's
+       share of the input capacitance comes with the track-and-hold's
+       calibration path, step 4c.
+     - open, in ``signoff/pending``
+   * - C2
+     - Searches by sampled transients in every bench take 104 to 497 CPU
+       minutes.
+     - high
+     - The benches find the codes from DC sweeps of the held input over the
+       taps, one sweep a bit and channel.
+     - The search in ``benches/search.py``, used by the trip, drift and
+       settling decks. A search costs about 11 CPU seconds of the trip bench's 15 at tt on the extracted blocks. The trimmed blocks' transients are dearer, and the ``flash4`` run took 6392 CPU seconds against the plan's 4500, so CI runs it with four workers until the budget is planned again. The front end's linearity and settling
+       benches, step 6a, bring the rest of the budget.
+     - open
+   * - C3
+     - The search cancels a doubled reference, so ``trip_err`` and the DNL
+       row pass with the fault in.
+     - high
+     - Row ``trim_centre`` holds every code found at the five corners within
+       24 steps of the middle code, from the corners' own codes, and the
+       fault is named against it.
+     - The fault's run in ``signoff run signoff/flash4.toml``: branch 1 of
+       block P moves to codes 42, 41, 41, 34 and 52 at tt, ss_hot, ff_cold,
+       sf and fs against 64, 66, 60, 56 and 76 clean, 30 steps from the middle
+       at sf, and the sign-off catches it. Its ``spec:dnl`` entry waits for
+       the linearity bench.
+     - closed
+   * - C4
+     - With the order A far, B far, A centre, B centre, channel B's stepped
+       hold starts from A's code and reads 0 ns.
+     - medium
+     - Every stepped hold follows the other channel's hold of a far end, 64
+       periods in all.
+     - The front end's settling bench, step 6a. The blocks' settling bench
+       already steps each channel from both far ends to every code centre.
+     - open
+   * - C5
+     - No setting of ``CLK``, ``PH`` or ``CAL`` closes both channels'
+       sampling switches, so a DC sweep on the front end reads a floating
+       gate.
+     - medium
+     - ``clock_gen`` gains ``TM``, which closes both sampling switches and
+       selects the channel from ``PH``.
+     - The clock generator's rows, step 4c.
+     - open
 
 The cases S1 to S3 were found by reading the plan. S2 was run on the
 comparator blocks, whose settling bench already approaches every code centre

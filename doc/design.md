@@ -2,7 +2,7 @@
 
 `cmp_block_p` and `cmp_block_n` are the two halves of the quantiser's comparator array. Block P compares the held samples of `VINP` with the ladder taps at 16/32 to 23/32 of VDD and makes transitions 8 to 15. Block N compares the held samples of `VINN` with the taps at 17/32 to 23/32 and makes transitions 7 down to 1, and its outputs are inverted after the block. Both blocks are the same circuit with eight and seven branches.
 
-Each block has two input transistors, one for the held node of channel A and one for channel B. Both conduct in both phases. Steering switches send the drain current of the holding channel into the mirror diode and that of the tracking channel into a dummy diode of the same size, so the held gate sees no terminal move at the hold edge. The diode's gate drives one PMOS mirror output in each branch. Each branch compares that mirrored current with the current of an NMOS reference device whose gate sits at its ladder tap, and its output crosses VDD/2 when the held input equals the tap.
+Each block has two input transistors, one for the held node of channel A and one for channel B. Both conduct in both phases. Steering switches send the drain current of the holding channel into the mirror diode and that of the tracking channel into a dummy diode of the same size, so the held gate sees no terminal move at the hold edge. The diode's gate drives one PMOS mirror output in each branch. Each branch compares that mirrored current with the current of its NMOS reference, whose fixed part has its gate at the branch's ladder tap, and its output crosses VDD/2 when the held input equals the tap. Beside the fixed part, each branch has a binary trim of seven bits, which calibration sets once so that the branch trips at its tap on both channels.
 
 The schematics in `schematics/` are written by `schematics/generate.py` from the sizing table `schematics/cmp_block.toml`, and `make schematics` netlists them with xschem into `build/schematics/`. Every finger is its own instance. The layouts are drawn from the same table by `blocks/flash4/cmp_block.py` (`make blocks` writes `build/blocks/`), and every row below holds on the extracted netlists.
 
@@ -13,34 +13,40 @@ The schematics in `schematics/` are written by `schematics/generate.py` from the
 | `INA`, `INB` | in | Held nodes of channels A and B |
 | `SELA`, `SELB` | in | Channel select, high for the holding channel, one at a time |
 | `REF1` to `REF8` (`REF7` in block N) | in | Ladder taps, lowest first |
+| `TR1_0` to `TR8_6` (`TR7_6` in block N) | in | Trim bits, `TRk_j` bit j of branch k, high to add the bit's current |
 | `OUT1` to `OUT8` (`OUT7` in block N) | out | Branch outputs, high when the selected input is above the tap |
 | `VDD`, `VSS` | supply | 1.8 V and ground, also the bodies of the PMOS and NMOS devices |
 
+The trim bits are static. They change only while calibration holds the quantiser's outputs unused, so they put no kick on the outputs or the taps.
+
 ## Devices
 
-All sizes are in um. W is the width of one finger. The input and reference devices share flavour and length, as do the mirror diode, dummy diode and mirror outputs.
+All sizes are in um. W is the width of one finger.
 
 | Device | Model | W | L | Fingers a unit | Units |
 |---|---|---|---|---|---|
 | Input, each channel | `nfet_01v8` | 0.5 | 1.55 | 1 | 4 |
-| Mirror diode, dummy diode | `pfet_01v8_lvt` | 0.75 | 0.5 | 2 | 4 each |
-| Mirror output, branch k | `pfet_01v8_lvt` | 0.75 | 0.5 | 2 | as below |
-| Reference, branch k | `nfet_01v8` | as below | 1.55 | 1 | as below |
+| Mirror diode, dummy diode | `pfet_01v8_lvt` | 0.75 | 0.35 | 2 | 4 each |
+| Mirror output, branch k | `pfet_01v8_lvt` | 0.75 | 0.35 | 2 | as below |
+| Fixed reference, branch k | `nfet_01v8` | 0.42 | as below | 1 | as below |
+| Trim finger, branch k | `nfet_01v8` | 0.42 | 1, 1.045 or 4 times the unit's length below | 1 | 19 a branch, in three rows |
+| Trim switch, bit j | `nfet_01v8` | 0.42 for bits 0 to 4, 0.84 for bit 5, 1.68 for bit 6 | 0.15 | 1 | 1 a bit |
+| Output clamp, branch k | `nfet_01v8` | 1.0 | 0.15 | 1 | 1 |
 | Steering switch, n side | `nfet_01v8_lvt` | 2.0 | 0.15 | 2 | 1 per path |
 | Steering switch, p side | `pfet_01v8_lvt` | 2.0 | 0.35 | 2 | 1 per path |
 
-| Branch (block P) | Tap | Mirror units | Reference units | Reference W |
-|---|---|---|---|---|
-| 1 | 16/32 | 4 | 4 | 0.580 |
-| 2 | 17/32 | 3 | 3 | 0.565 |
-| 3 | 18/32 | 3 | 3 | 0.555 |
-| 4 | 19/32 | 2 | 2 | 0.540 |
-| 5 | 20/32 | 2 | 2 | 0.530 |
-| 6 | 21/32 | 1 | 1 | 0.525 |
-| 7 | 22/32 | 1 | 1 | 0.515 |
-| 8 | 23/32 | 1 | 1 | 0.510 |
+| Branch (block P) | Tap | Mirror units | Fixed reference units | Fixed reference L | Trim unit L |
+|---|---|---|---|---|---|
+| 1 | 16/32 | 2 | 2 | 3.905 | 3.4 |
+| 2 | 17/32 | 2 | 2 | 3.05 | 3.0 |
+| 3 | 18/32 | 2 | 2 | 2.6 | 2.7 |
+| 4 | 19/32 | 2 | 2 | 2.56 | 2.3 |
+| 5 | 20/32 | 2 | 2 | 2.47 | 2.0 |
+| 6 | 21/32 | 1 | 1 | 2.42 | 3.7 |
+| 7 | 22/32 | 1 | 1 | 2.415 | 3.3 |
+| 8 | 23/32 | 1 | 1 | 2.29 | 3.1 |
 
-Block N uses the branches of taps 17/32 to 23/32 with the same sizes. Mirror and reference units are equal in each branch, so, apart from the width trim described under Trip points, a branch trips where one input unit and one reference unit carry the same current. Fewer units at the higher taps keep the branch currents within a factor of two of each other, because the reference overdrive grows with the tap.
+Block N uses the branches of taps 17/32 to 23/32 with the same sizes. Every trim finger of both blocks has its gate on tap 17/32, which is `REF2` in block P and `REF1` in block N, so a branch's sizes give the same trim in both blocks. The fixed part's length sets the branch's trip point at tt with the trim at its middle code.
 
 Each steering path is a transmission gate. An NMOS switch alone conducts poorly with the diode node near 1.2 V, where its gate at VDD leaves it barely above its threshold with body effect.
 
@@ -57,9 +63,156 @@ The input pin sees the tracking channel's hold capacitance of 10 fF, its samplin
 
 The NMOS figure is the model's 3.356 mV·um times its size factor of 1.611 for a finger of 0.5 um by 1.55 um (see Budgets). The NMOS form is chosen. Its input is four units of 0.5/1.55, 3.1 um2 in all, with s = 3.1 mV at the middle tap and 3.3 mV at the top tap. The difference between a branch's channel A and channel B trip points comes from the inputs alone, and the hand figure of its spread, sqrt(2) times s, is 0.078 LSB to 0.083 LSB. In the 40-sample run on the extracted blocks it is 0.066 LSB to 0.095 LSB.
 
-## Budgets
+## Trim
 
-### Trip points
+### Kind
+
+Each branch's trim is a binary current DAC in parallel with its fixed reference. Bit j adds 2^(j-4) units of current, each unit a finger of 0.42 um by the branch's trim length with its gate on tap 17/32 and its source switched to ground by an `nfet_01v8` switch whose gate is `TRk_j`. Bit 4 is one unit, bits 5 and 6 are two and four units in parallel, and bits 0 to 3 are series stacks as long as 16, 8, 4 and 2 units. The stacks of bits 0 and 1 are made of fingers four units long, since the kit's models stop at 20 um. The sizing table gives the three rows as drawn:
+
+| Row | Bits | Strips and stacks, left to right | Finger length |
+|---|---|---|---|
+| 1 | 0, 1 | S0, four fingers, OUT, two fingers, S1 | 4 units |
+| 2 | 2, 3 | S2, four fingers, OUT, two fingers, S3 | 1 unit |
+| 3 | 4, 5, 6 | S4, OUT, S5, OUT, S6, OUT, S6, OUT, one finger each | 1.045 units |
+
+The upper fingers of a stack stand above ground and lose current to the body effect, so the first sweep of every code read the carry into bit 4 about 1.6 steps wide. Drawing the parallel units 4.5% longer brings them down to the stacks, and the carries then read as wide as their neighbours.
+
+A step of 0.1 LSB at the top tap is 1.4% of its reference current, which a least-width finger at the reference's own tap gives only at a length of about 90 um. At tap 17/32 a unit finger carries about a quarter of the current per square that it would at tap 23/32, so every trim finger sits there. Tap 17 is the lowest tap that both blocks take, which lets the two blocks share the branch sizes. No trim device sits on a held node: the input capacitance row leaves no room for one.
+
+The switch of each bit is as wide as its share of current asks, so that each bit loses the same fraction of its current in its switch and the DAC stays linear. The switches are held on or off, so they add capacitance to the trim and no kick.
+
+### Range and step
+
+Calibration finds the code of every branch, and the trim must cover the branch's untrimmed error: the systematic error at each corner and 4.5 of the branch's spreads under mismatch. The table takes the untrimmed errors at the middle code, 64, on the schematic (`trip` bench without its search), and the spreads from 40-sample runs at tt in both of the kit's model sets: the sign-off's combined continuous models and the binned library's `tt_mm` section, run by ngspice with `ngbehavior=hsa` and seeds 1 to 40. The range is the distance of the trip point at codes 0 and 127 from that at code 64, from the sweep of every code at tt.
+
+| Branch | Tap | Systematic, most positive | Systematic, most negative | Spread, sign-off set | Spread, binned set | Needed above, sign-off / binned | Needed below, sign-off / binned | Range above / below |
+|---|---|---|---|---|---|---|---|---|
+| P1 | 16/32 | +0.40 (sf) | -0.44 (fs) | 0.313 | 0.499 | 1.85 / 2.69 | 1.81 / 2.65 | +2.50 / -3.49 |
+| P2 | 17/32 | +0.51 | -0.56 | 0.343 | 0.694 | 2.10 / 3.69 | 2.05 / 3.64 | |
+| P3 | 18/32 | +0.62 | -0.65 | 0.364 | 0.551 | 2.28 / 3.13 | 2.26 / 3.10 | |
+| P4 | 19/32 | +0.69 | -0.75 | 0.411 | 0.689 | 2.60 / 3.85 | 2.55 / 3.79 | |
+| P5 | 20/32 | +0.82 | -0.80 | 0.331 | 0.780 | 2.29 / 4.31 | 2.31 / 4.33 | |
+| P6 | 21/32 | +0.86 | -0.85 | 0.389 | 1.001 | 2.60 / 5.35 | 2.61 / 5.37 | |
+| P7 | 22/32 | +0.91 | -0.95 | 0.489 | 1.236 | 3.15 / 6.52 | 3.11 / 6.47 | |
+| P8 | 23/32 | +0.99 (sf) | -1.00 (fs) | 0.415 | 1.033 | 2.87 / 5.65 | 2.86 / 5.64 | +3.72 / -4.46 |
+| N1 | 17/32 | +0.51 | -0.56 | 0.266 | 0.552 | 1.76 / 3.04 | 1.71 / 2.99 | +2.61 / -3.44 |
+| N7 | 23/32 | +0.99 | -1.00 | 0.471 | 0.947 | 3.12 / 5.27 | 3.11 / 5.26 | +3.72 / -4.46 |
+
+All figures are in LSB of channel A's trip point. The most positive systematic error is at sf and the most negative at fs for every branch. A branch that trips early (a negative error) needs the range above the middle code, and one that trips late the range below. The range is swept on the branches at the middle and top taps of each block, and the other branches are sized to the same step at tt.
+
+In the sign-off's model set every branch's need lies inside its range, with at least 0.6 LSB to spare above and 1.6 LSB below on the swept branches. In the binned set the spreads are 1.5 to 2.6 times larger, mostly from the lvt mirror, and the needs above exceed the range: 2.69 LSB against 2.50 LSB at the middle tap and 5.65 LSB against 3.72 LSB at the top tap. A range that covers the binned set at the top tap would need a step about 1.5 times coarser, which the residual cannot carry (see Residual and channels), or an eighth bit and a fixed part that goes negative at the middle tap, so the shortfall stays open in `signoff/pending` with these figures. The runs are `untrimmed` in `signoff/characterise.toml` at the five corners and in 40 samples on the schematic, and 40 runs of the same deck under the binned library's `tt_mm` section with seeds 1 to 40. In 3 of those 40 runs a branch's trip point lay beyond the bench's sweep, more than 1.9 LSB from its tap, so the binned spreads are those of the other 37 runs and understate the binned set.
+
+The step is set by the unit finger's current. The hand figure takes one sixteenth of a lone unit's current at tt (2.10 uA for 0.42 um by 3.4 um at tap 17/32 and a drain at VDD/2, 2.30 uA at 3.1 um) over the branch's reference current at its trip point with the middle code (`operating` bench on the schematic at tt: 10.55 uA at tap 16/32, 17.71 uA at tap 23/32), times the input's I/gm (179 mV and 410 mV) over 56.25 mV. The sweep of every code of the same branches (`trim_sweep` in `signoff/characterise.toml`, schematic, tt) gives:
+
+| Branch | Hand step at the middle code | Swept step from 63 to 64 | Swept step, largest | Swept step, least | Swept step, mean |
+|---|---|---|---|---|---|
+| P1, tap 16/32 | 0.040 LSB | 0.049 LSB | 0.082 LSB (code 1) | 0.026 LSB (code 123) | 0.047 LSB |
+| P8, tap 23/32 | 0.059 LSB | 0.071 LSB | 0.086 LSB (code 1) | 0.041 LSB (code 123) | 0.064 LSB |
+
+The hand figure reads 17% to 19% under the sweep, as the untrimmed trip points' hand figures did, since it leaves out the output conductances that the branch's gain holds. The step falls as the code rises, since a branch's trip point moves with the square root of its reference current, and it stays under 0.09 LSB at every code at tt. The search at tt finds code 64 on every swept branch, the largest code whose trip point lies below the tap in the sweep, and the code nearest the tap is 65. `tests/test_trim_sweep.py` holds that comparison.
+
+### Residual and channels
+
+The search is a successive approximation from bit 6 down. Each decision reads the branch's output at a DC operating point with the held input at the branch's tap, keeps the bit if the output is high, and clears it if not, so the code found is the largest whose trip point lies below the tap. Its residual is one-sided, between zero and one step below the tap, so the step rather than half of it sets the residual, and `trip_err` holds it.
+
+The two input devices of a block differ by 0.08 LSB to 0.10 LSB (one sigma, in the 40-sample run of the untrimmed schematic), and the branch trims are shared by both channels. Each branch's code is therefore the mean of the codes found on channel A and on channel B, rounded up, and each channel keeps half of the difference, 0.04 LSB to 0.05 LSB (one sigma). The DNL budget below carries it.
+
+The trim's own fingers add spread. Bit 6 is four units of 0.42 um by 3.5 um, 5.9 um2 of gate at an overdrive of about 0.4 V, so its current spreads by about 1.1% in the sign-off set, 0.7 steps of its 64. The carry into bit 6 then reads up to about 2.5 steps wide in one sample of a hundred, and the residual of a code just below it up to that. The other carries spread less.
+
+### Faults
+
+The planted fault `cmp_nmos_double_width` doubles the fixed reference of block P's first branch. The search cancels it within its range, so `trip_err` no longer sees it, and the branch's code moves instead. The fault is named against `trim_centre`.
+
+| Corner | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| Branch 1 of block P, clean | 64 | 66 | 60 | 56 | 76 |
+| Branch 1 of block P, faulted | 42 | 41 | 41 | 34 | 52 |
+| Its distance from the middle code, faulted | 22 | 23 | 23 | 30 | 12 |
+
+The codes are those of both channels, which agree. The faulted branch's code lies 30 steps from the middle at sf, past the 24 of `trim_centre`, and the sign-off catches the fault there. The margin is thin at the other corners, since the fixed part of that branch is only a third of its reference current, so doubling it moves the code by 22 steps at tt.
+
+## Mirror, clamp and settling
+
+The mirror is drawn at the kit's least length for `pfet_01v8_lvt`, 0.35 um, which cuts the mirror gate's time constant with the square of its length (design 16 of the untrimmed designs settled in 4.08 ns at tt). Its spread no longer sets the linearity, since the trim takes it out, and its channel-length modulation, which tripped design 16 0.61 LSB early at fs, is trimmed out at each corner. The branches at taps 19/32 and 20/32 have two mirror and reference units, so that no branch below tap 21/32 runs on one unit's current.
+
+The short mirror's channel-length modulation holds each output at a code centre within about 0.2 V of VDD/2, 0.69 V at tap 19/32 at tt, where the shaping inverter's threshold moves with the skew, and at sf and fs the shaped outputs of the extracted blocks on the drawn ladder end on the wrong side (`block_settle_shaped` reads 20 ns there). A mirror of 0.5 um was drawn and run as well. On the schematic with the drawn ladder it read 6.52 ns for the shaped outputs at sf against 20 ns, but on the extracted blocks `ladder_settle` read 18.70 ns at tt, 15.14 ns at ff_cold, 16.46 ns at sf and 20 ns at ss_hot and fs, against 10.30, 7.74, 8.95, 13.47 and 12.27 ns for the 0.35 um mirror, in a sign-off run of each, stopped after its `ladder_settle` runs. The 0.35 um mirror is committed.
+
+The trim costs settling. Each branch's trim fingers hold 31 um2 to 58 um2 of gate, and while an output sits near ground at a far end of full scale, the fingers with their switches closed are in triode and store their channel charge. When the next sample puts the input at a code centre, the output rises only as fast as the small difference between the mirror's current and the reference's current can remove that charge. On the schematic at tt with the 0.35 um mirror the slowest output, the branch at tap 19/32, took 17.5 ns to come within its band after rising from 0.03 V.
+
+A clamp from VDD on each output, with its gate on tap 18/32, holds a low output at about 0.2 V, which keeps most of the trim's channel charge out of the swing. At VDD/2, where the branch trips, its gate-source voltage is 0.11 V and it carries nothing that the search or the trip point can see. It draws supply current while an output is low, since it then feeds the reference. These forms were run on the schematic with the settling bench at tt and the power bench at ff and -40 C:
+
+| Form | `block_settle` at tt | `block_settle_shaped` at tt | `block_power` at ff_cold |
+|---|---|---|---|
+| Mirror 0.35 um, no clamp | 17.48 ns | 11.84 ns | 0.592 mW |
+| Mirror 0.35 um, clamp on tap 16/32 | 10.91 ns | 9.86 ns | 0.734 mW |
+| Mirror 0.35 um, clamp on tap 18/32, committed | 6.64 ns | 6.67 ns | 0.778 mW |
+| Mirror 0.5 um, clamp on tap 18/32 | 8.66 ns | 8.65 ns | 0.723 mW |
+
+Without the clamp the slowest outputs settle in most of a period, so the committed form keeps the clamp and misses `block_power`. A cascode on the trim, with its gate on tap 23/32, was also run on the schematic without a clamp and read 18.83 ns at tt, since the cascode leaves the trim's drains free to follow the output once it falls below the cascode's source. Both settling rows and `block_power` stay in `signoff/pending`. The levers left are a trim whose fingers carry less charge for their current, such as a current divider of equal devices, or a lower trim tap, which would need a port of the ladder.
+
+## Layout
+
+Block P is 124.0 um by 211.9 um and block N 124.0 um by 189.1 um. The lower part of each block is the untrimmed layout described under The untrimmed design: the n+ ring of the PMOS group with the mirror, the dummy diode and the p-side steering switches, and below it the p+ ring of the n-side steering switches, the fixed references and the two input devices. The fixed reference rows are drawn at each branch's own length.
+
+Above the PMOS group each branch has a p+ ring of its own, branch 1 lowest. It holds the branch's three trim rows, each a matched row with an end dummy of its own finger length at each end, its five rows of source switches (two switches of one width a row), and its output clamp. The strips inside a series stack carry no contact. Each branch's output trunk runs on up from the mirror into its trim ring, and the clamp's source strip lies under it. The switch nodes `T<k>_<j>` run on short met2 trunks inside the ring. The trim tap and the clamp's tap reach the rings on met2 trunks that start at the gate bus of the reference row on that tap (rows 2 and 3 in block P, rows 1 and 2 in block N), above the input rows, so no wire crosses a held gate. A VDD trunk from the mirror's source bus feeds the clamps' drains, and a met1 line down the left side ties the trim rings to the NMOS ring. The `TRk_j` ports are labelled on their gate buses.
+
+Both blocks are clean in DRC (Magic's full style, with the latch-up rules), LVS, extraction and LEF, and the guard-ring and dummy check finds every matched row of both blocks, trim rows included, with its dummies and ring.
+
+## Results
+
+The figures come from `signoff run signoff/flash4.toml` on the committed sizing table and layouts, on the extracted netlists, run in the working tree before commit with six workers (6392 CPU seconds, 19.7 minutes). The run reads every branch's codes at each corner and in each of the 40 samples, and measures with them.
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs | State |
+|---|---|---|---|---|---|---|---|
+| `trip_err` | 0.1 LSB | 0.046 | 0.061 | 0.049 | 0.052 | 0.046 | met |
+| `trip_mc` | 0.25 LSB | 0.127, worst of 40 samples (sample 16); the least of the samples' worst is 0.044 | | | | | met |
+| `trim_margin` | at least 1 step | 62 | 60 | 60 | 51 | 43 | met |
+| `trim_margin_mc` | at least 1 step | 34, least of 40 samples (sample 33) | | | | | met |
+| `trim_centre` | at most 24 steps | 1 | 3 | 4 | 13 | 20 | met |
+| `trip_drift` | 0.1 LSB | 0.330 | | | | | missed |
+| `block_settle` | 4 ns | 10.46 | 13.55 | 7.97 | 9.12 | 12.19 | missed |
+| `block_settle_shaped` | 4 ns | 12.69 | 19.80 | 9.75 | 20.00 | 20.00 | missed |
+| `ladder_settle` | 4 ns | 10.30 | 13.47 | 7.74 | 8.95 | 12.27 | missed |
+| `block_power` | 0.6 mW | 0.585 | 0.452 | 0.791 | 0.694 | 0.486 | missed |
+| `hold_kick` | 1 mV | 0.497 | 0.452 | 0.522 | 0.390 | 0.471 | met |
+
+The codes found at the corners run from 51 at sf to 84 at fs, both channels alike, and in the 40 samples every code stays at least 34 steps from either end of its range. The trim takes the untrimmed blocks' 0.400 LSB at sf and 1.197 LSB under mismatch to 0.061 LSB and 0.127 LSB.
+
+After a search at 27 C, a change to -40 C moves the trip points of the middle taps up and those of the top taps down, and 85 C the reverse. The largest move is 0.330 LSB, which takes the whole of `trip_err`'s share and more, so a calibration holds only near its own temperature, and the datasheet must ask for a new calibration after a change of temperature. The trim fingers' gates sit on tap 17/32 while each fixed reference sits on its own tap, and the two overdrives move apart with temperature. Gates on the branch's own tap would track but need fingers four times longer at the top tap.
+
+The settling and power rows are missed for the reasons under Mirror, clamp and settling. The bench `settle`, on the ideal ladder stand-in, stays in the configuration, since `ladder_settle` is not met.
+
+Each transient bench now takes the largest maximum step that moves its figures by less than 1%. One run at tt (or ff_cold for power) on the extracted blocks at each step:
+
+| Bench | Figure | At the finer step | At the step taken |
+|---|---|---|---|
+| `settle` | `settle_ns`, `shaped_settle_ns` | 10.459, 12.622 ns at 200 ps | 10.460, 12.687 ns at 500 ps |
+| `ladder_settle` | the same | 10.297, 12.502 ns at 200 ps | 10.297, 12.565 ns at 500 ps |
+| `block_power` | `power_mw` | 0.79113 mW at 50 ps | 0.79113 mW at 500 ps |
+| `kick` | `kick_mv` | 0.4956 mV at 10 ps | 0.4966 mV at 50 ps |
+
+At 1 ns the shaped settling time moved by 2.6%, so the settling decks stop at 500 ps.
+
+## Crossings
+
+The trip and settling benches were run once on the extracted trimmed blocks at the four crossings that the locked corners leave out, with `signoff sim signoff/characterise.toml trip` and `settle` at each crossing (one thread each, 500 ps steps for settling). The configuration holds the crossings as corners of its own.
+
+| Crossing | `trip_err` | `trim_margin` | `trim_centre` | `block_settle` | `block_settle_shaped` |
+|---|---|---|---|---|---|
+| ss at -40 C, high R and C | 0.041 LSB | 52 steps | 12 steps | 11.51 ns | 12.66 ns |
+| ff at 85 C, low R and C | 0.066 LSB | 51 steps | 12 steps | 9.94 ns | 12.89 ns |
+| ss at 85 C, low R and C | 0.061 LSB | 60 steps | 3 steps | 13.55 ns | 19.80 ns |
+| ff at -40 C, high R and C | 0.049 LSB | 60 steps | 4 steps | 7.97 ns | 9.75 ns |
+
+The search finds every branch at every crossing, and the trip points meet `trip_err` there, where the untrimmed blocks read 0.472 LSB at ff and 85 C. Settling misses at every crossing, as at the locked corners, and at ss and 85 C with low R and C the slowest shaped output settles 19.8 ns after its hold edge, 0.2 ns before the period ends, on the edge of a wrong code. The settling misses stay with `block_settle` and `block_settle_shaped` in `signoff/pending`.
+
+## The untrimmed design
+
+The blocks of sizing 13, committed before the trim, had no trim, a mirror of 0.75 um by 0.5 um and branch units of 4, 3, 3, 2, 2, 1, 1 and 1. Their budgets, attempts and results are kept here, since they set the trim's range and show why sizes alone could not meet the trip-point rows. Every figure in this part is of that design.
+
+### Budgets
+
+#### Trip points
 
 The locked DNL and INL rows allow 0.5 LSB in each of 40 samples. Of that, a trip point may take 0.1 LSB of systematic error (`trip_err`) and, with mismatch, 0.25 LSB in every sample (`trip_mc`). A 40-sample run of 15 outputs gives 600 values, and all of them stay within 0.25 LSB with 99% yield when each lies outside the limit with a probability of at most 0.01/600, which is 4.31 of its own spreads. Each output's spread must therefore be at most 0.058 LSB, 3.27 mV at one input, or 0.051 LSB where the 0.03 LSB of systematic error at tt is taken off first. Every output is held to this on its own, since the spread grows from the middle tap to the top tap.
 
@@ -97,7 +250,7 @@ The input alone takes the budget. Four fingers of 0.5/1.55 spread by 3.1 mV to 3
 
 The mirror gate's time constant is its gate area times the oxide capacitance, over the diode's transconductance. The committed mirror has 21 units of 0.75 um2, 15.75 um2 in all, which at 8.3 fF/um2 and with its 21.7 fF of wiring is 153 fF. At the slowest step, the fall to the centre of code 7, the diode settles at about 15 uA with an I/gm of 136 mV, 110 uS, so the time constant is 1.4 ns. The area that the spread asks would make it over 100 ns against a 4 ns row. For one device flavour the product of speed and squared accuracy over power is fixed (Kinget, Device mismatch and tradeoffs in the design of analog circuits). With the branch currents pinned by the power row, each halving of a spread costs four times the settling time, so sizes alone cannot reach `trip_mc` and `block_settle` together. The PMOS form does not help: its mirror would be `nfet_01v8`, but its input of `pfet_01v8_lvt` would spread by 4.9 mV at 5 um2.
 
-### Systematic error at the skewed corners
+#### Systematic error at the skewed corners
 
 At the trip point the output sits at VDD/2, but the branch would balance with no error at the input's drain voltage X, where the mirror output's source-drain voltage equals the diode's and the reference's drain voltage equals the input's. The error at one input is then (VDD/2 - X) over the branch's gain A at the crossing. X moves with the diode's source-gate voltage, which is low at fs and high at sf, so the reference widths can centre the error between sf and fs but not remove the spread. The table takes X from a DC operating point with the input at each tap and A from the slope of the trip sweep at its crossing, both on the schematic of the committed sizing.
 
@@ -110,13 +263,13 @@ At the trip point the output sits at VDD/2, but the branch would balance with no
 
 The hand figure reads 21% to 28% under the simulation, since it leaves out how the mirror's and the reference's conductances change between the two corners. Centred, the error is half the spread, 0.25 LSB to 0.37 LSB on the extracted blocks, against 0.1 LSB. The spread falls with the gain, and the gain is mostly the mirror's. The PMOS mirror's channel-length modulation at L = 0.5 um is 0.24 to 0.53 per volt over the corners, against 0.06 to 0.10 per volt for the NMOS devices at L = 1.55 um. A mirror of L = 1.0 um at the same W/L halved the spread on the schematic (0.51 to 0.24 LSB at the middle tap), but it has four times the gate area and settled in 16 ns at fs. Cascodes on the NMOS side take out only the NMOS share, and a cascode on the mirror needs a bias that follows the diode across corners, which the taps cannot give, or a self-biased stack that doubles the mirror's gate area.
 
-### Settling
+#### Settling
 
 The slowest step falls from the top of full scale to the centre of code 7, where the middle branch's input is 28.1 mV below its tap. The output must come down from VDD to within 0.18 V of its final level of about 0.5 V, and the current that pulls it is the reference's transconductance times 28.1 mV. With the output held at VDD/2 that current is 2.44 uA at tt and 1.13 uA at fs, where the early trip eats half of it. The middle branch's output carries 6.3 fF on the schematic (both devices and the first inverter's gate) and 4.5 fF of wiring after extraction, 10.8 fF in all. The output then needs 10.8 fF times 1.1 V over 2.44 uA, 5.0 ns, at tt, and 10.8 fF times 0.93 V over 1.13 uA, 8.9 ns, at fs, where the final level is higher. The extracted blocks settle in 6.6 ns and 8.7 ns, which hold the mirror gate's 1.4 ns as well.
 
 For 3 ns of slewing, leaving 1 ns for the mirror gate, the middle branch would need 4.0 uA of difference current, which is 26 uA of branch current at tt. The same scaling of every branch raises block power at ff and -40 C from 0.587 mW to about 0.84 mW, against the 0.6 mW row, so the branch currents that the power row leaves cannot settle the outputs in 4 ns. A shorter mirror speeds the gate (its time constant goes with the square of its length), and design 16 settles in 4.1 ns at tt, but it trips 0.61 LSB early at fs, where an output then ends on the wrong side, and it draws 0.646 mW at ff and -40 C.
 
-## Operating point
+### Operating point
 
 The figures in this section come from the `operating` bench (`signoff sim signoff/flash4.toml operating --schematic`) at each locked corner. It holds block P's input at each tap in turn and reads the devices at the trip point.
 
@@ -141,7 +294,7 @@ The input at sf has the least margin, because the weak PMOS raises the diode's V
 
 As a check on these figures, the square law with the same threshold at both taps gives the ratio of the input current per um of width at the top tap to that at the middle tap as ((0.340 + 0.394) / 0.340)^2 = 4.7 at tt. The bench gives 16.4 uA over 0.51 um against 17.9 uA over 2.32 um, a ratio of 4.2, lower by the mobility reduction at the larger overdrive.
 
-## Branch current and power
+### Branch current and power
 
 Branch currents are the reference currents at each branch's trip point, from the `operating` bench on the schematic. Block power is both blocks together with their output inverters' input load, at 50 MS/s with a 0.98 full-scale sine, from the `block_power` bench on the extracted blocks in the sign-off run.
 
@@ -155,7 +308,7 @@ Branch currents are the reference currents at each branch's trip point, from the
 
 Branch currents are in uA. Power is highest at ff and -40 C, where the 0.6 mW row leaves 13 uW. The input and reference length of 1.55 um, rather than 1.5 um, buys that margin: at 1.5 um the extracted blocks drew 0.601 mW there, 8 uW more than the schematic, mostly from the mirror's narrower fingers and the output wiring.
 
-## Trip points
+### Trip points
 
 The outputs cross VDD/2, while the mirror diode sits at its VSG, 0.59 V at the middle tap at tt. A mirror output then has 0.31 V more source-drain voltage than the diode, and a reference device 0.31 V less drain-source voltage than the input. Through channel-length modulation both make every output trip early, by 0.39 LSB at the middle tap and 0.13 LSB at the top tap at tt. Each branch's reference device is widened to cancel this, from 0.58 um at the middle tap to 0.51 um at the top. The widths were first found on the schematic from trip runs at tt at the nominal width and 10% wider, and moved so that the sf and fs errors of each branch are centred on zero. On the extracted blocks they were centred again from trip runs at sf and fs at the widths then drawn and 0.02 um wider, which gave each branch's error slope (0.13 LSB to 0.27 LSB for 0.02 um, steepest at the top tap).
 
@@ -163,7 +316,7 @@ What remains follows the skew between the devices. At fs the diode's VSG falls t
 
 The trip bench also reads where the first shaping inverter's output crosses VDD/2, as figures without a row. The inverter's own threshold moves with the same skew: it is lower at sf, where the branch trips late, and higher at fs, where it trips early. On the extracted blocks the inverter transitions lie within 0.055 LSB of their levels at sf and 0.163 LSB at fs, against 0.400 LSB and 0.345 LSB at the branch outputs, and within 0.070 LSB, 0.098 LSB and 0.116 LSB at tt, ss_hot and ff_cold. The rows and the locked linearity definition judge the branch outputs at VDD/2, so this gain does not count towards them.
 
-## Settling
+### Settling
 
 The settling bench steps each channel from a far end of full scale (8 LSB) to each of the 16 code centres, from both ends and on both channels, 32 steps a channel. Each output drives the quantiser's two shaping inverters (0.42/0.15 and 0.84/0.15 um), and the second drives 6.73 fF, the largest input of the encoder's full adder in the kit's tt Liberty, and 7.8 fF of route. The references hang on a string of 32 ideal 675 ohm units from VSS to VDD, the least resistance that the ladder's 0.15 mW allows, so the outputs kick the taps as they will on the ladder. `block_settle` reads the branch outputs and `block_settle_shaped` the second inverters' outputs. The slowest output at every corner is transition 8, the middle branch of block P. On the schematic its slowest step at tt, ss_hot, ff_cold and fs falls from the top of full scale to the centre of code 7, where the input is 28 mV below the tap and the diode has to shed the full-scale current first, and at sf it rises from the bottom of full scale to the centre of code 8. On the extracted blocks the slowest step is the same fall on channel A at every corner.
 
@@ -171,7 +324,7 @@ The slow node is the branch output. At the centre of code 7 the middle branch's 
 
 After extraction each output carries 3.9 fF to 6.0 fF of wiring (see Layout), and the middle branch settles in 6.60 ns at tt against 4.44 ns on the schematic of the same sizing (`signoff sim signoff/flash4.toml settle --corner tt --schematic`). The shaped outputs settle 0.3 ns to 1.0 ns sooner, 5.58 ns at tt and 7.65 ns at fs, because the first inverter switches before the branch output enters its band. The ladder's kick costs about 0.15 ns at tt: with ideal references the schematic read 4.29 ns and 3.92 ns.
 
-## Layout
+### Layout
 
 Each block is drawn from the library's rows in two guard rings, one above the other. Every net between rows runs on a vertical met2 trunk with a via on each met1 bus of its net, and every port is labelled on its met1 bus. Block P is 38.7 um by 61.9 um and block N 32.5 um by 57.9 um.
 
@@ -190,7 +343,7 @@ The wiring capacitance of each output, from the extraction in the sign-off run b
 
 The mirror gate carries 21.7 fF of wiring in block P and 19.0 fF in block N, of which 11.5 fF in block P is to VDD along the 33 um mirror row. The held gates carry 2.9 fF to 3.0 fF, mostly to ground, which adds to the hold capacitance.
 
-## Crossings
+### Crossings
 
 Each bench of the blocks was run once on the extracted layouts at the four crossings that the locked corners leave out, with `signoff sim` on a configuration that adds these corners to `signoff/flash4.toml`. That configuration is not committed, and the crossing runs of the whole quantiser remain to be written.
 
@@ -203,7 +356,7 @@ Each bench of the blocks was run once on the extracted layouts at the four cross
 
 Every branch trips at every crossing. The trip error grows at the temperature crossings by the same mechanism as at sf and fs, since the diode's VSG moves against the outputs' fixed VDD/2, and it stays with the missed `trip_err` row in `signoff/pending`. The R and C crossings give the same trip and kick figures as ss_hot and ff_cold to within 0.001 LSB and 0.001 mV, and settling and power were not run there.
 
-## Attempts
+### Attempts
 
 Each row of the table is one sizing. A run at all five corners and 40 samples is marked full. Other figures come from `signoff sim` runs of single benches at the corners named.
 
@@ -225,7 +378,7 @@ Each row of the table is one sizing. A run at all five corners and 40 samples is
 
 Sizings 9 to 13 are full runs on the extracted layouts, and sizing 11 is the one before the widths were centred again. Sizing 13 changes only the layout, and its mismatch run draws other samples, since the extracted netlist holds more devices. Its per-output spreads of 0.21 LSB to 0.41 LSB match those of the schematic. In sizing 9 `hold_kick` read 10.7 mV, in sizing 10 1.04 mV, and from sizing 11 on it is met (see Layout). Those figures come from the kick bench before it moved the other channel's input, and the results below from the bench that moves it. Sizings 2 to 8 use transmission-gate switches. Sizing 8 has mirror and reference units of 2, 2, 2, 1, 1, 1, 1, 1. It was run at fs, sf and tt for trip_err, at fs and ss_hot for settling (5.339 ns at ss_hot) and at ff_cold for power. In sizing 6 the error of 0.58 LSB at fs left transition 3 on the wrong side at a code centre, which the trimmed references of sizing 7 removed.
 
-### Designs from the budget
+#### Designs from the budget
 
 Sizings 1 to 13 are trims of one circuit. Three further designs answer the budget in three ways, each drawn, extracted and run whole through `signoff run signoff/flash4.toml` in a working copy of the project, with the settling bench of this document. The drawings of designs 14 to 16 are not kept, and the committed sizing stays 13. In each, the reference widths were centred between sf and fs on the schematic, and reference rows that a wider ring or an added band left more than 15 um from a tap were moved outwards, as the kit's LU.2 rule asks.
 
@@ -271,7 +424,7 @@ Three circuits were run on the schematic only, at tt, sf and fs, and are not dra
 
 No design meets `trip_err`, `trip_mc`, `block_settle` or `block_settle_shaped`, and Budgets gives the reason for each: the input alone spends the trip-point spread, the mirror's channel-length modulation against the diode's corner shift sets the skew error, and the power row pins the current that slews the outputs. The best figures reached stand in `signoff/pending`.
 
-## Results
+### Results
 
 The figures come from `signoff run signoff/flash4.toml` on the committed sizing table and layouts, on the extracted netlists. The run reads `SIGNOFF OPEN`: the blocks are clean in DRC, LVS, extraction and LEF, and the missed rows are in `signoff/pending`.
 
@@ -454,8 +607,10 @@ A code width is the distance between two neighbouring transitions, so each contr
 
 | Contribution | Row | Limit | Worst effect on a code width | Measured | Effect |
 |---|---|---|---|---|---|
-| Trip points, systematic | `trip_err` | 0.1 LSB | 0.2 LSB | 0.400 LSB | 0.80 LSB |
-| Trip points with mismatch | `trip_mc` | 0.25 LSB, taking in the above | 0.5 LSB | 1.197 LSB | 2.39 LSB |
+| Trip points after the trim, systematic | `trip_err` | 0.1 LSB | 0.2 LSB | 0.061 LSB | 0.12 LSB |
+| Trip points after the trim, with mismatch | `trip_mc` | 0.25 LSB, taking in the above | 0.5 LSB | 0.127 LSB | 0.25 LSB |
+| Half the two inputs' difference, kept by each channel | `trip_mc`, taken in | | | 0.04 LSB to 0.05 LSB, one sigma | 0.08 LSB to 0.10 LSB, one sigma |
+| Temperature after calibration | `trip_drift` | 0.1 LSB | 0.2 LSB | 0.330 LSB | 0.66 LSB |
 | Ladder taps, systematic | `tap_err` | 0.05 LSB | 0.1 LSB | 0.0045 LSB | 0.009 LSB |
 | Ladder taps with mismatch | `tap_mc` | 0.1 LSB, taking in the above | 0.2 LSB | 0.065 LSB | 0.13 LSB |
 | Pedestal, common to both sides | `th_pedestal` | 2.8 mV | 0.1 LSB | 1.20 mV | 0.043 LSB |
@@ -463,7 +618,7 @@ A code width is the distance between two neighbouring transitions, so each contr
 | Tracking error | `th_track` | 1 mV | 0.036 LSB | 0.011 mV | 0.0004 LSB |
 | Pedestal mismatch between the sides | none, a one-off run | | | 0.66 mV, one sigma a side | 0.017 LSB, one sigma |
 
-The ladder's rows are already given at the differential input. With every row at its limit, the trip points' mismatch row alone spends the 0.5 LSB DNL row, and the worst-case sum of the rows that take in the others is 0.87 LSB, so the budget holds only because the ladder's, pedestal's and kick's shares are far below their limits and the spreads add in power, not in sum. With the measured figures the trip points alone exceed the DNL row, which is why `trip_err` and `trip_mc` are in `signoff/pending`. The pedestal's spread is independent between the two sides, so it moves the middle code by 2 sqrt(2) times a side's spread, 1.9 mV. The sampling path, pedestal and tracking together take under 0.05 LSB, and under 0.1 LSB with three sigmas of that spread.
+The ladder's rows are already given at the differential input. With every row at its limit, the trip points' mismatch row alone spends the 0.5 LSB DNL row, and the worst-case sum of the rows that take in the others is 0.87 LSB, so the budget holds only because the ladder's, pedestal's and kick's shares are far below their limits and the spreads add in power, not in sum. With the measured figures the trimmed trip points take half of the DNL row under mismatch. A change of temperature after calibration takes more than the row allows, which is why `trip_drift` is in `signoff/pending` and the quantiser must be calibrated again after one. The pedestal's spread is independent between the two sides, so it moves the middle code by 2 sqrt(2) times a side's spread, 1.9 mV. The sampling path, pedestal and tracking together take under 0.05 LSB, and under 0.1 LSB with three sigmas of that spread.
 
 # Planted faults
 
@@ -472,8 +627,8 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | Fault | Change | Must fail | Faulted figure | Clean figure |
 |---|---|---|---|---|
 | `ladder_tap_short` | Unit 16 of the ladder shorted by a met1 strip along its body, so tap 16 is joined to the node below it | `tap_err` | 0.512 LSB at every corner | 0.0043 to 0.0045 LSB |
-| `cmp_nmos_double_width` | The reference NMOS of block P's branch 1 (tap 16/32) at twice its finger width, 1.16 um | `trip_err` | 3.13, 3.83, 2.50, 3.66 and 2.62 LSB at tt, ss_hot, ff_cold, sf and fs | 0.028, 0.042, 0.066, 0.400 and 0.345 LSB |
+| `cmp_nmos_double_width` | The fixed reference NMOS of block P's branch 1 (tap 16/32) at twice its finger width, 0.84 um | `trim_centre` | 22, 23, 23, 30 and 12 steps at tt, ss_hot, ff_cold, sf and fs | 1, 3, 4, 13 and 20 steps (every branch) |
 
-Sign-off catches `ladder_tap_short`. It refuses the catch of `cmp_nmos_double_width`, because `trip_err` already fails without the fault, so that fault stays in `signoff/pending` until `trip_err` is met. With the fault only branch 1 moves, by the same amount on both channels, and every other output keeps its clean figure.
+Sign-off catches both faults. The search cancels the doubled reference within its range, so `trip_err` no longer sees it, and the fault is named against `trim_centre`, under Trim. Before the trim, the untrimmed blocks' doubled reference moved branch 1 by 3.13, 3.83, 2.50, 3.66 and 2.62 LSB at tt, ss_hot, ff_cold, sf and fs, and the figures below are of that design.
 
 The doubled reference carries 2.04 times the current at the trip point, so by the square law the input must rise by (sqrt(2) - 1) times its 340 mV overdrive at tt, 141 mV, or 2.5 LSB, to balance it. The branch moved by 3.13 LSB (176 mV). The input's own curve in the model needs 158 mV to double its current, 2.8 LSB. The remaining 0.3 LSB was not traced. The mirror, whose diode voltage rises with the current, may account for it. The design review estimated 0.65 to 1.9 LSB at tt, below both figures. The single-ended square-law shift, 1.25 LSB before the factor of two that refers it to the differential input, would fall in that range, but the review does not give its working.
