@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from search import BITS, load  # noqa: E402
-from trip import BenchError, crossing, tap  # noqa: E402
+from trip import BenchError, crossing, read, tap  # noqa: E402
 from trip_deck import deck as trip  # noqa: E402
 
 # the middle tap's branch and the top tap's branch of each block
@@ -33,37 +32,9 @@ def deck():
     return head + "\n".join(lines + [".endc", ".end", ""])
 
 
-def read(path):
-    """The sweep and the output of each swept branch in one code's file."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    rows = [line.split() for line in lines if line.strip()]
-    if len(rows) < 3:
-        raise BenchError(f"{path} holds no sweep")
-    names = rows[0]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise BenchError(f"{path} lacks the columns {' '.join(missing)}")
-    columns = {name: [] for name in COLUMNS}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names):
-            raise BenchError(f"{path} line {number} has {len(row)} fields, not {len(names)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise BenchError(f"{path} line {number} is not numeric")
-        if not all(map(math.isfinite, values)):
-            raise BenchError(f"{path} line {number} holds a value that is not finite")
-        for name in COLUMNS:
-            columns[name].append(values[names.index(name)])
-    return columns
-
-
 def errors(path, vdd=VDD):
     """Signed trip error in LSB of each swept branch."""
-    columns = read(path)
+    columns = read(path, COLUMNS)
     found = {}
     for branch in SWEPT:
         try:

@@ -22,7 +22,8 @@ def inverter(output):
     return f"i{output}"
 
 
-def read(path):
+def read(path, wanted=None):
+    """The named columns of a DC sweep file, the trip bench's own by default."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
@@ -31,7 +32,8 @@ def read(path):
     if len(rows) < 3:
         raise BenchError(f"{path} holds no sweep")
     names = rows[0]
-    wanted = ["v-sweep"] + [f"v({name})" for name in OUTPUTS] + [f"v({inverter(name)})" for name in OUTPUTS]
+    if wanted is None:
+        wanted = ["v-sweep"] + [f"v({name})" for name in OUTPUTS] + [f"v({inverter(name)})" for name in OUTPUTS]
     missing = [name for name in wanted if name not in names]
     if missing:
         raise BenchError(f"{path} lacks the columns {' '.join(missing)}")
@@ -43,6 +45,8 @@ def read(path):
             values = [float(field) for field in row]
         except ValueError:
             raise BenchError(f"{path} line {number} is not numeric")
+        if not all(map(math.isfinite, values)):
+            raise BenchError(f"{path} line {number} holds a value that is not finite")
         for name in wanted:
             columns[name].append(values[names.index(name)])
     return columns

@@ -1,7 +1,7 @@
 STEP = 2e-3
 
 # Offset of each branch's trip point above its tap on channels a and b, in trim steps at the middle code, and the
-# codes that the search must find by hand. A channel's code is the largest whose trip point lies below the tap, so an
+# codes that the search must find, worked out from the offsets. A channel's code is the largest whose trip point lies below the tap, so an
 # offset of x steps gives 64 - ceil(x), held to 0 to 127. The loaded code is the mean of the two, rounded up.
 CASES = {
     "p1": ((3.4, 3.4), (60, 60, 60)),
