@@ -24,11 +24,12 @@ def deck():
     saved = " ".join(f"v({branch})" for branch in SWEPT)
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op",
              "let volts = v(vdd)", "alter vsela dc = $&volts", "alter vselb dc = 0"]
-    for code in range(2 ** BITS):
-        lines.append("op")
-        for branch in SWEPT:
-            lines += load(branch, str(code))
-        lines += ["dc VA 0.7 1.6 5m", f"wrdata code{code}.txt {saved}", "destroy all"]
+    lines.append("foreach code " + " ".join(str(code) for code in range(2 ** BITS)))
+    body = ["op"]
+    for branch in SWEPT:
+        body += load(branch, "$code")
+    body += ["dc VA 0.7 1.6 5m", f"wrdata code{{$code}}.txt {saved}", "destroy all"]
+    lines += [f"  {line}" for line in body] + ["end"]
     return head + "\n".join(lines + [".endc", ".end", ""])
 
 

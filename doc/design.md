@@ -83,7 +83,7 @@ The switch of each bit is as wide as its share of current asks, so that each bit
 
 ### Range and step
 
-Calibration finds the code of every branch, and the trim must cover the branch's untrimmed error: the systematic error at each corner and 4.5 of the branch's spreads under mismatch. The table takes the untrimmed errors at the middle code, 64, on the schematic (`trip` bench without its search), and the spreads from 40-sample runs at tt in both of the kit's model sets: the sign-off's combined continuous models and the binned library's `tt_mm` section, run by ngspice with `ngbehavior=hsa` and seeds 1 to 40. The range is the distance of the trip point at codes 0 and 127 from that at code 64, from the sweep of every code at tt.
+Calibration finds the code of every branch, and the trim must cover the branch's untrimmed error: the systematic error at each corner and 4.5 of the branch's spreads under mismatch. The table takes the untrimmed errors at the middle code, 64, on the schematic (the `untrimmed` bench, the trip bench without its search), and the spreads from 40-sample runs at tt in both of the kit's model sets: the sign-off's combined continuous models and the binned library's `tt_mm` section, run by ngspice with `ngbehavior=hsa` and seeds 1 to 40. The range is the distance of the trip point at codes 0 and 127 from that at code 64, from the sweep of every code at tt.
 
 | Branch | Tap | Systematic, most positive | Systematic, most negative | Spread, sign-off set | Spread, binned set | Needed above, sign-off / binned | Needed below, sign-off / binned | Range above / below |
 |---|---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Calibration finds the code of every branch, and the trim must cover the branch's
 
 All figures are in LSB of channel A's trip point. The most positive systematic error is at sf and the most negative at fs for every branch. A branch that trips early (a negative error) needs the range above the middle code, and one that trips late the range below. The range is swept on the branches at the middle and top taps of each block, and the other branches are sized to the same step at tt.
 
-In the sign-off's model set every branch's need lies inside its range, with at least 0.6 LSB to spare above and 1.6 LSB below on the swept branches. In the binned set the spreads are 1.5 to 2.6 times larger, mostly from the lvt mirror, and the needs above exceed the range: 2.69 LSB against 2.50 LSB at the middle tap and 5.65 LSB against 3.72 LSB at the top tap. A range that covers the binned set at the top tap would need a step about 1.5 times coarser, which the residual cannot carry (see Residual and channels), or an eighth bit and a fixed part that goes negative at the middle tap, so the shortfall stays open in `signoff/pending` with these figures. The runs are `untrimmed` in `signoff/characterise.toml` at the five corners and in 40 samples on the schematic, and 40 runs of the same deck under the binned library's `tt_mm` section with seeds 1 to 40. In 3 of those 40 runs a branch's trip point lay beyond the bench's sweep, more than 1.9 LSB from its tap, so the binned spreads are those of the other 37 runs and understate the binned set.
+In the sign-off's model set the need of each of the four swept branches lies inside its range, with at least 0.6 LSB to spare above and 1.6 LSB below. In the binned set the spreads are 1.5 to 2.6 times larger, mostly from the lvt mirror, and the needs above exceed the range: 2.69 LSB against 2.50 LSB at the middle tap and 5.65 LSB against 3.72 LSB at the top tap. A range that covers the binned set at the top tap would need a step about 1.5 times coarser, which the residual cannot carry (see Residual and channels), or an eighth bit and a fixed part that goes negative at the middle tap, so the shortfall stays open in `signoff/pending` with these figures. The runs are `untrimmed` in `signoff/characterise.toml` at the five corners and in 40 samples on the schematic, and 40 runs of the same deck under the binned library's `tt_mm` section with seeds 1 to 40. In 3 of those 40 runs a branch's trip point lay beyond the bench's sweep, more than 1.9 LSB from its tap, so the binned spreads are those of the other 37 runs and understate the binned set.
 
 The step is set by the unit finger's current. The hand figure takes one sixteenth of a lone unit's current at tt (2.10 uA for 0.42 um by 3.4 um at tap 17/32 and a drain at VDD/2, 2.30 uA at 3.1 um) over the branch's reference current at its trip point with the middle code (`operating` bench on the schematic at tt: 10.55 uA at tap 16/32, 17.71 uA at tap 23/32), times the input's I/gm (179 mV and 410 mV) over 56.25 mV. The sweep of every code of the same branches (`trim_sweep` in `signoff/characterise.toml`, schematic, tt) gives:
 
