@@ -129,7 +129,7 @@ The planted fault `cmp_nmos_double_width` doubles the fixed reference of block P
 | Branch 1 of block P, faulted | 42 | 41 | 41 | 34 | 52 |
 | Its distance from the middle code, faulted | 22 | 23 | 23 | 30 | 12 |
 
-The codes are those of both channels, which agree. The faulted branch's code lies 30 steps from the middle at sf, past the 24 of `trim_centre`, and the sign-off catches the fault there. The margin is thin at the other corners, since the fixed part of that branch is only a third of its reference current, so doubling it moves the code by 22 steps at tt.
+The codes are those of both channels, which agree. The faulted branch's code lies 30 steps from the middle at sf, past the 24 of `trim_centre`, and the sign-off catches the fault there. The margin is thin at the other corners, since the fixed part of that branch is only about a fifth of its reference current, so doubling it moves the code by 22 steps at tt.
 
 ## Mirror, clamp and settling
 
@@ -137,7 +137,7 @@ The mirror is drawn at the kit's least length for `pfet_01v8_lvt`, 0.35 um, whic
 
 The short mirror's channel-length modulation holds each output at a code centre within about 0.2 V of VDD/2, 0.69 V at tap 19/32 at tt, where the shaping inverter's threshold moves with the skew, and at sf and fs the shaped outputs of the extracted blocks on the drawn ladder end on the wrong side (`block_settle_shaped` reads 20 ns there). A mirror of 0.5 um was drawn and run as well. On the schematic with the drawn ladder it read 6.52 ns for the shaped outputs at sf against 20 ns, but on the extracted blocks `ladder_settle` read 18.70 ns at tt, 15.14 ns at ff_cold, 16.46 ns at sf and 20 ns at ss_hot and fs, against 10.30, 7.74, 8.95, 13.47 and 12.27 ns for the 0.35 um mirror, in a sign-off run of each, stopped after its `ladder_settle` runs. The 0.35 um mirror is committed.
 
-The trim costs settling. Each branch's trim fingers hold 31 um2 to 58 um2 of gate, and while an output sits near ground at a far end of full scale, the fingers with their switches closed are in triode and store their channel charge. When the next sample puts the input at a code centre, the output rises only as fast as the small difference between the mirror's current and the reference's current can remove that charge. On the schematic at tt with the 0.35 um mirror the slowest output, the branch at tap 19/32, took 17.5 ns to come within its band after rising from 0.03 V.
+The trim costs settling. Each branch's trim fingers hold 31 um2 to 58 um2 of gate, and while an output sits near ground at a far end of full scale, the fingers with their switches closed are in triode and store their channel charge. When the next sample puts the input at a code centre, the output rises only as fast as the small difference between the mirror's current and the reference's current can remove that charge. On the schematic at tt with the 0.35 um mirror and no clamp, the slowest output took 17.5 ns to come within its band, rising from about 0.03 V.
 
 A clamp from VDD on each output, with its gate on tap 18/32, holds a low output at about 0.2 V, which keeps most of the trim's channel charge out of the swing. At VDD/2, where the branch trips, its gate-source voltage is 0.11 V and it carries nothing that the search or the trip point can see. It draws supply current while an output is low, since it then feeds the reference. These forms were run on the schematic with the settling bench at tt and the power bench at ff and -40 C:
 
