@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from trim import finger_length, nets, parse_rows
+from trim import finger_length, nets, parse_rows, tap_port
 
 HERE = Path(__file__).resolve().parent
 VERSION = "xschem version=3.4.5 file_version=1.2"
@@ -13,9 +13,6 @@ FIRST_TAP = {"cmp_block_p": 16, "cmp_block_n": 17}
 NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
 PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 STEP = 160
-
-# longest channel of the kit's nfet_01v8 models
-MODEL_LENGTH = 20.0
 
 
 # pin offsets of the kit's precision resistor and MIM capacitor symbols, unrotated
@@ -84,8 +81,8 @@ def schematic(cell, sizes):
     trim = sizes["trim"]
     inputs, outputs, supplies = ports(len(branches), trim["bits"])
     rows = parse_rows(trim["rows"], trim["bits"], trim["unit_bit"], trim["unit_length"])
-    trim_gate = f"REF{trim['tap'] - FIRST_TAP[cell] + 1}"
-    clamp_gate = f"REF{sizes['clamp']['tap'] - FIRST_TAP[cell] + 1}" if sizes['clamp']['tap'] >= FIRST_TAP[cell] else "REF1"
+    trim_gate = tap_port(trim["tap"], FIRST_TAP[cell])
+    clamp_gate = tap_port(sizes["clamp"]["tap"], FIRST_TAP[cell])
     sheet = Sheet(cell)
 
     # ports
@@ -176,10 +173,7 @@ def reference_spec(sizes, branch):
 
 def trim_spec(sizes, branch, row):
     """One finger of a branch's trim row."""
-    length = finger_length(branch["trim_l"], row)
-    if length > MODEL_LENGTH:
-        raise ValueError(f"a trim finger of branch {branch['tap']} is {length} um long, over the models' {MODEL_LENGTH} um")
-    return {"model": sizes["trim"]["model"], "w": branch["trim_w"], "l": length}
+    return {"model": sizes["trim"]["model"], "w": branch["trim_w"], "l": finger_length(branch["trim_l"], row)}
 
 
 def ladder_schematic(sizes):

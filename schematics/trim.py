@@ -3,6 +3,9 @@ from fractions import Fraction
 
 GRID = 0.005
 
+# longest channel of the kit's nfet_01v8 models
+MODEL_LENGTH = 20.0
+
 
 @dataclass(frozen=True)
 class TrimRow:
@@ -89,4 +92,12 @@ def nets(row, branch, number):
 
 def finger_length(trim_l, row):
     """Length in um of each finger of a row, on the 5 nm grid."""
-    return round(round(trim_l * row.length / GRID) * GRID, 3)
+    length = round(round(trim_l * row.length / GRID) * GRID, 3)
+    if length > MODEL_LENGTH:
+        raise ValueError(f"a trim finger of {length} um is over the models' {MODEL_LENGTH} um")
+    return length
+
+
+def tap_port(tap, first_tap):
+    """The REF port of a block whose lowest tap is first_tap that takes tap, or REF1 below it."""
+    return f"REF{tap - first_tap + 1}" if tap >= first_tap else "REF1"

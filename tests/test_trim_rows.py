@@ -95,3 +95,16 @@ def test_unit_length_only_on_rows_of_single_unit_fingers(row, length):
 def test_finger_length_on_the_grid(trim_l, length, expected):
     row = trim.TrimRow(("S4", "OUT"), ("TRIM",), length)
     assert trim.finger_length(trim_l, row) == expected
+
+
+def test_finger_past_the_models_length_refused():
+    row = parse(ROWS)[0]
+
+    assert trim.finger_length(5.0, row) == 20.0
+    with pytest.raises(ValueError, match="over the models' 20.0 um"):
+        trim.finger_length(5.005, row)
+
+
+@pytest.mark.parametrize("tap, first, port", [(17, 16, "REF2"), (17, 17, "REF1"), (16, 17, "REF1"), (23, 17, "REF7")])
+def test_tap_port(tap, first, port):
+    assert trim.tap_port(tap, first) == port

@@ -45,6 +45,9 @@ def load_trim():
     return module
 
 
+trim = load_trim()
+
+
 @dataclass(frozen=True)
 class CmpBlock(Cell):
     """A comparator block drawn from the sizing table of its schematic.
@@ -78,13 +81,12 @@ class CmpBlock(Cell):
     @property
     def trim_gate(self):
         """The port of the ladder tap that every trim finger's gate takes."""
-        return f"REF{self.table['trim']['tap'] - FIRST_TAP[self.cell] + 1}"
+        return trim.tap_port(self.table["trim"]["tap"], FIRST_TAP[self.cell])
 
     @property
     def clamp_gate(self):
         """The port of the clamps' gate tap, or REF1 where the block does not take that tap."""
-        tap = self.table["clamp"]["tap"]
-        return f"REF{tap - FIRST_TAP[self.cell] + 1}" if tap >= FIRST_TAP[self.cell] else "REF1"
+        return trim.tap_port(self.table["clamp"]["tap"], FIRST_TAP[self.cell])
 
     @property
     def ports(self):
@@ -95,8 +97,8 @@ class CmpBlock(Cell):
                 + tuple(f"OUT{k}" for k in range(1, count + 1)) + ("VDD", "VSS"))
 
     def trim_rows(self):
-        trim = self.table["trim"]
-        return load_trim().parse_rows(trim["rows"], trim["bits"], trim["unit_bit"], trim["unit_length"])
+        table = self.table["trim"]
+        return trim.parse_rows(table["rows"], table["bits"], table["unit_bit"], table["unit_length"])
 
     def mirror(self):
         """The mirror row, each output's units together beside the diode.
@@ -232,7 +234,6 @@ class CmpBlock(Cell):
         among the trunks, its source strip under the output's trunk at out_x
         and its drain strip on the side of the VDD trunk at supply_x.
         """
-        trim = load_trim()
         group = Drawing()
         names = {}
         for j in range(self.table["trim"]["bits"]):
@@ -265,7 +266,7 @@ class CmpBlock(Cell):
             strips = tuple(None if strip is None else net
                            for strip, net in zip(row.strips, trim.nets(row, k, number)))
             gates = tuple(self.trim_gate if gate == "TRIM" else "VSS" for gate in row.gates)
-            plan = trim_plan(branch, load_trim().finger_length(branch["trim_l"], row), strips, gates, self.trim_gate)
+            plan = trim_plan(branch, trim.finger_length(branch["trim_l"], row), strips, gates, self.trim_gate)
             edge, row_bars, source = place_row(group, plan, f"trim{k}_{number}", {"S": "VSS"}, 0, edge,
                                                upwards=True)
             bars += row_bars
