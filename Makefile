@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/flash4.toml
 SOURCES := $(shell find riolay -name '*.py' -o -name '*.toml')
-BLOCK_SOURCES := $(shell find blocks -name '*.py') schematics/cmp_block.toml schematics/trim.py schematics/ladder.toml schematics/track_hold.toml
+BLOCK_SOURCES := $(shell find blocks -name '*.py') schematics/cmp_block.toml schematics/trim.py schematics/ladder.toml schematics/track_hold.toml schematics/clock_gen.toml schematics/tap_select.toml schematics/gates.py
 
 .PHONY: all primitives blocks views schematics schematics-source guards resistors signoff test pytest clean
 
@@ -31,7 +31,7 @@ build/blocks/done: $(VENV)/done $(SOURCES) $(BLOCK_SOURCES)
 blocks: build/blocks/done
 
 # xschem netlists of the blocks, each a subcircuit with its pins in the symbol's order
-CELLS := cmp_block_p cmp_block_n ladder track_hold
+CELLS := cmp_block_p cmp_block_n ladder track_hold clock_gen tap_select
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 build/schematics/%.spice: schematics/%.sch schematics/%.sym

@@ -24,8 +24,9 @@ VIN vin 0 DC {vdd/2} AC 1
 VPHI phi 0 {vdd}
 VPHIB phib 0 0
 
-* one side of the track-and-hold on block P's channel A, selected throughout
-XTH vin phi phib hold vdd 0 track_hold
+* one side of the track-and-hold on block P's channel A, selected throughout, its
+* calibration switch open and CALREF on the lowest tap
+XTH vin ref1 phi phib 0 vdd hold vdd 0 track_hold
 * every trim at its middle code, bit 6 high and the rest low
 XBLOCK hold mid vdd 0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8
 + 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd

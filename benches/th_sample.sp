@@ -40,8 +40,9 @@ VPHI phi 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd} 22n {vdd} 22.1n 0 24n 0 2
 + 110.5n 0 110.6n {vdd} 119.5n {vdd} 119.6n 0 121.5n 0 121.6n {vdd} 130.5n {vdd} 130.6n 0)
 EPHIB phib 0 vdd phi 1
 
-* one side of the track-and-hold on block P's channel A, selected throughout
-XTH vin phi phib hold vdd 0 track_hold
+* one side of the track-and-hold on block P's channel A, selected throughout, its
+* calibration switch open and CALREF on the lowest tap
+XTH vin ref1 phi phib 0 vdd hold vdd 0 track_hold
 * every trim at its middle code, bit 6 high and the rest low
 XBLOCK hold mid vdd 0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8
 + 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd

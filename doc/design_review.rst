@@ -128,7 +128,10 @@ work is also a row of ``signoff/pending``.
        decoupling on each tap the kick is 3.8 mV. The trimmed blocks of step
        4b miss both rows in the sign-off run: the output clamps that keep the
        trim's channel charge off the outputs draw 0.791 mW at ff_cold, and
-       ``block_settle`` reads 13.55 ns at ss_hot.
+       ``block_settle`` reads 13.55 ns at ss_hot. Step 4c puts 2.14 pF of
+       MIM on each tap: in a one-off run at fs the taps stay within 4.9 mV
+       at the end of every hold, and ``ladder_settle`` reads 13.57 ns at
+       ss_hot, set by the blocks.
      - open, in ``signoff/pending``
    * - R11
      - ``flash4`` alone needed 150 to 320 CPU minutes.
@@ -247,9 +250,12 @@ work is also a row of ``signoff/pending``.
        (``MT`` and ``MS`` devices in ``schematics/generate.py``), and
        ``test_search_finds_the_hand_codes_and_loads_their_mean`` in
        ``tests/test_trip.py`` holds the mean. The ``th_cin`` rows of the
-       sign-off run are unchanged by the trim. The calibration switch's
-       share of the input capacitance comes with the track-and-hold's
-       calibration path, step 4c.
+       sign-off run are unchanged by the trim. With the calibration switch
+       of step 4c (2.85 fF at ss_hot) and without the MIM unit,
+       ``th_cin_track`` reads 36.40 fF to 36.73 fF on the extracted cells at
+       the five corners, in ``signoff sim`` runs of ``th_cin``, after three
+       recorded attempts; ``th_cal`` at the five corners holds the two paths
+       within 0.0012 mV.
      - open, in ``signoff/pending``
    * - C2
      - Searches by sampled transients in every bench take 104 to 497 CPU
@@ -290,8 +296,15 @@ work is also a row of ``signoff/pending``.
      - medium
      - ``clock_gen`` gains ``TM``, which closes both sampling switches and
        selects the channel from ``PH``.
-     - The clock generator's rows, step 4c.
-     - open
+     - ``clock_test_mode`` counts the outputs off their rail in the test
+       mode over the four states of ``CLK`` and ``PH``; ``signoff sim`` of
+       ``clock_gen`` on the extracted cell reads 0 at the five corners and
+       the four crossings, and ``clock_sample_delay`` holds the sampling
+       edge with the test logic in place (0.552 ns at ss_hot against
+       0.6 ns). ``tests/test_clock_gen.py`` runs the same count on a
+       stand-in with one output wrong. The front end's DC sweep in the test
+       mode comes with the linearity bench, step 6a.
+     - closed
 
 The cases S1 to S3 were found by reading the plan. S2 was run on the
 comparator blocks, whose settling bench already approaches every code centre

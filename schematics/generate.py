@@ -3,11 +3,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+from gates import cell_devices
 from trim import finger_length, nets, parse_rows, tap_port
 
 HERE = Path(__file__).resolve().parent
 VERSION = "xschem version=3.4.5 file_version=1.2"
 FIRST_TAP = {"cmp_block_p": 16, "cmp_block_n": 17}
+LOGIC = ("clock_gen", "tap_select")
 
 # pin offsets of the kit's MOS symbols, unrotated
 NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
@@ -177,8 +179,10 @@ def trim_spec(sizes, branch, row):
 
 
 def ladder_schematic(sizes):
-    """The string from VSS to VDD, a unit a device, and a shorted dummy at each end."""
-    units, taps = sizes["units"], sizes["taps"]
+    """The string from VSS to VDD, a unit a device, a shorted dummy at each end, and each tap's MIM units."""
+    units, taps, decoupling = sizes["units"], sizes["taps"], sizes["decoupling"]
+    if decoupling["model"] != "cap_mim_m3_1":
+        raise ValueError(f"ladder.toml: decoupling model must be cap_mim_m3_1, not {decoupling['model']!r}")
     sheet = Sheet("ladder", "ladder.toml")
     outputs = [f"TAP{node}" for node in taps]
     for row, net in enumerate(outputs):
@@ -197,34 +201,66 @@ def ladder_schematic(sizes):
         sheet.resistor(f"R{k}", sizes["unit"], STEP * k, 0, {"P": node(k - 1), "M": node(k), "B": "VSS"})
     for index, x in enumerate((0, STEP * (units + 1)), start=1):
         sheet.resistor(f"RDUMMY{index}", sizes["unit"], x, 0, {"P": "VSS", "M": "VSS", "B": "VSS"})
+    for row, tap in enumerate(taps):
+        for unit in range(decoupling["units"]):
+            sheet.capacitor(f"C{tap}_{unit + 1}", decoupling["side"], STEP * unit, 200 + 100 * row,
+                            {"c0": f"TAP{tap}", "c1": "VSS"})
     return "\n".join(sheet.lines) + "\n"
 
 
 def track_hold_schematic(sizes):
-    """One side: a transmission gate from VIN to HOLD, half-size dummies on HOLD, and the MIM unit.
+    """One side: transmission gates from VIN and from CALREF to HOLD, and half-size dummies on HOLD.
 
-    Each row runs VIN, HOLD, HOLD, VIN, so its dummy finger sits between the
-    two switch fingers, and its end dummies are off devices on VIN.
+    Each row runs its input, HOLD, HOLD, its input, so its dummy finger sits
+    between the two switch fingers, and any end dummies are off devices on
+    its input. A table [hold] adds one MIM unit from HOLD to VSS.
     """
+    for kind in ("n", "p"):
+        if sizes[f"calibration_{kind}"] != sizes[f"switch_{kind}"]:
+            raise ValueError(f"calibration_{kind} differs from switch_{kind}, "
+                             "so the two paths would leave unequal charge on HOLD")
     sheet = Sheet("track_hold", "track_hold.toml")
-    for row, net in enumerate(("VIN", "PHI", "PHIB")):
+    for row, net in enumerate(("VIN", "CALREF", "PHI", "PHIB", "CPHI", "CPHIB")):
         sheet.pin("ipin", -400, 40 * row, net)
     sheet.pin("opin", -300, 0, "HOLD")
     for row, net in enumerate(("VDD", "VSS")):
         sheet.pin("iopin", -200, 40 * row, net)
 
-    rows = [("N", sizes["switch_n"], "PHI", "PHIB", "VSS", 0), ("P", sizes["switch_p"], "PHIB", "PHI", "VDD", 200)]
-    for kind, spec, gate, dummy_gate, body, y in rows:
+    rows = [("N", sizes["switch_n"], "VIN", "PHI", "PHIB", "VSS"),
+            ("P", sizes["switch_p"], "VIN", "PHIB", "PHI", "VDD"),
+            ("CN", sizes["calibration_n"], "CALREF", "CPHI", "CPHIB", "VSS"),
+            ("CP", sizes["calibration_p"], "CALREF", "CPHIB", "CPHI", "VDD")]
+    for number, (kind, spec, source, gate, dummy_gate, body) in enumerate(rows):
+        y = 200 * number
         finger = {**spec, "fingers": 1}
         for index in range(spec["fingers"]):
             sheet.device(f"M{kind}{index + 1}", finger, STEP * index, y,
-                         {"D": "HOLD", "G": gate, "S": "VIN", "B": body})
+                         {"D": "HOLD", "G": gate, "S": source, "B": body})
         x = STEP * spec["fingers"]
         sheet.device(f"MD{kind}", finger, x, y, {"D": "HOLD", "G": dummy_gate, "S": "HOLD", "B": body})
-        for index in range(2):
-            sheet.device(f"MDUMMY_{kind}_{index + 1}", finger, x + STEP * (index + 1), y,
-                         {"D": "VIN", "G": body, "S": body, "B": body})
-    sheet.capacitor("C1", sizes["hold"]["side"], 0, 400, {"c0": "HOLD", "c1": "VSS"})
+        if spec["end_dummies"]:
+            for index in range(2):
+                sheet.device(f"MDUMMY_{kind}_{index + 1}", finger, x + STEP * (index + 1), y,
+                             {"D": source, "G": body, "S": body, "B": body})
+    if "hold" in sizes:
+        sheet.capacitor("C1", sizes["hold"]["side"], 0, 800, {"c0": "HOLD", "c1": "VSS"})
+    return "\n".join(sheet.lines) + "\n"
+
+
+def logic_schematic(cell, table):
+    """A logic cell's transistors from its gate table, ten to a row."""
+    sheet = Sheet(cell, f"{cell}.toml")
+    ports = table["ports"]
+    for row, net in enumerate(ports["inputs"]):
+        sheet.pin("ipin", -400, 40 * row, net)
+    for row, net in enumerate(ports["outputs"]):
+        sheet.pin("opin", -300, 40 * row, net)
+    for row, net in enumerate(("VDD", "VSS")):
+        sheet.pin("iopin", -200, 40 * row, net)
+    for index, transistor in enumerate(cell_devices(table)):
+        spec = {"model": transistor.model, "w": transistor.w, "l": transistor.l}
+        sheet.device(transistor.name, spec, STEP * (index % 10), 200 * (index // 10),
+                     {"D": transistor.drain, "G": transistor.gate, "S": transistor.source, "B": transistor.body})
     return "\n".join(sheet.lines) + "\n"
 
 
@@ -267,7 +303,11 @@ def main(folder=HERE):
     (Path(folder) / "ladder.sym").write_text(symbol([], [f"TAP{node}" for node in ladder["taps"]]))
     track_hold = tomllib.loads((HERE / "track_hold.toml").read_text())
     (Path(folder) / "track_hold.sch").write_text(track_hold_schematic(track_hold))
-    (Path(folder) / "track_hold.sym").write_text(symbol(["VIN", "PHI", "PHIB"], ["HOLD"]))
+    (Path(folder) / "track_hold.sym").write_text(symbol(["VIN", "CALREF", "PHI", "PHIB", "CPHI", "CPHIB"], ["HOLD"]))
+    for cell in LOGIC:
+        table = tomllib.loads((HERE / f"{cell}.toml").read_text())
+        (Path(folder) / f"{cell}.sch").write_text(logic_schematic(cell, table))
+        (Path(folder) / f"{cell}.sym").write_text(symbol(table["ports"]["inputs"], table["ports"]["outputs"]))
 
 
 if __name__ == "__main__":

@@ -150,3 +150,51 @@ C {sky130_fd_pr/res_xhigh_po_5p73.sym} 5280 0 0 0 {name=RDUMMY2 L=5 model=res_xh
 C {lab_pin.sym} 5280 -30 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 5280 30 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 5260 0 0 0 {name=l112 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C16_1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l113 lab=TAP16}
+C {lab_pin.sym} 0 230 0 0 {name=l114 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 200 0 0 {name=C16_2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 170 0 0 {name=l115 lab=TAP16}
+C {lab_pin.sym} 160 230 0 0 {name=l116 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C17_1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l117 lab=TAP17}
+C {lab_pin.sym} 0 330 0 0 {name=l118 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 300 0 0 {name=C17_2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 270 0 0 {name=l119 lab=TAP17}
+C {lab_pin.sym} 160 330 0 0 {name=l120 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C18_1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=l121 lab=TAP18}
+C {lab_pin.sym} 0 430 0 0 {name=l122 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 400 0 0 {name=C18_2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 370 0 0 {name=l123 lab=TAP18}
+C {lab_pin.sym} 160 430 0 0 {name=l124 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C19_1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 470 0 0 {name=l125 lab=TAP19}
+C {lab_pin.sym} 0 530 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 500 0 0 {name=C19_2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 470 0 0 {name=l127 lab=TAP19}
+C {lab_pin.sym} 160 530 0 0 {name=l128 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C20_1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l129 lab=TAP20}
+C {lab_pin.sym} 0 630 0 0 {name=l130 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 600 0 0 {name=C20_2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 570 0 0 {name=l131 lab=TAP20}
+C {lab_pin.sym} 160 630 0 0 {name=l132 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=C21_1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 670 0 0 {name=l133 lab=TAP21}
+C {lab_pin.sym} 0 730 0 0 {name=l134 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 700 0 0 {name=C21_2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 670 0 0 {name=l135 lab=TAP21}
+C {lab_pin.sym} 160 730 0 0 {name=l136 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C22_1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l137 lab=TAP22}
+C {lab_pin.sym} 0 830 0 0 {name=l138 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 800 0 0 {name=C22_2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 770 0 0 {name=l139 lab=TAP22}
+C {lab_pin.sym} 160 830 0 0 {name=l140 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C23_1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l141 lab=TAP23}
+C {lab_pin.sym} 0 930 0 0 {name=l142 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 900 0 0 {name=C23_2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 870 0 0 {name=l143 lab=TAP23}
+C {lab_pin.sym} 160 930 0 0 {name=l144 lab=VSS}

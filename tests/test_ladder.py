@@ -1,12 +1,19 @@
 import re
 
+import tomllib
+
 import klayout.db as kdb
 import pytest
+from layout import check_cell_views, check_port_labels
 from messages import naming
+from spice import ROOT
 
 from blocks.flash4.ladder import Ladder
+from riolay.checks.guards import check
 from riolay.primitives import PolyLadder
-from riolay.tech import LAYERS
+from riolay.tech import LAYERS, nm
+
+SIZES = ROOT / "schematics" / "ladder.toml"
 
 BASE = dict(width=2.85, length=4.0, units=8, taps=(2, 4, 6))
 
@@ -97,3 +104,102 @@ def test_quantiser_ladder_from_its_table():
     assert ladder.ports == tuple(f"TAP{k}" for k in range(16, 24)) + ("VDD", "VSS")
     assert ladder.string.units == 32
     assert ladder.string.width == 5.73
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    cell = Ladder()
+    return cell, cell.write(tmp_path_factory.mktemp("ladder"))
+
+
+def test_ladder_cell_and_its_views(written):
+    check_cell_views(*written)
+
+
+def test_ladder_ports_labelled_on_their_metal(written):
+    check_port_labels(*written)
+
+
+def test_ladder_guard_check_clean(written):
+    _, paths = written
+
+    assert check(paths["gds"]) == []
+
+
+def test_decoupling_drawn_on_every_tap():
+    decoupling = tomllib.loads(SIZES.read_text())["decoupling"]
+    drawing = Ladder().drawing()
+    side = nm(decoupling["side"])
+    plates = [r for r in drawing.rects if r.layer == "capm"]
+
+    assert sorted({r.net for r in plates}) == [f"TAP{k}" for k in range(16, 24)]
+    for k in range(16, 24):
+        mine = [r for r in plates if r.net == f"TAP{k}"]
+        assert len(mine) == decoupling["units"], k
+        assert {(r.x1 - r.x0, r.y1 - r.y0) for r in mine} == {(side, side)}, k
+
+
+def test_decoupling_outside_the_ring_on_the_side_of_its_tap():
+    drawing = Ladder().drawing()
+    (ring,) = [m for m in drawing.marks if m.kind == "group"]
+    for k in range(16, 24):
+        plate = drawing.net_rects(f"TAP{k}", "met1")[0]
+        capacitors = [r for r in drawing.rects if r.layer == "capm" and r.net == f"TAP{k}"]
+        if k % 2 == 0:
+            assert all(r.y1 < ring.y0 for r in capacitors), k
+            assert plate.y1 < (ring.y0 + ring.y1) // 2, k
+        else:
+            assert all(r.y0 > ring.y1 for r in capacitors), k
+            assert plate.y0 > (ring.y0 + ring.y1) // 2, k
+
+
+def test_vss_labelled_on_the_low_strap_inside_the_ring():
+    drawing = Ladder().drawing()
+    (ring,) = [m for m in drawing.marks if m.kind == "group"]
+    (label,) = [text for text in drawing.labels if text.net == "VSS"]
+    low = min((r for r in drawing.net_rects("VSS", "met1") if ring.x0 <= r.x0 and r.x1 <= ring.x1),
+              key=lambda r: r.x0)
+
+    assert ring.x0 < label.x < ring.x1 and ring.y0 < label.y < ring.y1
+    assert low.x0 <= label.x <= low.x1
+
+
+def write_sizes(folder, **decoupling):
+    """The sizing table with entries of its decoupling section changed."""
+    head, section = SIZES.read_text().split("[decoupling]\n")
+    for key, value in decoupling.items():
+        line = next(line for line in section.splitlines() if line.startswith(f"{key} = "))
+        section = section.replace(line, f"{key} = {value}")
+    path = folder / "ladder.toml"
+    path.write_text(head + "[decoupling]\n" + section)
+    return path
+
+
+@pytest.mark.parametrize("change, parameter", [
+    ({"model": '"cap_mim_m3_2"'}, "model"),
+    ({"units": 0}, "units"),
+    ({"units": "true"}, "units"),
+    ({"units": 1.0}, "units"),
+])
+def test_bad_decoupling_refused(tmp_path, change, parameter):
+    with pytest.raises(ValueError, match=naming(parameter)):
+        Ladder(sizes=write_sizes(tmp_path, **change)).drawing()
+
+
+@pytest.mark.parametrize("side", [1.995, 30.005])
+def test_decoupling_side_past_the_model_range_refused(tmp_path, side):
+    with pytest.raises(ValueError, match=naming("side")):
+        Ladder(sizes=write_sizes(tmp_path, side=side)).drawing()
+
+
+# Two units of 23.795 um a tap are the widest rows whose end ties still land on the ring.
+@pytest.mark.parametrize("change", [{"units": 3}, {"side": 23.8}])
+def test_decoupling_row_wider_than_the_string_refused(tmp_path, change):
+    with pytest.raises(ValueError, match="does not fit beside the string"):
+        Ladder(sizes=write_sizes(tmp_path, **change)).drawing()
+
+
+def test_widest_decoupling_row_accepted(tmp_path):
+    drawing = Ladder(sizes=write_sizes(tmp_path, side=23.795)).drawing()
+
+    assert len([r for r in drawing.rects if r.layer == "capm"]) == 16

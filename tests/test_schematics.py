@@ -9,7 +9,7 @@ SCHEMATICS = ROOT / "schematics"
 
 def test_schematics_are_current(tmp_path):
     subprocess.run([sys.executable, SCHEMATICS / "generate.py", tmp_path], check=True)
-    for cell in ("cmp_block_p", "cmp_block_n", "ladder", "track_hold"):
+    for cell in ("cmp_block_p", "cmp_block_n", "ladder", "track_hold", "clock_gen", "tap_select"):
         for view in ("sch", "sym"):
             name = f"{cell}.{view}"
             assert (tmp_path / name).read_text() == (SCHEMATICS / name).read_text(), name
@@ -34,3 +34,20 @@ def test_netlists_hold_every_unit():
         assert sum(name.startswith("XMMIR") for name in names) == sizes["diode"]["units"] * fingers
         assert sum(name.startswith("XMSWAN") for name in names) == sizes["switch_n"].get("fingers", 1)
         assert not any(field.lower().startswith("m=") for device in devices for field in device)
+
+
+def test_ladder_decoupling_on_every_tap():
+    sizes = tomllib.loads((SCHEMATICS / "ladder.toml").read_text())
+    decoupling = sizes["decoupling"]
+    text = (ROOT / "build" / "schematics" / "ladder.spice").read_text()
+    capacitors = [line.split() for line in text.splitlines() if "sky130_fd_pr__cap_mim_m3_1" in line.split()]
+    side = f"{decoupling['side']:g}"
+
+    assert sorted({line[1] for line in capacitors}) == sorted(f"TAP{tap}" for tap in sizes["taps"])
+    for tap in sizes["taps"]:
+        group = [line for line in capacitors if line[1] == f"TAP{tap}"]
+        assert len(group) == decoupling["units"], tap
+        for line in group:
+            assert line[2] == "VSS" and line[3] == "sky130_fd_pr__cap_mim_m3_1", line
+            assert f"W={side}" in line and f"L={side}" in line and "MF=1" in line, line
+            assert not any(field.lower().startswith("m=") and field != "m=1" for field in line), line

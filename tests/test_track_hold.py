@@ -1,4 +1,5 @@
 import math
+import tomllib
 
 import pytest
 
@@ -8,13 +9,15 @@ BENCHES = ROOT / "benches"
 SCHEMATIC = ROOT / "build" / "schematics" / "track_hold.spice"
 VDD = 1.8
 KT = 1.380649e-23 * 300.15
-TRACK_HOLD = ".subckt track_hold VIN PHI PHIB HOLD VDD VSS"
+TRACK_HOLD = ".subckt track_hold VIN CALREF PHI PHIB CPHI CPHIB HOLD VDD VSS"
 BLOCK = (".subckt cmp_block_p INA INB SELA SELB " + " ".join(f"REF{k}" for k in range(1, 9)) + " "
          + " ".join(f"TR{k}_{j}" for k in range(1, 9) for j in range(7)) + " "
          + " ".join(f"OUT{k}" for k in range(1, 9)) + " VDD VSS")
 TAPS = range(16, 24)
 CIN_LEVELS = [8, *TAPS, 24]
 MIM = 2e-15 * (2.1 + 0.15) ** 2
+SIZES = tomllib.loads((ROOT / "schematics" / "track_hold.toml").read_text())
+HOLD_CAPACITOR = 2e-15 * (SIZES["hold"]["side"] + 0.15) ** 2 if "hold" in SIZES else 0.0
 
 # The switch tracks from the start of PHI's rise to the start of its fall, 19 ns, over which a conductance that
 # follows PHI along its 100 ps edge acts for 18.95 ns, and for 0.05 ns more along the falling edge.
@@ -55,12 +58,12 @@ def test_noise_of_ideal_switch_just_past_limit(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="the kit's switch noise at zero drain voltage reads 6% to 12% under kT/C of "
-                   "the held node, and the switches add 2.8 fF to that node, so the schematic reads 12% under the "
-                   "hand value")
+                   "the held node, and both switches add about 7.5 fF to that node, so the schematic reads 18% under "
+                   "the hand value")
 def test_noise_of_schematic_against_hand_value(tmp_path):
     figures = run(tmp_path, "th_noise.sp", SCHEMATIC.read_text().splitlines(), ["CINA INA VSS 18f"])
-    expected = sampled_noise_mv(MIM + 18e-15)
-    assert expected == pytest.approx(0.7677, abs=1e-4)
+    expected = sampled_noise_mv(HOLD_CAPACITOR + 18e-15)
+    assert expected == pytest.approx(0.9596, abs=1e-4)
     assert figures["noise_mv"] == pytest.approx(expected, rel=0.1)
 
 
@@ -72,7 +75,7 @@ def test_noise_of_schematic_against_its_tracking_capacitance(tmp_path):
     capacitance = run(tmp_path, "th_cin.sp", lines, ["CINA INA VSS 18f"])
     for k in TAPS:
         total = capacitance[f"cin_track_{k}_ff"] * 1e-15
-        assert MIM + 18e-15 < total < MIM + 24e-15
+        assert HOLD_CAPACITOR + 18e-15 < total < HOLD_CAPACITOR + 27e-15
         assert noise[f"noise_{k}_mv"] == pytest.approx(sampled_noise_mv(total), rel=0.1)
 
 
@@ -158,13 +161,84 @@ def test_tracking_error_worst_direction_in_either_order(tmp_path, rise_mv, fall_
     assert 1.0 < figures["track_err_mv"] < 1.05
 
 
-@pytest.mark.parametrize("deck", ["th_sample.sp", "th_noise.sp", "th_cin.sp"])
+@pytest.mark.parametrize("deck", ["th_sample.sp", "th_noise.sp", "th_cin.sp", "th_cal.sp"])
 def test_missing_track_hold_fails(tmp_path, deck):
     with pytest.raises(SimulationError):
         run(tmp_path, deck, [], ["CINA INA VSS 10f"])
 
 
-@pytest.mark.parametrize("deck", ["th_sample.sp", "th_noise.sp", "th_cin.sp"])
+@pytest.mark.parametrize("deck", ["th_sample.sp", "th_noise.sp", "th_cin.sp", "th_cal.sp"])
 def test_garbled_track_hold_fails(tmp_path, deck):
     with pytest.raises(SimulationError):
         run(tmp_path, deck, stand_in("RSWITCH VIN", "CHOLD HOLD VSS 10f"), ["CINA INA VSS 10f"])
+
+
+def calibration_stand_in(centre, gain, paths, leak=None):
+    """Switches from VIN and from CALREF that open once their phase falls below 2/3 VDD. On each path named in
+    paths, a step of gain (input - centre) as its complement rises past VDD/2, coupled through 1 fF into the held
+    node's 20 fF of other capacitance. A leak in ohm joins VIN to the held node."""
+    lines = []
+    switches = (("input", "VIN", "PHI", "PHIB"), ("calibration", "CALREF", "CPHI", "CPHIB"))
+    for path, source, phase, complement in switches:
+        lines.append(f"B{path} {source} HOLD I = V({source}, HOLD) * max(V({phase}) - {2 * VDD / 3:.9g}, 0) / "
+                     f"{VDD / 3:.9g} / 1e3")
+        if path in paths:
+            lines += [f"BSTEP{path} STEP{path} VSS V = {gain} * (V({source}) - {centre}) * "
+                      f"max(V({complement}) - {VDD / 2}, 0) / {VDD / 2}", f"CSTEP{path} STEP{path} HOLD 1f"]
+    lines.append("CHOLD HOLD VSS 11f")
+    if leak:
+        lines.append(f"RLEAK VIN HOLD {leak:g}")
+    return stand_in(*lines)
+
+
+def calibration_step_mv(gain, k, centre):
+    return 1e3 * gain * (VDD * k / 32 - centre) / 21
+
+
+# A step at the sampling edge of one path only is the whole match, with the calibration path's own step
+# counted positive. The largest sits at the lowest or the highest tap, just past the 1.4 mV row, and the far
+# end's is nearly as large.
+@pytest.mark.parametrize("path, centre, gain, worst", [
+    ("calibration", 1.1, 0.148, 16), ("calibration", 1.092, -0.148, 23),
+    ("input", 1.1, -0.148, 16), ("input", 1.092, 0.148, 23),
+], ids=["calibration_lowest", "calibration_highest", "input_lowest", "input_highest"])
+def test_cal_match_worst_in_either_order_and_path(tmp_path, path, centre, gain, worst):
+    figures = run(tmp_path, "th_cal.sp", calibration_stand_in(centre, gain, [path]), ["CINA INA VSS 9f"])
+    sign = 1 if path == "calibration" else -1
+    stepped = "held_cal" if path == "calibration" else "held_normal"
+    for k in TAPS:
+        step = calibration_step_mv(gain, k, centre)
+        assert figures[f"{stepped}_{k}_mv"] == pytest.approx(step, rel=1e-3, abs=1e-4)
+        assert figures[f"cal_match_{k}_mv"] == pytest.approx(sign * step, rel=1e-3, abs=1e-4)
+    assert figures["cal_match_mv"] == pytest.approx(abs(calibration_step_mv(gain, worst, centre)), rel=1e-3)
+    assert 1.4 < figures["cal_match_mv"] < 1.45
+    other = 23 if worst == 16 else 16
+    assert 1.3 < abs(calibration_step_mv(gain, other, centre)) < figures["cal_match_mv"]
+
+
+def test_cal_match_equal_steps_cancel(tmp_path):
+    figures = run(tmp_path, "th_cal.sp", calibration_stand_in(1.1, 0.3, ["input", "calibration"]),
+                  ["CINA INA VSS 9f"])
+    for k in TAPS:
+        # both steps couple into 22 fF
+        step = calibration_step_mv(0.3, k, 1.1) * 21 / 22
+        assert figures[f"held_normal_{k}_mv"] == pytest.approx(step, rel=1e-3, abs=1e-4)
+        assert figures[f"held_cal_{k}_mv"] == pytest.approx(step, rel=1e-3, abs=1e-4)
+    assert figures["cal_match_mv"] < 1e-3
+
+
+# In calibration VIN sits at VDD/4, so a leak from VIN into the held node droops it for the 1 ns after the
+# edge, most at the highest tap, and after tracking through 1 kohm against the leak it starts low by their
+# ratio. Through VIN in normal operation the leak carries nothing.
+def test_cal_match_holds_input_leak(tmp_path):
+    leak = 28e6
+    figures = run(tmp_path, "th_cal.sp", calibration_stand_in(1.1, 0, [], leak), ["CINA INA VSS 9f"])
+
+    def droop_mv(k):
+        return -1e3 * (VDD * k / 32 - VDD / 4) * (1e3 / leak + 1e-9 / (leak * 20e-15))
+
+    for k in TAPS:
+        assert figures[f"held_normal_{k}_mv"] == pytest.approx(0, abs=1e-3)
+        assert figures[f"cal_match_{k}_mv"] == pytest.approx(droop_mv(k), rel=0.03)
+    assert figures["cal_match_mv"] == pytest.approx(-droop_mv(23), rel=0.03)
+    assert figures["cal_match_mv"] > 1.4

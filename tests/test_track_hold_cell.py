@@ -1,4 +1,5 @@
 import re
+import sys
 import tomllib
 
 import pytest
@@ -10,6 +11,9 @@ from riolay.checks.guards import check
 from riolay.tech import nm
 
 SIZES = ROOT / "schematics" / "track_hold.toml"
+
+sys.path.insert(0, str(ROOT / "schematics"))
+import generate
 
 
 @pytest.fixture(scope="module")
@@ -31,46 +35,71 @@ def test_every_port_labelled_on_its_metal(written):
     check_port_labels(*written)
 
 
+ROWS = (("N", "switch_n", "VIN", "PHI", "PHIB"), ("P", "switch_p", "VIN", "PHIB", "PHI"),
+        ("CN", "calibration_n", "CALREF", "CPHI", "CPHIB"), ("CP", "calibration_p", "CALREF", "CPHIB", "CPHI"))
+
+
+def gates(paths):
+    layout = read_gds(paths["gds"])
+    return (region(layout, "poly") & region(layout, "diff")).merged().count()
+
+
+def drawn_fingers(sizes):
+    """Switch fingers, the dummy and any end dummies of each of the four rows."""
+    return sum(sizes[table]["fingers"] + 1 + 2 * sizes[table]["end_dummies"] for _, table, *_ in ROWS)
+
+
 def test_a_gate_for_every_schematic_transistor(written):
     _, paths = written
-    layout = read_gds(paths["gds"])
-    gates = (region(layout, "poly") & region(layout, "diff")).merged()
     devices = [line for line in schematic_lines() if line[0].startswith("XM")]
 
-    assert gates.count() == len(devices) == 10
+    assert gates(paths) == len(devices) == drawn_fingers(tomllib.loads(SIZES.read_text())) == 12
 
 
-def test_half_size_dummies_and_one_hold_unit():
+def test_half_size_dummies_on_both_paths():
     sizes = tomllib.loads(SIZES.read_text())
     devices = {line[0]: line for line in schematic_lines()}
-    side = sizes["hold"]["side"]
 
-    for kind, switch, dummy_gate in (("N", "PHI", "PHIB"), ("P", "PHIB", "PHI")):
+    for kind, table, source, switch, dummy_gate in ROWS:
         switches = [name for name, line in devices.items()
-                    if re.fullmatch(rf"XM{kind}\d", name) and line[1:4] == ["HOLD", switch, "VIN"]]
-        assert len(switches) == 2 * len([name for name in devices if name == f"XMD{kind}"]) == 2
+                    if re.fullmatch(rf"XM{kind}\d", name) and line[1:4] == ["HOLD", switch, source]]
+        assert len(switches) == sizes[table]["fingers"] == 2
         assert devices[f"XMD{kind}"][1:4] == ["HOLD", dummy_gate, "HOLD"]
-    capacitors = [line for line in devices.values() if "sky130_fd_pr__cap_mim_m3_1" in line]
-    assert len(capacitors) == 1
-    assert capacitors[0][1:3] == ["HOLD", "VSS"]
-    assert f"W={side:g}" in capacitors[0] and f"L={side:g}" in capacitors[0]
+        assert all(f"W={sizes[table]['w']:g}" in devices[name] for name in [*switches, f"XMD{kind}"])
+    assert not any("sky130_fd_pr__cap_mim_m3_1" in line for line in devices.values())
 
 
-def test_hold_capacitor_drawn_at_its_side(written):
-    _, paths = written
+def changed_table(tmp_path, old, new):
+    text = SIZES.read_text()
+    assert old in text
+    path = tmp_path / "track_hold.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_end_dummies_drawn_and_guarded(tmp_path):
+    path = changed_table(tmp_path, "end_dummies = false", "end_dummies = true")
+    cell = TrackHold(sizes=path)
+    paths = cell.write(tmp_path / "cell")
+
+    assert gates(paths) == drawn_fingers(tomllib.loads(path.read_text())) == 20
+    assert check(paths["gds"]) == []
+    check_port_labels(cell, paths)
+
+
+def test_hold_capacitor_drawn_at_its_side(tmp_path):
+    path = tmp_path / "track_hold.toml"
+    path.write_text(SIZES.read_text() + "\n[hold]\nside = 2.1\n")
+    cell = TrackHold(sizes=path)
+    paths = cell.write(tmp_path / "cell")
     layout = read_gds(paths["gds"])
     plates = list(region(layout, "capm").merged().each())
-    side = nm(tomllib.loads(SIZES.read_text())["hold"]["side"])
 
     assert len(plates) == 1
     box = plates[0].bbox()
-    assert (box.width(), box.height()) == (side, side)
-
-
-def test_hold_capacitor_at_least_ten_femtofarads():
-    # the combined model's area coefficient and edge growth at tt
-    side = tomllib.loads(SIZES.read_text())["hold"]["side"]
-    assert 2.0 * (side + 0.15) ** 2 >= 10.0
+    assert (box.width(), box.height()) == (nm(2.1), nm(2.1))
+    assert check(paths["gds"]) == []
+    check_port_labels(cell, paths)
 
 
 def test_guard_check_clean(written):
@@ -80,10 +109,20 @@ def test_guard_check_clean(written):
 
 
 def test_switch_rows_other_than_two_fingers_refused(tmp_path):
-    sizes = tomllib.loads(SIZES.read_text())
-    text = SIZES.read_text().replace(f"fingers = {sizes['switch_n']['fingers']}", "fingers = 3", 1)
-    path = tmp_path / "track_hold.toml"
-    path.write_text(text)
+    path = changed_table(tmp_path, "fingers = 2", "fingers = 3")
 
     with pytest.raises(ValueError, match="two fingers"):
         TrackHold(sizes=path).drawing()
+
+
+@pytest.mark.parametrize("table", ["calibration_n", "calibration_p"])
+def test_calibration_switch_unlike_input_refused(tmp_path, table):
+    text = SIZES.read_text()
+    start = text.index(f"[{table}]")
+    path = tmp_path / "track_hold.toml"
+    path.write_text(text[:start] + text[start:].replace("w = 0.42", "w = 0.5", 1))
+
+    with pytest.raises(ValueError, match=f"{table} differs"):
+        TrackHold(sizes=path).drawing()
+    with pytest.raises(ValueError, match=f"{table} differs"):
+        generate.track_hold_schematic(tomllib.loads(path.read_text()))

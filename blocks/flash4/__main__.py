@@ -4,7 +4,10 @@ from pathlib import Path
 
 from blocks.flash4.cmp_block import FIRST_TAP, CmpBlock
 from blocks.flash4.ladder import Ladder
+from blocks.flash4.logic import SCHEMATICS, LogicCell
 from blocks.flash4.track_hold import TrackHold
+
+LOGIC = ("clock_gen", "tap_select")
 
 
 def main(argv=None):
@@ -19,6 +22,9 @@ def main(argv=None):
     print("build: ladder")
     TrackHold().write(args.folder)
     print("build: track_hold")
+    for cell in LOGIC:
+        LogicCell(SCHEMATICS / f"{cell}.toml").write(args.folder)
+        print(f"build: {cell}")
     return 0
 
 

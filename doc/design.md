@@ -441,7 +441,7 @@ In the 40-sample run the least of the samples' worst errors is 0.259 LSB, so eve
 
 # Reference ladder
 
-`ladder` is a string of 32 equal `sky130_fd_pr__res_xhigh_po` units from VSS to VDD, drawn with the library's `PolyLadder`. Tap k is the node k units above VSS, at k/32 of VDD, and the eight taps of the NMOS form, 16/32 to 23/32, are brought out. Block P takes all eight and block N the seven from 17/32. The schematic is written by `schematics/generate.py` from the sizing table `schematics/ladder.toml`, one instance a unit, and the layout is drawn from the same table by `blocks/flash4/ladder.py`.
+`ladder` is a string of 32 equal `sky130_fd_pr__res_xhigh_po` units from VSS to VDD, drawn with the library's `PolyLadder`, and two `sky130_fd_pr__cap_mim_m3_1` units of decoupling on each tap. Tap k is the node k units above VSS, at k/32 of VDD, and the eight taps of the NMOS form, 16/32 to 23/32, are brought out. Block P takes all eight and block N the seven from 17/32. The schematic is written by `schematics/generate.py` from the sizing table `schematics/ladder.toml`, one instance a unit and a capacitor, and the layout is drawn from the same table by `blocks/flash4/ladder.py`.
 
 | Port | Function |
 |---|---|
@@ -481,61 +481,122 @@ The `ladder` bench was run once outside the sign-off at the four crossings of th
 
 ## Layout
 
-The 34 units, with one dummy at each end, stand side by side 0.48 um apart and are joined at alternate ends by met1 plates over their heads. A p+ guard ring 0.62 um from the poly closes the string, and the dummies' heads are joined to it. The low end's plate runs down to the ring, and the cell's `VSS` is labelled on that strap, since the string's current leaves there and a label on the ring would put tens of ohms of the ring's met1 under every tap. Each tap and `VDD` is labelled on its own plate. The cell is 212.8 um by 11.3 um (2409 um2), and it is extracted with its wire resistance.
+The 34 units, with one dummy at each end, stand side by side 0.48 um apart and are joined at alternate ends by met1 plates over their heads. A p+ guard ring 0.62 um from the poly closes the string, and the dummies' heads are joined to it. The low end's plate runs down to the ring, and the cell's `VSS` is labelled on that strap, since the string's current leaves there and a label on the ring would put tens of ohms of the ring's met1 under every tap. Each tap and `VDD` is labelled on its own plate.
 
-The ladder is clean in DRC, LVS, extraction and LEF. LVS does not compare resistor bodies, so `make test` runs `python3 -m riolay.checks.resistors` on the schematic's netlist and the extraction, and the 34 units agree in model, width and length.
+The taps' capacitors lie outside the ring, those of the even taps, whose plates are on the units' lower heads, below the string and those of the odd taps above it, so that no wire crosses the string. Each side holds a row of four arrays, one for each of its taps in tap order, centred on the string. Each array is the library's `MimArray` of two 23 um units side by side without dummies. A tap climbs from its plate on met2 across the ring to a via stack just outside it, and runs on met4, on a track of its own, to the top lane of its array. The arrays' bottom buses are joined on met3 along the outer edge of the row and come back to the ring on met2 at both ends of the row. A capacitor carries no DC current, so its return through the ring does not move the taps, and `VSS` stays labelled on the low end's strap.
+
+The cell is 212.8 um by 68.7 um (14,612 um2), of which the capacitors take 8464 um2 of capm, against 212.8 um by 11.3 um (2409 um2) for the bare string. It is extracted with its wire resistance.
+
+The ladder is clean in DRC, LVS, extraction and LEF. LVS compares the capacitors' area but not the resistor bodies, so `make test` runs `python3 -m riolay.checks.resistors` on the schematic's netlist and the extraction, and the 34 units agree in model, width and length. The check reads past the capacitors, which are none of the kit's poly resistors.
+
+## Tap decoupling
+
+Each tap carries two `sky130_fd_pr__cap_mim_m3_1` units of 23 um by 23 um in parallel, with the top plate on the tap and the bottom plate on VSS. In the sign-off's combined model a unit of side s is 2.0 fF/um2 times (s + 0.15 um) squared at typical C, so each tap has 2.14 pF at typical C, 1.89 pF at low C and 2.41 pF at high C. The sizing table gives the side and the number of units, and the library draws sides from 2 um to 30 um, the kit's range.
+
+### Kick
+
+When a branch output swings between the clamp's 0.2 V and about 1.75 V, the gates on the taps give up or take back charge. Three kinds of gate sit on the taps:
+
+- each fixed reference on its own tap, through its gate-drain overlap of 0.245 fF/um and the change of its channel charge between triode and saturation, with 8.32 fF/um2 of gate oxide
+- the trim fingers of every branch of both blocks on tap 17/32, whose bit 6, switched on at the middle code, acts as a reference and whose fingers on open bits lose about 0.2 V of inversion as the output rises
+- the output clamps of every branch on tap 18/32, which turn off as their outputs rise
+
+The largest charge comes with a step from a far end of full scale to a code centre near the middle, where seven or eight branches of one block switch one way. The table compares the hand figure of that charge with the charge drawn over one hold from ideal sources holding the taps, in a one-off run of `ladder_settle` at fs.
+
+| Tap | Gates | Hand | Simulated |
+|---|---|---|---|
+| 16/32 | Reference of branch P1 | 1.5 fC | 1.4 fC |
+| 17/32 | Trim of branches P2 to P8 | 76 fC | 68 fC |
+| 18/32 | Seven clamps and a reference | 6 fC | 12 fC |
+| 19/32 to 23/32 | One reference each | 1.3 fC to 2.3 fC | 1.0 fC at most |
+
+The hand figure at tap 17/32 leaves out the series stacks of bits 0 to 3, which hold another 435 fC of channel charge but, as the simulated charge shows, give up little of it within a hold. At tap 18/32 it counts only the source side of each clamp's channel and reads half the simulated charge. At taps 19/32 to 23/32 the branches of the two blocks on the same tap mostly switch in opposite directions, and their charges cancel.
+
+### Sizing
+
+Neighbouring taps are one unit apart, 1.8 kohm at tt, and the middle taps are about 14 kohm from the supplies. Over a hold the charge that one tap takes spreads across all eight, while the string drains it only over hundreds of nanoseconds, so the kick at the end of a hold is about Q/8C. A kick e on the taps moves each transition by 2e at the differential input, e/56.25 mV in LSB, and the middle code, whose transitions take taps of both blocks, by 4e.
+
+Holding tap 17/32's 76 fC to 0.05 LSB at one input (2.8 mV) would take 3.4 pF a tap, 27 pF and about 13,500 um2 of capacitor in all, and two rows of units on each side of the string. The ladder is sized to hold it to 0.1 LSB (5.6 mV), which takes 1.7 pF a tap. Two units of 23 um give 2.14 pF, the most that one row of units of a round size fits within the string's width, and a hand kick of 4.4 mV (0.08 LSB) at the end of a hold.
+
+The sizes were run once outside the sign-off, with `ladder_settle` at fs and the taps saved. The ideal capacitors were added to the extraction of the bare ladder, and the last row is the extraction of the drawn cell.
+
+| Decoupling on each tap | Largest kick | At a code centre, 5 ns after the hold edge | At the end of any hold | `ladder_settle` |
+|---|---|---|---|---|
+| None | 25.7 mV | 7.9 mV | 14.3 mV | 12.266 ns |
+| 1 pF, ideal | 13.6 mV | 4.0 mV | 7.1 mV | 12.338 ns |
+| 2 pF, ideal | 10.8 mV | 3.5 mV | 5.2 mV | 12.311 ns |
+| 4 pF, ideal | 7.9 mV | 2.9 mV | 3.4 mV | 12.299 ns |
+| Two units of 23 um, drawn | 10.4 mV | 3.4 mV | 4.9 mV | 12.305 ns |
+
+With the drawn capacitors the taps stay within 4.9 mV (0.087 LSB) of their level at the end of every hold, against 4.4 mV by hand, and within 3.4 mV (0.061 LSB) at a code centre when the outputs are read 5 ns after the hold edge. The largest kick, 10.4 mV on tap 17/32, comes 1.8 ns after a full-scale step to a far end, where every output is far from its trip point. The kick falls much more slowly than the capacitance grows, since the charge reaches the other taps through the string's units, 1.8 kohm each, and a tap with more capacitance shares it with them more slowly. Twice the capacitance, 4 pF a tap, takes the kick at a code centre from 3.4 mV only to 2.9 mV, for another 8500 um2 of capacitor. The rest of the kick comes from the trim on tap 17/32, and a trim whose fingers hold less channel charge would cut it at its source.
 
 ## Settling on the ladder
 
-`ladder_settle` runs the settling bench of the comparator blocks again with both extracted blocks fed from the extracted ladder in place of the 675 ohm stand-in (`benches/ladder_settle.sp`, written by `benches/settle_deck.py`). The outputs kick the taps through the reference gates, and the middle tap, 14.4 kohm from the supplies at tt, moves most. In a one-off run at fs that also saved the taps, tap 16 moved by up to 42 mV, tap 19 by 38 mV and tap 23 by 24 mV, against a code centre's 28 mV from its transition at one input. The same run with ideal capacitors on every tap, outside the sign-off, gave:
+`ladder_settle` runs the settling bench of the comparator blocks again with both extracted blocks fed from the extracted ladder in place of the 675 ohm stand-in (`benches/ladder_settle.sp`, written by `benches/settle_deck.py`). The outputs kick the taps through the gates on them, as Tap decoupling describes.
 
-| Decoupling on each tap | Largest kick, tap 16 | `ladder_settle` at fs | Shaped outputs at fs |
-|---|---|---|---|
-| none | 42.0 mV | 9.30 ns | 7.89 ns |
-| 1 pF | 3.8 mV | 8.15 ns | 7.18 ns |
-| 4 pF | 1.3 mV | 8.20 ns | 7.22 ns |
+| Corner | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| `ladder_settle`, bare ladder | 10.297 ns | 13.412 ns | 7.767 ns | 8.947 ns | 12.266 ns |
+| `ladder_settle`, decoupled ladder | 10.662 ns | 13.572 ns | 7.822 ns | 9.117 ns | 12.305 ns |
+| Shaped outputs, bare ladder | 12.565 ns | 19.800 ns | 9.282 ns | 20 ns | 20 ns |
+| Shaped outputs, decoupled ladder | 12.979 ns | 20 ns | 8.591 ns | 20 ns | 20 ns |
 
-With 1 pF a tap the kick is 0.07 LSB and the ladder settles the blocks faster than the stand-in, which reads 8.69 ns. The rest of the time is the blocks' own, as `block_settle` shows, so the row stays in `signoff/pending` with the decoupling that it asks for, 1 pF on each tap from the MIM arrays of step 4. The stand-in's resistance matters little against the blocks: at fs `block_settle` read 8.69, 8.74, 8.81 and 9.22 ns for stand-in units of 675, 741, 843 and 1442 ohm, in one-off runs.
+The bare ladder's figures are runs of the same deck on the same extracted blocks with the extraction of the bare string. The slowest output is transition 13, rising from the bottom of full scale to the centre of code 13 on channel B, at every corner on the decoupled ladder. At fs, after the kick, the bare ladder's taps swing back about 1 mV below their level for the rest of the hold, which lowers the branch's reference current and lets the output, still rising slowly toward a level near its trip point, enter its band sooner. The decoupled taps come back without the swing and stay within 0.6 mV above their level after the first 8 ns, so the output takes 0.04 ns longer at fs and 0.37 ns longer at tt. At ss_hot the same output ends the hold 9 mV lower than on the bare ladder, and its shaped output, which ended the hold outside its band but on the right side of VDD/2, now ends it on the wrong side and reads 20 ns. The row is set by the blocks' own settling (see Mirror, clamp and settling) and stays in `signoff/pending`.
 
 ## Results
 
-The figures come from `signoff run signoff/flash4.toml` on the committed sizing tables and layouts, on the extracted netlists.
+The figures come from `signoff sim signoff/flash4.toml` on the extracted cells, `ladder` at tt and `ladder_settle` at the five corners. The capacitors carry no DC current, so `tap_err` and `ladder_power` at the other corners are those of the bare ladder.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | State |
 |---|---|---|---|---|---|---|---|
 | `tap_err` | 0.05 LSB | 0.0044 | 0.0043 | 0.0045 | 0.0044 | 0.0044 | met |
-| `tap_mc` | 0.1 LSB | 0.065, worst of 40 samples | | | | | met |
+| `tap_mc` | 0.1 LSB | 0.056, worst of 40 samples | | | | | met |
 | `ladder_power` | 0.15 mW | 0.0563 | 0.0491 | 0.0663 | 0.0563 | 0.0563 | met |
-| `ladder_settle` | 4 ns | 6.912 | 7.812 | 6.138 | 5.134 | 9.299 | missed |
+| `ladder_settle` | 4 ns | 10.662 | 13.572 | 7.822 | 9.117 | 12.305 | missed |
 
-The shaped outputs of the same run settle in 5.61, 7.47, 4.98, 5.06 and 7.89 ns. In the 40-sample run the least of the samples' worst tap errors is 0.009 LSB.
+The shaped outputs of the same runs settle in 12.979 ns at tt and 8.591 ns at ff_cold, and read 20 ns at ss_hot, sf and fs. In the 40-sample run the least of the samples' worst tap errors is 0.009 LSB. The extraction now holds the capacitors' mismatch draws as well, so its samples differ from those of the bare ladder, whose worst read 0.065 LSB.
 
 # Track-and-hold
 
-`track_hold` is one side of one channel of the track-and-hold. A transmission gate joins `VIN` to `HOLD` while `PHI` is high and `PHIB` low, and opens on the falling edge of `PHI`, the sampling edge. `HOLD` carries one MIM unit to VSS and the gate of one input transistor of a comparator block. The quantiser uses four of them, a P side and an N side for each channel. The schematic is written by `schematics/generate.py` from the sizing table `schematics/track_hold.toml`, and the layout is drawn from the same table by `blocks/flash4/track_hold.py`.
+`track_hold` is one side of one channel of the track-and-hold. A transmission gate joins `VIN` to `HOLD` while `PHI` is high and `PHIB` low, and opens on the falling edge of `PHI`, the sampling edge. A second transmission gate, the calibration switch, joins `CALREF` to `HOLD` in the same way while `CPHI` is high and `CPHIB` low. `HOLD` carries the gate of one input transistor of a comparator block and no capacitor of its own. The quantiser uses four of them, a P side and an N side for each channel. The schematic is written by `schematics/generate.py` from the sizing table `schematics/track_hold.toml`, and the layout is drawn from the same table by `blocks/flash4/track_hold.py`.
 
 | Port | Function |
 |---|---|
 | `VIN` | Input, one side of the differential input |
-| `PHI`, `PHIB` | Sampling phase and its complement, `PHI` high while tracking |
+| `CALREF` | Calibration input, the ladder tap that `tap_select` puts on it |
+| `PHI`, `PHIB` | Sampling phase of the input switch and its complement, `PHI` high while tracking |
+| `CPHI`, `CPHIB` | Sampling phase of the calibration switch and its complement, `CPHI` high while tracking |
 | `HOLD` | Held node, to the input transistor of a comparator block |
 | `VDD`, `VSS` | 1.8 V and ground, also the bodies of the PMOS and NMOS devices |
+
+In normal operation `CPHI` stays low and `CPHIB` high, so the calibration switch is open and `HOLD` samples `VIN`. While `CAL` is high the clock generator steers the sampling phase to `CPHI` and `CPHIB` and holds `PHI` low and `PHIB` high, so `HOLD` samples `CALREF`.
 
 ## Devices
 
 | Device | Model | Fingers | W/L (um) | Gate | Source and drain |
 |---|---|---|---|---|---|
-| NMOS switch | `nfet_01v8` | 2 | 0.42/0.15 | `PHI` | `VIN`, `HOLD` |
-| PMOS switch | `pfet_01v8` | 2 | 0.42/0.15 | `PHIB` | `VIN`, `HOLD` |
-| NMOS dummy | `nfet_01v8` | 1 | 0.42/0.15 | `PHIB` | `HOLD`, `HOLD` |
-| PMOS dummy | `pfet_01v8` | 1 | 0.42/0.15 | `PHI` | `HOLD`, `HOLD` |
-| Hold capacitor | `cap_mim_m3_1` | 1 unit | 2.1 by 2.1 | | top plate `HOLD`, bottom plate VSS |
+| NMOS input switch | `nfet_01v8` | 2 | 0.42/0.15 | `PHI` | `VIN`, `HOLD` |
+| PMOS input switch | `pfet_01v8` | 2 | 0.42/0.15 | `PHIB` | `VIN`, `HOLD` |
+| NMOS input dummy | `nfet_01v8` | 1 | 0.42/0.15 | `PHIB` | `HOLD`, `HOLD` |
+| PMOS input dummy | `pfet_01v8` | 1 | 0.42/0.15 | `PHI` | `HOLD`, `HOLD` |
+| NMOS calibration switch | `nfet_01v8` | 2 | 0.42/0.15 | `CPHI` | `CALREF`, `HOLD` |
+| PMOS calibration switch | `pfet_01v8` | 2 | 0.42/0.15 | `CPHIB` | `CALREF`, `HOLD` |
+| NMOS calibration dummy | `nfet_01v8` | 1 | 0.42/0.15 | `CPHIB` | `HOLD`, `HOLD` |
+| PMOS calibration dummy | `pfet_01v8` | 1 | 0.42/0.15 | `CPHI` | `HOLD`, `HOLD` |
 
-Each row also has an off end dummy at each end, between `VIN` and its body. The switches are the kit's least width, since every femtofarad that they add loads the input pin. A dummy is half of its switch and turns on as the switch turns off, so it takes back the channel charge that the switch leaves on `HOLD`, and its two overlaps cancel the switch's overlap on that side. The NMOS carries the low end of the input range and the PMOS the high end. Within the blocks' window, 0.9 V to 1.29 V, the NMOS is nearly off, since its threshold at 0.9 V of source is 0.80 V to 1.03 V over the corners.
+The switches are the kit's least width, since every femtofarad that they add loads the input pin. A dummy is half of its switch and turns on as the switch turns off, so it takes back the channel charge that the switch leaves on `HOLD`, and its two overlaps cancel the switch's overlap on that side. The NMOS carries the low end of the input range and the PMOS the high end. Within the blocks' window, 0.9 V to 1.29 V, the NMOS is nearly off, since its threshold at 0.9 V of source is 0.80 V to 1.03 V over the corners. The rows have no end dummies, which cost 0.75 fF at the input pin (see Input capacitance).
 
-The sign-off's combined model gives a MIM unit 2 fF/um2 over each side taken 0.15 um longer, so the 2.1 um unit is 10.1 fF at tt, 12.3 fF at high C and 8.3 fF at low C. It is the kit's least size that reaches 10 fF at tt.
+`HOLD` has no capacitor. Block P's input gate, about 19.5 fF, with the switches and the wiring gives the held node about 32 fF in tracking on the extracted cells, three times the 10 fF that the noise row asks for. While the side holds, `track_hold` itself puts 9.5 fF on `HOLD` at tt (9.8 fF at ss_hot) in its extraction, from the junctions and overlaps of both switches, the channels of the dummies that are then on, and the wiring. The kick bench takes that figure for its `hold` parameter. A table `[hold]` with a side in um adds one MIM unit from `HOLD` to VSS beside the rings, for a design that needs one.
 
-## Hand figures
+## Calibration switch
+
+The calibration switch repeats the input switch device for device, with its own half-size dummies, so that both paths leave the same charge on `HOLD` at their sampling edges. The schematic generator and the layout refuse a sizing table whose `calibration_n` or `calibration_p` entry differs from `switch_n` or `switch_p`. The calibrated quantiser then sees only the difference between the two paths' steps at the sampling edge, which `th_cal_match` holds, and not the step itself.
+
+In normal operation the calibration switch is open and its dummies are on. It adds 2.85 fF at the input pin in tracking at ss_hot, and the channels of its dummies take about 1 fF of that by hand. The wiring couples `CALREF` into `HOLD` by 0.10 fF, as much as `VIN`.
+
+## Hand figures of the first design
+
+The figures of this section are of the first design, which had a 10.1 fF MIM unit on `HOLD` and no calibration switch. The dummies' cancellation that they show holds for both switches of the committed design.
 
 The hand figures take the operating points of the switches from one-off runs of the schematic at each corner with the input at VDD/2, and the tracking capacitance at `VIN` from the same runs. The simulated figures come from the same schematic, from `th_noise` and from one-off runs of a 100 ps sampling edge and of an AC sweep, with and without the dummies.
 
@@ -565,21 +626,22 @@ The NMOS overlap is nearly four times the PMOS one, and it dominates the step. W
 
 ## Layout
 
-Each switch row runs `VIN`, `HOLD`, `HOLD`, `VIN`, with the dummy finger between the two `HOLD` strips, so the dummy shares its strips with the switch. The NMOS row sits in a p ring and the PMOS row above it in an n ring. The rows face each other with their `HOLD` buses and the switches' gate straps, and `VIN`, the dummies' gate straps and the end dummies lie on the outer sides. A short met2 trunk joins the two `HOLD` buses between the rings, with `PHI` and `PHIB` on trunks at equal distances to either side and `VIN` further out. `HOLD` climbs through met3 to the capacitor's met4 top plate right of the rings, and the capacitor's met3 bottom plate comes down through met2 to the p ring. The cell is 9.8 um by 11.2 um.
+Each switch is a column of two rings. Its NMOS row sits in a p ring and its PMOS row in an n ring 0.6 um above it. Each row runs its input, `HOLD`, `HOLD`, its input, with the dummy finger between the two `HOLD` strips, so the dummy shares its strips with the switch. The rows face each other with their `HOLD` buses and the switches' gate straps, and the input and the dummies' gate straps lie on the outer sides. Every net of a column runs on a met2 trunk, at 0.75 um pitch from the column's axis: `HOLD` on the axis, the phase and its complement at equal distances to either side, and the input 1.5 um out beside the complement. The calibration column is the input column mirrored, and the two columns share the inner sides of their rings. A met1 link 0.14 um wide joins the two `HOLD` trunks between the rings. It runs 0.12 um past each outer phase trunk, so it crosses each of the four phase trunks once. The cell is 7.72 um by 8.63 um.
 
-A first layout put `PHI`'s trunk beside `HOLD`'s and ran the `HOLD` trunk across the PMOS row. The extraction gave `HOLD` 0.81 fF to `PHI` against 0.40 fF to `PHIB`, and the extracted pedestal was 18.6 mV. With the rows facing each other the two couplings are 0.669 fF and 0.648 fF, and the pedestal is 1.2 mV at most, most of which is that difference of 0.02 fF. `HOLD` couples 0.115 fF to `VIN`, which leaks 0.3% of a move of the input into the held value.
-
-The wiring of both cells adds about 8.7 fF at `VIN` in tracking, 6.3 fF of it in `track_hold` itself, and Magic counts part of the capacitor's plate overlap as wiring on top of the device. The cell is clean in DRC, LVS, extraction and LEF, and the guard check accepts both rings and the rows' end dummies.
+The extraction gives `HOLD` 0.484 fF to `PHI` and 0.479 fF to `PHIB`, and, since the columns are mirror images, the same to `CPHI` and `CPHIB`. The pedestal reads at most 0.56 mV. The wiring adds 3.89 fF to `HOLD` and 2.57 fF to `VIN`. The cell is clean in DRC, LVS, extraction and LEF, and the guard check accepts its four rings.
 
 ## Benches
 
-The benches load `HOLD` with input `INA` of the extracted `cmp_block_p`, with channel A selected, `INB` at VDD/2 and the taps from ideal sources, and drive the phases from sources with 100 ps edges.
+The benches load `HOLD` with input `INA` of the extracted `cmp_block_p`, with channel A selected, `INB` at VDD/2 and the taps from ideal sources, and drive the phases from sources with 100 ps edges. In `th_sample`, `th_noise` and `th_cin` the calibration switch is open and `CALREF` sits at the lowest tap's level, 16/32 of VDD.
 
 | Bench | Deck | Figures |
 |---|---|---|
 | `th_sample` | `benches/th_sample.sp` | `track_err_mv`, the larger distance of `HOLD` from `VIN` at the start of the sampling edge, 19 ns after a full-scale step in either direction. `pedestal_mv`, the largest step of `HOLD` from the start of the sampling edge to 1 ns after it, with the input at each tap's level |
 | `th_noise` | `benches/th_noise.sp` | `noise_mv`, the noise at `HOLD` with the switch closed, from 1 Hz to 100 GHz, doubled, largest over the taps' levels |
 | `th_cin` | `benches/th_cin.sp` | `cin_track_ff` and `cin_hold_ff`, the capacitance at `VIN` at 10 MHz, tracking and holding, largest from VDD/4 to 3VDD/4 |
+| `th_cal` | `benches/th_cal.sp` | `cal_match_mv`, the largest distance between the held values of the two paths 1 ns after a sampling edge, over the taps' levels |
+
+`th_cal` runs two sides in one transient, each on its own block P. The first samples a level through `VIN` with `PHI` clocked, its calibration switch open and `CALREF` at the lowest tap's level. The second samples the same level through `CALREF` with `CPHI` clocked, its input switch open and `VIN` at VDD/4, the far end of the input range, so that the open input switch's leakage and coupling enter the figure. The level steps to each tap's level in turn, and each side tracks it for 9 ns before its sampling edge. The bench prints each side's held value less the level, `held_normal_K_mv` and `held_cal_K_mv`, and their difference `cal_match_K_mv`, for each tap K. It runs with a fixed step of 10 ps and takes about 65 CPU seconds on the extracted cells at tt.
 
 ## Results
 
@@ -587,21 +649,69 @@ The figures come from `signoff sim` of each bench at each corner on the extracte
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | State |
 |---|---|---|---|---|---|---|---|
-| `th_pedestal` | 2.8 mV | 1.097 | 1.030 | 1.154 | 1.028 | 1.200 | met |
-| `th_track` | 1 mV | 0.007 | 0.011 | 0.004 | 0.005 | 0.010 | met |
-| `th_noise` | 1.41 mV | 0.606 | 0.644 | 0.548 | 0.612 | 0.607 | met |
-| `th_cin_track` | 35 fF | 44.09 | 46.35 | 42.13 | 44.39 | 44.30 | missed |
-| `th_cin_hold` | 5 fF | 4.60 | 4.71 | 4.48 | 4.54 | 4.68 | met |
+| `th_pedestal` | 2.8 mV | 0.397 | 0.388 | 0.397 | 0.298 | 0.556 | met |
+| `th_track` | 1 mV | 0.006 | 0.009 | 0.004 | 0.004 | 0.005 | met |
+| `th_noise` | 1.41 mV | 0.672 | 0.731 | 0.596 | 0.680 | 0.672 | met |
+| `th_cin_track` | 35 fF | 36.40 | 36.57 | 36.24 | 36.20 | 36.73 | missed |
+| `th_cin_hold` | 5 fF | 3.78 | 3.87 | 3.67 | 3.73 | 3.84 | met |
+| `th_cal_match` | 1.4 mV | 0.0007 | 0.0007 | 0.0004 | 0.0005 | 0.0012 | met |
 
-The extracted noise reads below the schematic's, since the wiring adds capacitance at `HOLD`. The kit's switch model gives 0.93 of kT/C at zero drain voltage, so `noise_mv` reads a few percent low. A test on the schematic, with an ideal 18 fF for the block's input, holds `noise_mv` at each level within 10% of 2 sqrt(kT/C) of the tracking capacitance that `th_cin` measures there, and it reads 3.5% to 5% low. Against the capacitor and the 18 fF alone, which leave out the switches' 2.8 fF, it reads 12% low, and that case stays in the tests as a listed miss.
+The two paths match to about a microvolt, within which the figures of the single levels scatter in sign. The extracted netlists carry no mismatch, and the columns are mirror images, so the paths differ only in the open switch's input, which sits at VDD/4 for the input switch in calibration and at 16/32 of VDD for the calibration switch in normal operation. With the calibration switch, the kick bench's `hold` of 9.5 fF gives `hold_kick` 0.504 mV at tt and 0.459 mV at ss_hot.
 
-`th_cin_track` misses at every corner, and it is in `signoff/pending`. Block P's input takes about 19.5 fF, the capacitor 10.1 fF (12.3 fF at high C), the switches about 4.5 fF and the wiring about 8.7 fF. On the schematic, three sizings were run at the five corners: the committed one reads 35.4 fF at tt and 37.8 fF at ss_hot, the kit's least unit of 2 um reads 34.5 fF and 36.8 fF, and the least unit without the end dummies 33.4 fF and 35.6 fF. The row needs a smaller input transistor in the blocks, which `trip_mc` asks to grow, or a hold capacitor below 10 fF. A tracking side of 46.4 fF and a holding side of 4.7 fF leave no room for the pin's wiring in the 50 fF input capacitance row.
+The kit's switch model gives 0.93 of kT/C at zero drain voltage, so `noise_mv` reads a few percent low. A test on the schematic, with an ideal 18 fF for the block's input, holds `noise_mv` at each level within 10% of 2 sqrt(kT/C) of the tracking capacitance that `th_cin` measures there, and it reads 3% to 5% low. Against the 18 fF alone, which leaves out the switches' 7.5 fF, it reads 18% low, and that case stays in the tests as a listed miss.
 
-The three benches were run once outside the sign-off at the four crossings of the plan (ss at -40 C with high R and C, ff at 85 C with low R and C, ss at 85 C with low R and C, ff at -40 C with high R and C), with `signoff sim` on the extracted cells. The pedestal read 0.97 mV to 1.30 mV, the tracking error at most 0.011 mV, the noise 0.516 mV to 0.687 mV and the holding side 4.48 fF to 4.71 fF, all within their rows. The tracking side read 42.1 fF to 46.6 fF, its worst at ss and -40 C.
+`th_cal` was run once outside the sign-off at the four crossings of the plan, with `signoff sim` of `signoff/characterise.toml` on the extracted cells.
 
-A one-off 40-sample run of `th_sample` at tt on the extracted cells, outside the sign-off, spread the pedestal by 0.31 mV at 23/32 to 0.66 mV at 16/32 of VDD about its typical figure, and the worst sample read 2.47 mV, inside the row. The tracking error stayed under 0.009 mV.
+| Crossing | Process | Temperature | R and C | `cal_match_mv` |
+|---|---|---|---|---|
+| `ss_cold` | ss | -40 C | high | 0.0003 |
+| `ff_hot` | ff | 85 C | low | 0.0013 |
+| `ss_low_rc` | ss | 85 C | low | 0.0007 |
+| `ff_high_rc` | ff | -40 C | high | 0.0004 |
 
-## DNL budget
+The cell has no resistor or capacitor device, so a crossing reads as the locked corner of the same process and temperature.
+
+## Input capacitance
+
+`th_cin_track` misses at every corner. Block P's input with its wiring takes 22.7 fF of the 36.57 fF at ss_hot, the devices of `track_hold` 7.4 fF, of which the calibration switch takes 2.85 fF, and the wiring of `track_hold` 6.45 fF. With the 10.1 fF MIM unit kept, the committed layout reads 50.39 fF at ss_hot and 48.05 fF at tt, and its `cal_match_mv` 0.65 mV at tt, since `HOLD`'s climb to the capacitor crosses the calibration column's trunks only. Three changes were run at tt and ss_hot on the extracted cells, each on top of the one before.
+
+| Design | Change | `th_cin_track` ss_hot | tt | Schematic ss_hot | `th_cin_hold` ss_hot | `th_pedestal` tt, ss_hot | `th_noise` tt, ss_hot | `th_track` tt, ss_hot | `cal_match_mv` tt, ss_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| A | no MIM unit | 37.92 fF | 37.74 fF | 28.52 fF | 4.70 fF | 0.768, 0.755 | 0.667, 0.726 | 0.006, 0.009 | 0.0004, 0.0006 |
+| B | A without the rows' end dummies | 37.17 fF | 37.00 fF | 27.31 fF | 4.01 fF | 0.692, 0.681 | 0.668, 0.727 | 0.006, 0.009 | 0.0004, 0.0006 |
+| C | B with trunks at 0.75 um pitch, the rings 0.6 um apart and a thin `HOLD` link | 36.57 fF | 36.40 fF | 27.31 fF | 3.87 fF | 0.397, 0.388 | 0.672, 0.731 | 0.006, 0.009 | 0.0007, 0.0007 |
+
+Design C is the committed one. In designs A and B the trunks stood at 0.5 um pitch, the rings 1.5 um apart and the link as tall as a bus, and `HOLD` coupled 0.010 fF to 0.011 fF more to `PHI` than to `PHIB`, against 0.004 fF in design C. Two further changes were extracted and not kept. A `HOLD` bus one level further from the gate strap took 0.03 fF off each phase but added 0.16 fF in all through the taller rings, and the input's trunk 2 um from the axis took 0.12 fF off its coupling to `PHIB` and added as much to the supplies. The row needs a smaller input transistor in the blocks, which `trip_mc` asks to grow. A tracking side of 36.7 fF and a holding side of 3.9 fF leave 9.4 fF of the 50 fF input capacitance row for the pin's wiring.
+
+# Front-end budgets
+
+The front end's rows share three of the specification's rows: settling, power and DNL. Each part's share is a row of its own in `signoff/flash4.toml`, and the front end's benches will measure the sums.
+
+## Settling
+
+The settling row counts 5 ns from the 50% point of the rising `CLK` edge. The comparator blocks' benches start their steps at an ideal select edge, so their 4 ns count from the select edge, and the clock path comes before them.
+
+| Part | Share | Row | Worst figure |
+|---|---|---|---|
+| Clock path to the select edges | 0.6 ns | `clock_select_delay` | 0.558 ns at ss_hot |
+| Clock path to the opening of the sampling switch | 0.6 ns, beside the select edge | `clock_sample_delay` | 0.552 ns at ss_hot |
+| Track-and-hold after its sampling edge | 0.4 ns | none yet | |
+| Comparator blocks, shaping inverters and ladder | 4 ns | `block_settle`, `block_settle_shaped`, `ladder_settle` | 13.57 ns at ss_hot, missed |
+
+The sampling switch opens with the select edge or before it, so its delay runs beside the select's and not after it. The track-and-hold's share covers the held node's step at its edge and the slope of the clock's edges, which the blocks' benches take as ideal. The blocks' rows are missed, so the budget does not close yet (see Mirror, clamp and settling).
+
+## Power
+
+| Part | Share | Row | Worst figure |
+|---|---|---|---|
+| Comparator blocks | 0.6 mW | `block_power` | 0.791 mW at ff_cold, missed |
+| Ladder | 0.15 mW | `ladder_power` | 0.0663 mW at ff_cold |
+| Clock generator | 0.08 mW | `clock_power` | 0.0727 mW at ss_hot |
+| Encoder, trim register and output drivers | 0.17 mW | step 5 | |
+
+The track-and-holds and the tap selector draw no static current. The charge of their gates is in the clock generator's figure, and the tap selector's decoder does not switch while the quantiser runs.
+
+## DNL
 
 A code width is the distance between two neighbouring transitions, so each contribution below enters with the worst sum of its effect on both. The middle code, between the blocks, also takes every error common to the held nodes four times over.
 
@@ -613,12 +723,17 @@ A code width is the distance between two neighbouring transitions, so each contr
 | Temperature after calibration | `trip_drift` | 0.1 LSB | 0.2 LSB | 0.330 LSB | 0.66 LSB |
 | Ladder taps, systematic | `tap_err` | 0.05 LSB | 0.1 LSB | 0.0045 LSB | 0.009 LSB |
 | Ladder taps with mismatch | `tap_mc` | 0.1 LSB, taking in the above | 0.2 LSB | 0.065 LSB | 0.13 LSB |
-| Pedestal, common to both sides | `th_pedestal` | 2.8 mV | 0.1 LSB | 1.20 mV | 0.043 LSB |
+| Pedestal, common to both sides | `th_pedestal` | 2.8 mV | 0.1 LSB | 0.556 mV | 0.020 LSB |
+| Calibration path against input path | `th_cal_match` | 1.4 mV | 0.05 LSB | 0.0012 mV | 0.00004 LSB |
 | Kick on a held gate | `hold_kick` | 1 mV | 0.036 LSB | 0.762 mV | 0.027 LSB |
 | Tracking error | `th_track` | 1 mV | 0.036 LSB | 0.011 mV | 0.0004 LSB |
-| Pedestal mismatch between the sides | none, a one-off run | | | 0.66 mV, one sigma a side | 0.017 LSB, one sigma |
+| Pedestal mismatch between the sides | none, a one-off run | | | 0.66 mV, one sigma a side, first design | 0.017 LSB, one sigma |
+| Calibration path against input path, with mismatch | none, a one-off run | | | 0.79 mV, one sigma, at tap 16/32 | 0.020 LSB, one sigma |
 
 The ladder's rows are already given at the differential input. With every row at its limit, the trip points' mismatch row alone spends the 0.5 LSB DNL row, and the worst-case sum of the rows that take in the others is 0.87 LSB, so the budget holds only because the ladder's, pedestal's and kick's shares are far below their limits and the spreads add in power, not in sum. With the measured figures the trimmed trip points take half of the DNL row under mismatch. A change of temperature after calibration takes more than the row allows, which is why `trip_drift` is in `signoff/pending` and the quantiser must be calibrated again after one. The pedestal's spread is independent between the two sides, so it moves the middle code by 2 sqrt(2) times a side's spread, 1.9 mV. The sampling path, pedestal and tracking together take under 0.05 LSB, and under 0.1 LSB with three sigmas of that spread.
+
+After calibration the common pedestal of the input path is cancelled, since the search runs on values held through the calibration switch, which steps alike. The block benches find their codes from DC operating points and see the input path's whole pedestal, so their `trip_err` holds it. What the calibrated quantiser keeps is the difference between the two paths. Without mismatch the two switches are mirror images and differ by about a microvolt. Under mismatch they are two independent switches. A one-off 10-sample run of `th_cal` at tt on the extracted cells (`signoff sim signoff/flash4.toml th_cal --samples 10`) spread the difference by 0.79 mV at tap 16/32 and 0.48 mV at tap 23/32 (one sigma), and the worst sample read 1.73 mV, past the 1.4 mV of `th_cal_match`, which is held at the corners without mismatch. The bench's two paths are on two sides, each with its own block P, so the run compares the input switch of one side with the calibration switch of another. On one side the two switches are as independent, and the spread is of the same kind. It enters the budget in power with the other spreads, and it is not a locked row. A wider pair of switches would narrow it at the cost of input capacitance, which `th_cin_track` already misses.
+
 
 # Planted faults
 
