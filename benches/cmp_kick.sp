@@ -1,8 +1,8 @@
 hold kick, move of a held input gate as its channel is selected
-* hold stands for what track_hold puts on its HOLD node while it holds, 9.5 fF at tt in its
+* hold stands for what track_hold puts on its HOLD node while it holds, 9.2 fF at tt in its
 * extraction: the junctions and overlaps of both switches, the channels of the dummies that
 * are then on, and the wiring.
-.param t0=5n hold=9.5f
+.param t0=5n hold=9.2f
 .csparam t0={t0}
 
 * Tighten reltol, since at the default of 1e-3 a floating 10 fF node can drift by a tenth of a millivolt.

@@ -61,7 +61,13 @@ work is also a row of ``signoff/pending``.
        is ten times more resistive.
      - medium
      - Each block's shortest bench at the four crossings, ``make crossings``.
-     - ``doc/crossings.md``, step 7.
+     - ``doc/crossings.md``, step 7. Until then ``signoff/characterise.toml``
+       holds the crossings as corners. In step 4c the tap selector's bench
+       at ss and -40 C found the track-and-hold's switches at 250 kohm at
+       0.9 V, 27.4 mV of error against a 1.4 mV row. Both switches took
+       low-threshold NMOS halves, ``th_sample`` gained steps into the
+       window, and the crossing now reads 0.935 mV, with ``th_track``
+       0.005 mV there.
      - open
    * - R6
      - The middle tap leaves ``pfet_01v8`` below threshold.
@@ -252,7 +258,7 @@ work is also a row of ``signoff/pending``.
        ``tests/test_trip.py`` holds the mean. The ``th_cin`` rows of the
        sign-off run are unchanged by the trim. With the calibration switch
        of step 4c (2.85 fF at ss_hot) and without the MIM unit,
-       ``th_cin_track`` reads 36.40 fF to 36.73 fF on the extracted cells at
+       ``th_cin_track`` reads 36.23 fF to 36.46 fF on the extracted cells at
        the five corners, in ``signoff sim`` runs of ``th_cin``, after three
        recorded attempts; ``th_cal`` at the five corners holds the two paths
        within 0.0012 mV.

@@ -13,17 +13,17 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=CPHIB}
 C {opin.sym} -300 0 0 0 {name=p7 lab=HOLD}
 C {iopin.sym} -200 0 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l10 lab=HOLD}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=PHI}
 C {lab_pin.sym} 20 30 0 0 {name=l12 lab=VIN}
 C {lab_pin.sym} 20 0 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -30 0 0 {name=l14 lab=HOLD}
 C {lab_pin.sym} 140 0 0 0 {name=l15 lab=PHI}
 C {lab_pin.sym} 180 30 0 0 {name=l16 lab=VIN}
 C {lab_pin.sym} 180 0 0 0 {name=l17 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l18 lab=HOLD}
 C {lab_pin.sym} 300 0 0 0 {name=l19 lab=PHIB}
 C {lab_pin.sym} 340 30 0 0 {name=l20 lab=HOLD}
@@ -43,17 +43,17 @@ C {lab_pin.sym} 340 230 0 0 {name=l30 lab=HOLD}
 C {lab_pin.sym} 300 200 0 0 {name=l31 lab=PHI}
 C {lab_pin.sym} 340 170 0 0 {name=l32 lab=HOLD}
 C {lab_pin.sym} 340 200 0 0 {name=l33 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MCN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MCN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l34 lab=HOLD}
 C {lab_pin.sym} -20 400 0 0 {name=l35 lab=CPHI}
 C {lab_pin.sym} 20 430 0 0 {name=l36 lab=CALREF}
 C {lab_pin.sym} 20 400 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 160 400 0 0 {name=MCN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 400 0 0 {name=MCN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 370 0 0 {name=l38 lab=HOLD}
 C {lab_pin.sym} 140 400 0 0 {name=l39 lab=CPHI}
 C {lab_pin.sym} 180 430 0 0 {name=l40 lab=CALREF}
 C {lab_pin.sym} 180 400 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=MDCN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 400 0 0 {name=MDCN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 370 0 0 {name=l42 lab=HOLD}
 C {lab_pin.sym} 300 400 0 0 {name=l43 lab=CPHIB}
 C {lab_pin.sym} 340 430 0 0 {name=l44 lab=HOLD}

@@ -75,13 +75,13 @@ def test_power_garbled_cell_fails(tmp_path):
 ], ids=["p_a", "p_b", "n_a", "n_b"])
 def test_kick_largest_case_against_hand_value(tmp_path, couples):
     figures = run_kick(tmp_path, CASES / "kick_coupled.spice", **couples)
-    assert kick_mv(0.1e-15) == pytest.approx(18.750, abs=1e-3)
-    assert figures["kick_mv"] == pytest.approx(18.750, rel=1e-3)
-    assert figures["kick_peak_mv"] == pytest.approx(18.750, rel=1e-3)
+    assert kick_mv(0.1e-15) == pytest.approx(19.355, abs=1e-3)
+    assert figures["kick_mv"] == pytest.approx(19.355, rel=1e-3)
+    assert figures["kick_peak_mv"] == pytest.approx(19.355, rel=1e-3)
 
 
 def test_kick_just_past_limit(tmp_path):
-    couple = 5.4e-18
+    couple = 5.2e-18
     figures = run_kick(tmp_path, CASES / "kick_coupled.spice", couple_pa=couple, couple_pb=couple,
                        couple_na=couple, couple_nb=couple)
     assert figures["kick_mv"] == pytest.approx(kick_mv(couple), abs=2e-3)
@@ -96,7 +96,7 @@ def test_kick_window_against_hand_value(tmp_path, name):
     leaks[name] = 2e-9
     figures = run_kick(tmp_path, CASES / "kick_leaky.spice", **leaks)
     expected = 1000 * 2e-9 * VDD * (4e-9 - 0.15e-9) / HOLD
-    assert expected == pytest.approx(1.459, abs=1e-3)
+    assert expected == pytest.approx(1.507, abs=1e-3)
     assert figures["kick_mv"] == pytest.approx(expected, abs=2e-3)
 
 
@@ -106,12 +106,12 @@ def test_kick_window_against_hand_value(tmp_path, name):
 ], ids=["p", "n"])
 def test_kick_from_other_channel_against_hand_value(tmp_path, crosses):
     figures = run_kick(tmp_path, CASES / "kick_cross.spice", **crosses)
-    assert cross_kick_mv(0.1e-15) == pytest.approx(9.375, abs=1e-3)
-    assert figures["kick_mv"] == pytest.approx(9.375, rel=1e-3)
+    assert cross_kick_mv(0.1e-15) == pytest.approx(9.677, abs=1e-3)
+    assert figures["kick_mv"] == pytest.approx(9.677, rel=1e-3)
 
 
 def test_kick_from_other_channel_just_past_limit(tmp_path):
-    couple = 0.0107e-15
+    couple = 0.0103e-15
     figures = run_kick(tmp_path, CASES / "kick_cross.spice", cross_p=couple, cross_n=couple)
     assert figures["kick_mv"] == pytest.approx(cross_kick_mv(couple), abs=2e-3)
     assert 1.0 < figures["kick_mv"] < 1.02

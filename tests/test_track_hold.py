@@ -25,6 +25,10 @@ TRACKING = 18.95e-9
 FALLING = 0.05e-9
 FULL_SCALE = VDD / 2
 
+# Before each step to the lowest tap the switch tracks the step's start for 10 ns, both edges included.
+PRE_TRACKING = 10e-9
+MID_STEP = VDD / 4
+
 
 def block(held):
     """A stand-in for block P with the given lines on INA, and each output tied low for the load inverters."""
@@ -134,30 +138,55 @@ def test_pedestal_worst_in_either_order_and_sign(tmp_path, centre, gain, worst):
     assert 2.6 < abs(step_mv(other)) < figures["pedestal_mv"]
 
 
-def tracking_errors_mv(rise_ohm, fall_ohm, capacitance):
-    """The gaps left by the step up and then the step down, which starts from the first step's gap."""
-    rise = FULL_SCALE * math.exp(-TRACKING / (rise_ohm * capacitance))
-    start = FULL_SCALE - rise * math.exp(-FALLING / (rise_ohm * capacitance))
-    return 1e3 * rise, 1e3 * start * math.exp(-TRACKING / (fall_ohm * capacitance))
+def settled(gap, ohm, capacitance, time):
+    return gap * math.exp(-time / (ohm * capacitance))
 
 
-def ohms_for(error_mv, capacitance):
-    return TRACKING / (capacitance * math.log(FULL_SCALE / (error_mv * 1e-3)))
+def tracking_errors_mv(ohms, capacitance):
+    """The gap left by each step, which starts from what the tracking before it left.
+
+    The full-scale step down starts where the step up left off. Each step to the lowest tap starts after 10 ns of
+    tracking its start, the first from the highest tap's level and the second from the lowest tap's.
+    """
+    rise = settled(FULL_SCALE, ohms["rise"], capacitance, TRACKING)
+    start = FULL_SCALE - settled(rise, ohms["rise"], capacitance, FALLING)
+    fall = settled(start, ohms["fall"], capacitance, TRACKING)
+    low = settled(VDD * 15 / 32, ohms["fall"], capacitance, PRE_TRACKING)
+    rise_mid = settled(MID_STEP - low, ohms["rise_mid"], capacitance, TRACKING)
+    start = MID_STEP + settled(rise_mid, ohms["rise_mid"], capacitance, FALLING)
+    high = settled(start, ohms["rise"], capacitance, PRE_TRACKING)
+    fall_mid = settled(MID_STEP - high, ohms["fall_mid"], capacitance, TRACKING)
+    return {case: 1e3 * gap for case, gap in
+            (("rise", rise), ("fall", fall), ("rise_mid", rise_mid), ("fall_mid", fall_mid))}
 
 
-# The switch's resistance depends on the direction of the step, so that one direction leaves just over 1 mV and
-# the other 0.6 mV, in both orders.
-@pytest.mark.parametrize("rise_mv, fall_mv", [(1.02, 0.6), (0.6, 1.02)], ids=["rise", "fall"])
-def test_tracking_error_worst_direction_in_either_order(tmp_path, rise_mv, fall_mv):
+def ohms_for(error_mv, capacitance, gap=FULL_SCALE):
+    return TRACKING / (capacitance * math.log(gap / (error_mv * 1e-3)))
+
+
+# The switch's resistance depends on the direction of the step and on whether the input ends near the lowest
+# tap, so that one of the four steps leaves just over 1 mV and the others 0.6 mV, each in turn the worst.
+@pytest.mark.parametrize("worst", ["rise", "fall", "rise_mid", "fall_mid"])
+def test_tracking_error_worst_step_in_any_order(tmp_path, worst):
     capacitance = 20e-15
-    rise_ohm, fall_ohm = ohms_for(rise_mv, capacitance), ohms_for(fall_mv, capacitance)
-    track_hold = stand_in(f"BSWITCH VIN HOLD I = V(VIN, HOLD) * V(PHI) / {VDD} / "
-                          f"(V(VIN) > {VDD / 2} ? {rise_ohm:.9g} : {fall_ohm:.9g})", "CHOLD HOLD VSS 10f")
+    targets = {case: 1.02 if case == worst else 0.6 for case in ("rise", "fall", "rise_mid", "fall_mid")}
+    ohms = {case: ohms_for(targets[case], capacitance) for case in ("rise", "fall")}
+    low = settled(VDD * 15 / 32, ohms["fall"], capacitance, PRE_TRACKING)
+    ohms["rise_mid"] = ohms_for(targets["rise_mid"], capacitance, MID_STEP - low)
+    start = MID_STEP + settled(1e-3 * targets["rise_mid"], ohms["rise_mid"], capacitance, FALLING)
+    high = settled(start, ohms["rise"], capacitance, PRE_TRACKING)
+    ohms["fall_mid"] = ohms_for(targets["fall_mid"], capacitance, MID_STEP - high)
+    near_tap = f"V(VIN) > {0.4 * VDD:.9g} && V(VIN) < {0.6 * VDD:.9g}"
+    rising = "V(VIN) > V(HOLD)"
+    ohm = (f"({near_tap} ? ({rising} ? {ohms['rise_mid']:.9g} : {ohms['fall_mid']:.9g}) : "
+           f"({rising} ? {ohms['rise']:.9g} : {ohms['fall']:.9g}))")
+    track_hold = stand_in(f"BSWITCH VIN HOLD I = V(VIN, HOLD) * V(PHI) / {VDD} / {ohm}", "CHOLD HOLD VSS 10f")
     figures = run(tmp_path, "th_sample.sp", track_hold, ["CINA INA VSS 10f"])
-    rise, fall = tracking_errors_mv(rise_ohm, fall_ohm, capacitance)
-    assert figures["track_rise_mv"] == pytest.approx(rise, rel=2e-3)
-    assert figures["track_fall_mv"] == pytest.approx(fall, rel=2e-3)
-    assert figures["track_err_mv"] == pytest.approx(max(rise, fall), rel=2e-3)
+    expected = tracking_errors_mv(ohms, capacitance)
+    for case, error in expected.items():
+        assert error == pytest.approx(targets[case], rel=2e-3)
+        assert figures[f"track_{case}_mv"] == pytest.approx(error, rel=3e-3)
+    assert figures["track_err_mv"] == pytest.approx(expected[worst], rel=3e-3)
     assert 1.0 < figures["track_err_mv"] < 1.05
 
 

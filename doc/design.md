@@ -575,18 +575,27 @@ In normal operation `CPHI` stays low and `CPHIB` high, so the calibration switch
 
 | Device | Model | Fingers | W/L (um) | Gate | Source and drain |
 |---|---|---|---|---|---|
-| NMOS input switch | `nfet_01v8` | 2 | 0.42/0.15 | `PHI` | `VIN`, `HOLD` |
+| NMOS input switch | `nfet_01v8_lvt` | 2 | 0.42/0.15 | `PHI` | `VIN`, `HOLD` |
 | PMOS input switch | `pfet_01v8` | 2 | 0.42/0.15 | `PHIB` | `VIN`, `HOLD` |
-| NMOS input dummy | `nfet_01v8` | 1 | 0.42/0.15 | `PHIB` | `HOLD`, `HOLD` |
+| NMOS input dummy | `nfet_01v8_lvt` | 1 | 0.42/0.15 | `PHIB` | `HOLD`, `HOLD` |
 | PMOS input dummy | `pfet_01v8` | 1 | 0.42/0.15 | `PHI` | `HOLD`, `HOLD` |
-| NMOS calibration switch | `nfet_01v8` | 2 | 0.42/0.15 | `CPHI` | `CALREF`, `HOLD` |
+| NMOS calibration switch | `nfet_01v8_lvt` | 2 | 0.42/0.15 | `CPHI` | `CALREF`, `HOLD` |
 | PMOS calibration switch | `pfet_01v8` | 2 | 0.42/0.15 | `CPHIB` | `CALREF`, `HOLD` |
-| NMOS calibration dummy | `nfet_01v8` | 1 | 0.42/0.15 | `CPHIB` | `HOLD`, `HOLD` |
+| NMOS calibration dummy | `nfet_01v8_lvt` | 1 | 0.42/0.15 | `CPHIB` | `HOLD`, `HOLD` |
 | PMOS calibration dummy | `pfet_01v8` | 1 | 0.42/0.15 | `CPHI` | `HOLD`, `HOLD` |
 
-The switches are the kit's least width, since every femtofarad that they add loads the input pin. A dummy is half of its switch and turns on as the switch turns off, so it takes back the channel charge that the switch leaves on `HOLD`, and its two overlaps cancel the switch's overlap on that side. The NMOS carries the low end of the input range and the PMOS the high end. Within the blocks' window, 0.9 V to 1.29 V, the NMOS is nearly off, since its threshold at 0.9 V of source is 0.80 V to 1.03 V over the corners. The rows have no end dummies, which cost 0.75 fF at the input pin (see Input capacitance).
+The switches are the kit's least width, since every femtofarad that they add loads the input pin. A dummy is half of its switch and turns on as the switch turns off, so it takes back the channel charge that the switch leaves on `HOLD`, and its two overlaps cancel the switch's overlap on that side. The NMOS carries the low end of the input range and the PMOS the high end. Within the blocks' window, 0.9 V to 1.29 V, the NMOS is nearly off, since its threshold at 0.9 V of source is 0.80 V to 1.03 V over the corners."
 
-`HOLD` has no capacitor. Block P's input gate, about 19.5 fF, with the switches and the wiring gives the held node about 32 fF in tracking on the extracted cells, three times the 10 fF that the noise row asks for. While the side holds, `track_hold` itself puts 9.5 fF on `HOLD` at tt (9.8 fF at ss_hot) in its extraction, from the junctions and overlaps of both switches, the channels of the dummies that are then on, and the wiring. The kick bench takes that figure for its `hold` parameter. A table `[hold]` with a side in um adds one MIM unit from `HOLD` to VSS beside the rings, for a design that needs one.
+The NMOS carries the low end of the input range and the PMOS the high end. At the bottom of the blocks' window, 0.9 V, both halves are weak. A standard NMOS there has a threshold of 0.80 V to 1.03 V over the locked corners and 1.03 V at ss and -40 C, where a switch of standard devices measures 250 kohm and leaves a held node 28 mV from 0.9 V after 19 ns of tracking from 3VDD/4. The NMOS devices are therefore low-threshold. Their threshold at 0.9 V of source is 0.59 V to 0.82 V over the locked corners and 0.86 V at ss and -40 C, and the switch at 0.9 V measures 4.9 kohm at tt, 9.2 kohm at ss_hot and 15 kohm at ss and -40 C. The kit allows the low-threshold NMOS at 0.15 um, so the gate area, the dummies' share of it and the layout are unchanged apart from the lvtn implant over the NMOS rows. The dummies take the flavour of their switch.
+
+| Switch at 0.9 V | tt | ss_hot | ff_cold | sf | fs | ss, -40 C |
+|---|---|---|---|---|---|---|
+| Standard NMOS | 15.6 kohm | 24.5 kohm | 12.6 kohm | 6.5 kohm | 17.0 kohm | 250 kohm |
+| Low-threshold NMOS | 4.9 kohm | 9.2 kohm | 2.7 kohm | 3.2 kohm | 8.6 kohm | 15.0 kohm |
+
+Two other mends were weighed. Both halves low-threshold would need the PMOS at 0.35 um or longer, which more than doubles its gate area, its channel charge and its share of the input capacitance. Fingers of twice the width also bring the window's error under 1 mV, but double the switches' gate area and junctions at the input pin, where `th_cin_track` already misses. The rows have no end dummies, which cost 0.75 fF at the input pin (see Input capacitance).
+
+`HOLD` has no capacitor. Block P's input gate, about 19.5 fF, with the switches and the wiring gives the held node about 32 fF in tracking on the extracted cells, three times the 10 fF that the noise row asks for. While the side holds, `track_hold` itself puts 9.2 fF on `HOLD` at tt (9.5 fF at ss_hot) in its extraction, at 0.9 V, from the junctions and overlaps of both switches, the channels of the dummies that are then on, and the wiring. The kick bench takes that figure for its `hold` parameter. A table `[hold]` with a side in um adds one MIM unit from `HOLD` to VSS beside the rings, for a design that needs one.
 
 ## Calibration switch
 
@@ -636,10 +645,12 @@ The benches load `HOLD` with input `INA` of the extracted `cmp_block_p`, with ch
 
 | Bench | Deck | Figures |
 |---|---|---|
-| `th_sample` | `benches/th_sample.sp` | `track_err_mv`, the larger distance of `HOLD` from `VIN` at the start of the sampling edge, 19 ns after a full-scale step in either direction. `pedestal_mv`, the largest step of `HOLD` from the start of the sampling edge to 1 ns after it, with the input at each tap's level |
+| `th_sample` | `benches/th_sample.sp` | `track_err_mv`, the largest distance of `HOLD` from `VIN` at the start of the sampling edge after 19 ns of tracking, over four steps: full scale up and down, and from VDD/4 and from 3VDD/4 to 16/32 of VDD. `pedestal_mv`, the largest step of `HOLD` from the start of the sampling edge to 1 ns after it, with the input at each tap's level |
 | `th_noise` | `benches/th_noise.sp` | `noise_mv`, the noise at `HOLD` with the switch closed, from 1 Hz to 100 GHz, doubled, largest over the taps' levels |
 | `th_cin` | `benches/th_cin.sp` | `cin_track_ff` and `cin_hold_ff`, the capacitance at `VIN` at 10 MHz, tracking and holding, largest from VDD/4 to 3VDD/4 |
 | `th_cal` | `benches/th_cal.sp` | `cal_match_mv`, the largest distance between the held values of the two paths 1 ns after a sampling edge, over the taps' levels |
+
+The bench prints each step's error as `track_rise_mv`, `track_fall_mv`, `track_rise_mid_mv` and `track_fall_mid_mv`. Before each step to 16/32 of VDD the switch tracks the step's start for 10 ns. The steps to 16/32 of VDD follow the pedestal's edges, whose timing is unchanged, and the transient runs 197 ns at a maximum step of 10 ps.
 
 `th_cal` runs two sides in one transient, each on its own block P. The first samples a level through `VIN` with `PHI` clocked, its calibration switch open and `CALREF` at the lowest tap's level. The second samples the same level through `CALREF` with `CPHI` clocked, its input switch open and `VIN` at VDD/4, the far end of the input range, so that the open input switch's leakage and coupling enter the figure. The level steps to each tap's level in turn, and each side tracks it for 9 ns before its sampling edge. The bench prints each side's held value less the level, `held_normal_K_mv` and `held_cal_K_mv`, and their difference `cal_match_K_mv`, for each tap K. It runs with a fixed step of 10 ps and takes about 65 CPU seconds on the extracted cells at tt.
 
@@ -649,31 +660,35 @@ The figures come from `signoff sim` of each bench at each corner on the extracte
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | State |
 |---|---|---|---|---|---|---|---|
-| `th_pedestal` | 2.8 mV | 0.397 | 0.388 | 0.397 | 0.298 | 0.556 | met |
-| `th_track` | 1 mV | 0.006 | 0.009 | 0.004 | 0.004 | 0.005 | met |
-| `th_noise` | 1.41 mV | 0.672 | 0.731 | 0.596 | 0.680 | 0.672 | met |
-| `th_cin_track` | 35 fF | 36.40 | 36.57 | 36.24 | 36.20 | 36.73 | missed |
-| `th_cin_hold` | 5 fF | 3.78 | 3.87 | 3.67 | 3.73 | 3.84 | met |
-| `th_cal_match` | 1.4 mV | 0.0007 | 0.0007 | 0.0004 | 0.0005 | 0.0012 | met |
+| `th_pedestal` | 2.8 mV | 0.374 | 0.369 | 0.371 | 0.283 | 0.534 | met |
+| `th_track` | 1 mV | 0.005 | 0.008 | 0.003 | 0.004 | 0.003 | met |
+| `th_noise` | 1.41 mV | 0.684 | 0.746 | 0.601 | 0.688 | 0.677 | met |
+| `th_cin_track` | 35 fF | 36.34 | 36.46 | 36.23 | 36.25 | 36.43 | missed |
+| `th_cin_hold` | 5 fF | 3.69 | 3.77 | 3.60 | 3.66 | 3.72 | met |
+| `th_cal_match` | 1.4 mV | 0.0005 | 0.0006 | 0.0009 | 0.0012 | 0.0011 | met |
 
-The two paths match to about a microvolt, within which the figures of the single levels scatter in sign. The extracted netlists carry no mismatch, and the columns are mirror images, so the paths differ only in the open switch's input, which sits at VDD/4 for the input switch in calibration and at 16/32 of VDD for the calibration switch in normal operation. With the calibration switch, the kick bench's `hold` of 9.5 fF gives `hold_kick` 0.504 mV at tt and 0.459 mV at ss_hot.
+The largest tracking error at every corner is that of the full-scale step down. The steps into the window leave at most 0.0002 mV.
+
+The two paths match to about a microvolt, within which the figures of the single levels scatter in sign. The extracted netlists carry no mismatch, and the columns are mirror images, so the paths differ only in the open switch's input, which sits at VDD/4 for the input switch in calibration and at 16/32 of VDD for the calibration switch in normal operation. With the calibration switch, the kick bench's `hold` of 9.2 fF gives `hold_kick` 0.509 mV at tt and 0.463 mV at ss_hot.
 
 The kit's switch model gives 0.93 of kT/C at zero drain voltage, so `noise_mv` reads a few percent low. A test on the schematic, with an ideal 18 fF for the block's input, holds `noise_mv` at each level within 10% of 2 sqrt(kT/C) of the tracking capacitance that `th_cin` measures there, and it reads 3% to 5% low. Against the 18 fF alone, which leaves out the switches' 7.5 fF, it reads 18% low, and that case stays in the tests as a listed miss.
 
-`th_cal` was run once outside the sign-off at the four crossings of the plan, with `signoff sim` of `signoff/characterise.toml` on the extracted cells.
+`th_sample` and `th_cal` were run once outside the sign-off at the four crossings of the plan, with `signoff sim` of `signoff/characterise.toml` on the extracted cells.
 
-| Crossing | Process | Temperature | R and C | `cal_match_mv` |
-|---|---|---|---|---|
-| `ss_cold` | ss | -40 C | high | 0.0003 |
-| `ff_hot` | ff | 85 C | low | 0.0013 |
-| `ss_low_rc` | ss | 85 C | low | 0.0007 |
-| `ff_high_rc` | ff | -40 C | high | 0.0004 |
+| Crossing | Process | Temperature | R and C | `track_err_mv` | `pedestal_mv` | `cal_match_mv` |
+|---|---|---|---|---|---|---|
+| `ss_cold` | ss | -40 C | high | 0.005 | 0.287 | 0.0003 |
+| `ff_hot` | ff | 85 C | low | 0.0004 | 0.512 | 0.0013 |
+| `ss_low_rc` | ss | 85 C | low | 0.008 | 0.369 | 0.0006 |
+| `ff_high_rc` | ff | -40 C | high | 0.003 | 0.371 | 0.0009 |
+
+With standard NMOS devices the steps into the window left 5.03 mV from VDD/4 and 27.97 mV from 3VDD/4 at `ss_cold`, and the low-threshold NMOS brings them to 0.0001 mV and 0.0002 mV. At ss_hot they were 0.0004 mV and 0.0005 mV and are now 0.0001 mV each. In the tap selector at `ss_cold`, `calref_err_mv` falls from 27.4 mV to 0.935 mV.
 
 The cell has no resistor or capacitor device, so a crossing reads as the locked corner of the same process and temperature.
 
 ## Input capacitance
 
-`th_cin_track` misses at every corner. Block P's input with its wiring takes 22.7 fF of the 36.57 fF at ss_hot, the devices of `track_hold` 7.4 fF, of which the calibration switch takes 2.85 fF, and the wiring of `track_hold` 6.45 fF. With the 10.1 fF MIM unit kept, the committed layout reads 50.39 fF at ss_hot and 48.05 fF at tt, and its `cal_match_mv` 0.65 mV at tt, since `HOLD`'s climb to the capacitor crosses the calibration column's trunks only. Three changes were run at tt and ss_hot on the extracted cells, each on top of the one before.
+`th_cin_track` misses at every corner. Block P's input with its wiring takes 22.7 fF of the 36.57 fF that design C below reads at ss_hot, the devices of `track_hold` 7.4 fF, of which the calibration switch takes 2.85 fF, and the wiring of `track_hold` 6.45 fF. With the 10.1 fF MIM unit kept, the committed layout reads 50.39 fF at ss_hot and 48.05 fF at tt, and its `cal_match_mv` 0.65 mV at tt, since `HOLD`'s climb to the capacitor crosses the calibration column's trunks only. Three changes were run at tt and ss_hot on the extracted cells, each on top of the one before.
 
 | Design | Change | `th_cin_track` ss_hot | tt | Schematic ss_hot | `th_cin_hold` ss_hot | `th_pedestal` tt, ss_hot | `th_noise` tt, ss_hot | `th_track` tt, ss_hot | `cal_match_mv` tt, ss_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -681,7 +696,238 @@ The cell has no resistor or capacitor device, so a crossing reads as the locked 
 | B | A without the rows' end dummies | 37.17 fF | 37.00 fF | 27.31 fF | 4.01 fF | 0.692, 0.681 | 0.668, 0.727 | 0.006, 0.009 | 0.0004, 0.0006 |
 | C | B with trunks at 0.75 um pitch, the rings 0.6 um apart and a thin `HOLD` link | 36.57 fF | 36.40 fF | 27.31 fF | 3.87 fF | 0.397, 0.388 | 0.672, 0.731 | 0.006, 0.009 | 0.0007, 0.0007 |
 
-Design C is the committed one. In designs A and B the trunks stood at 0.5 um pitch, the rings 1.5 um apart and the link as tall as a bus, and `HOLD` coupled 0.010 fF to 0.011 fF more to `PHI` than to `PHIB`, against 0.004 fF in design C. Two further changes were extracted and not kept. A `HOLD` bus one level further from the gate strap took 0.03 fF off each phase but added 0.16 fF in all through the taller rings, and the input's trunk 2 um from the axis took 0.12 fF off its coupling to `PHIB` and added as much to the supplies. The row needs a smaller input transistor in the blocks, which `trip_mc` asks to grow. A tracking side of 36.7 fF and a holding side of 3.9 fF leave 9.4 fF of the 50 fF input capacitance row for the pin's wiring.
+Design C with the low-threshold NMOS of Devices is the committed one, and it reads 36.46 fF at ss_hot and 36.34 fF at tt. In designs A and B the trunks stood at 0.5 um pitch, the rings 1.5 um apart and the link as tall as a bus, and `HOLD` coupled 0.010 fF to 0.011 fF more to `PHI` than to `PHIB`, against 0.004 fF in design C. Two further changes were extracted and not kept. A `HOLD` bus one level further from the gate strap took 0.03 fF off each phase but added 0.16 fF in all through the taller rings, and the input's trunk 2 um from the axis took 0.12 fF off its coupling to `PHIB` and added as much to the supplies. The row needs a smaller input transistor in the blocks, which `trip_mc` asks to grow. A tracking side of 36.5 fF and a holding side of 3.8 fF leave 9.7 fF of the 50 fF input capacitance row for the pin's wiring.
+
+# Clock generator
+
+`clock_gen` makes the sampling phases, the calibration phases and the channel selects of both channels from `CLK` and the phase bit `PH`. Channel A opens its sampling switch on the rising edge of `CLK` in even periods and channel B in odd periods, and each channel then holds for the whole period. `PH` comes from the encoder's divide-by-two flip-flop, toggles a little after each rising edge, and is high while channel A holds. Every edge that opens a switch or moves a select is taken from `CLK`, so none of them waits for `PH`. While `CAL` is high the sampling phase drives the calibration switches and the input switches stay open. While `TM` is high the clock is stopped, both channels' switches are closed and `PH` selects the channel.
+
+The logic is a gate table, `schematics/clock_gen.toml`, which `schematics/gates.py` expands into transistors for the schematic and `blocks/flash4/logic.py` draws. The cell has 160 transistors and is drawn 28.9 um by 29.1 um.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `CLK` | input | Sampling clock, 50 MS/s |
+| `PH` | input | High while channel A holds |
+| `CAL` | input | Steers the sampling phases to the calibration switches |
+| `TM` | input | Test mode: both channels track and `PH` selects |
+| `PHI_A`, `PHI_B` | output | High while the channel's input switch is closed, to `PHI` of both `track_hold` sides |
+| `PHIB_A`, `PHIB_B` | output | Complements of `PHI_A` and `PHI_B`, to `PHIB` |
+| `CPHI_A`, `CPHI_B` | output | High while the channel's calibration switch is closed, to `CPHI` |
+| `CPHIB_A`, `CPHIB_B` | output | Complements of `CPHI_A` and `CPHI_B`, to `CPHIB` |
+| `SEL_A`, `SEL_B` | output | High while the channel holds, to `SELA` and `SELB` of both comparator blocks |
+| `SELB_A`, `SELB_B` | output | Complements of `SEL_A` and `SEL_B`, wired to nothing in the front end |
+| `VDD`, `VSS` | supply | |
+
+The comparator blocks take `SEL_B` as the complement of `SEL_A` in their steering gates, which is why the select complements drive only their wiring.
+
+## Logic
+
+A latch holds `PH` while the clock is high. It is open while `CLK` is low or `TM` is high, so at each rising edge it still holds the channel of the period that is ending, and `PH` may toggle as soon as the latch has shut. Two three-input NAND gates take `CLK`, `TM` inverted and one latch output. The gate of the channel that is about to hold falls with `CLK`, one gate from the pin. Because `CLK` is already low when the latch opens again, a latch output that rises as it opens cannot pulse either gate at the falling edge.
+
+Each channel's track signal is the NAND of its edge gate and an enable. The enable is `PH` (or its complement) ORed with `TM`, so in the test mode both channels track. Two NOR gates route the track signal to the input phase while `CAL` is low and to the calibration phase while it is high. The select of each channel is set by its own edge gate and kept by `PH` until the other channel's edge. The select gates take `PH` without `TM`, so `PH` selects in the test mode.
+
+Every output and its complement pass two stages. The true output goes through two inverters, and the complement through an always-on transmission gate and an inverter, so that the pair cross together. The gates between `CLK` and the outputs favour the edges that open a switch or move a select. The closing edges follow `PH` and are not timed.
+
+A sampling edge passes five stages: the edge gate, the track gate, the routing NOR, and the output pair's two stages. The select that rises passes four stages and the select that falls five.
+
+## Loads
+
+The bench loads each output with the capacitance that it drives in the front end.
+
+| Output | Load | Basis |
+|---|---|---|
+| `PHI`, `PHIB`, `CPHI`, `CPHIB` | 14 fF | Switch and dummy gates of two sides, about 2 fF a side, and 10 fF of wiring |
+| `SEL_A`, `SEL_B` | 90 fF | Steering gates and overlap of two blocks, about 40 fF a block, and 10 fF of wiring |
+| `SELB_A`, `SELB_B` | 10 fF | Wiring only |
+
+## Timing budget
+
+| Row | Figure | Limit | Basis |
+|---|---|---|---|
+| Sampling delay | `clock_gen.sample_delay_ns` | at most 0.6 ns | Later of `PHI` falling and `PHIB` rising through VDD/2 after the 50% point of the rising `CLK` edge, input and calibration phases |
+| Select delay | `clock_gen.select_delay_ns` | at most 0.6 ns | Later of the rising and the falling select, from the same point |
+| Phase skew | `clock_gen.phase_skew_ps` | at most 50 ps, from the pedestal table below | Largest distance between a phase's crossing and its complement's, opening and closing |
+| Channel skew | `clock_gen.channel_skew_ps` | at most 50 ps | Distance between the two channels' sampling delays |
+| Power | `clock_gen.clock_power_mw` | at most 0.08 mW | VDD times the mean supply current over 8 periods at 50 MS/s, `CAL` low |
+| Test mode | `clock_gen.test_mode_errors` | 0 | Outputs more than 10% of VDD from their rail in the 4 static states of `CLK` and `PH`, `CAL` low and high |
+
+`PH` follows each rising `CLK` edge by 150 ps in the bench. On the schematic at ss and 85 C the latch still holds with `PH` moving at the mid-point of the `CLK` edge. On the drawn cell at ss and 85 C it holds with `PH` 60 ps after that point, but the channel skew grows from 44 ps to 49 ps with `PH` at 100 ps and to 58 ps at 60 ps, because `PH` then reaches the track gates while their edges are still moving.
+
+The phase skew's limit comes from the track-and-hold's pedestal. The table gives `th_sample.pedestal_mv` on the schematics of `track_hold` and block P with `PHIB` shifted against `PHI`. A positive shift opens the PMOS switch after the NMOS switch.
+
+| Shift of `PHIB` | tt | ss, 85 C | Largest change of one tap at tt | at ss, 85 C |
+|---|---|---|---|---|
+| -100 ps | 1.150 mV | 0.561 mV | 1.150 mV | 0.563 mV |
+| -50 ps | 0.377 mV | 0.184 mV | 0.377 mV | 0.186 mV |
+| -24 ps | 0.178 mV | 0.169 mV | 0.123 mV | 0.065 mV |
+| 0 | 0.110 mV | 0.104 mV | | |
+| 24 ps | 0.173 mV | 0.139 mV | 0.283 mV | 0.243 mV |
+| 50 ps | 0.759 mV | 0.652 mV | 0.869 mV | 0.756 mV |
+| 60 ps | 1.089 mV | 0.944 mV | 1.199 mV | 1.048 mV |
+| 70 ps | 1.496 mV | 1.302 mV | 1.606 mV | 1.406 mV |
+| 100 ps | 3.134 mV | 2.711 mV | 3.244 mV | 2.815 mV |
+
+The pedestal grows far faster when the PMOS switch opens late. The largest change of one tap reaches 1 mV at about 54 ps of late `PHIB` at tt and 58 ps at ss and 85 C, and at about 93 ps of early `PHIB`. On the drawn cell `PHIB` rises 4 ps to 27 ps before `PHI` falls at ss and 85 C and at ff and -40 C, on the side where the pedestal changes least.
+
+## Hand figures
+
+A fan-out-of-three inverter of the kit's least size takes 58.7 ps a stage at tt, 73.8 ps at ss and 85 C, and 48.7 ps at ff and -40 C. Five stages give the sampling and the falling select edge.
+
+| Corner | Five stages | Sampling delay, schematic | Select delay, schematic |
+|---|---|---|---|
+| tt | 0.294 ns | 0.242 ns | 0.316 ns |
+| ss, 85 C | 0.369 ns | 0.286 ns | 0.378 ns |
+| ff, -40 C | 0.244 ns | 0.209 ns | 0.266 ns |
+
+The hand power is C VDD^2 f, with each output and internal net making one full cycle every two periods and the latch's clock one every period. The loads take 20.7 uW. The cell's own gates and drains, at 1.1 fF/um of gate width and 0.9 fF/um of drain width (the kit's tt models at the rails), take 24.7 uW, so the schematic's hand figure is 45.5 uW against 44.1 uW simulated at tt. The drawn cell adds 57 nets of wiring, 6 fF to 18 fF each, which take a further 27.7 uW by the same rule, so its hand figure is 73.2 uW against 71.9 uW simulated.
+
+## Layout
+
+`clock_gen` and `tap_select` are drawn from their gate tables by `blocks/flash4/logic.py`, with the expansion into transistors that the schematics use, so a change of width, fingers or gates in a table needs no change to the layout code. Each finger of a gate is a unit. Its NMOS network lies in a row inside a p+ ring, and its PMOS network lies in a row straight above it inside an n+ ring in one n-well, with the same gate nets on the same fingers. A series stack shares its diffusion, and its inner strips carry no contact. Neighbouring units share a source or drain strip wherever both rows allow, and islands of different threshold voltage keep 1 um apart.
+
+Source and drain strips drop on li1 to met1 tracks below their row. Gates rise on poly to contact heads, which alternate between two bands so that neighbouring fingers keep poly spacing, and go on on li1 to met1 tracks above the row. The tracks of a channel are packed by the left-edge rule. A net with tracks in more than one channel runs on a vertical met2 trunk from its lowest track to its highest, and the trunks lie 0.4 um apart, each as near the median of its net's terminals as the others allow. Each supply has the track nearest the diffusion in every row of its own ring, and that track runs out to the ring on both sides. A supply that a gate of the other ring takes, as the always-on transmission gates of `clock_gen` do, reaches it on a trunk. Every port is labelled on its met1.
+
+The order of the units and the count of row pairs are chosen by area. A search that starts from table order moves each unit up to five places while that lowers an estimate of the area, and the cell takes the count of row pairs of least drawn area among those no more than twice as long as wide. Every diffusion must lie within 14.5 um of its ring, the only tap of its group, and a count that breaks this is refused.
+
+The clock generator's 160 transistors lie in row pairs drawn 28.9 um by 29.1 um (841 um2). The wiring roughly doubles the load of every stage, which takes the sampling delay from 0.29 ns on the schematic to 0.55 ns at ss_hot. The engine routes the two channels' gates apart, and not as mirror images, so their wiring differs, which sets most of the channel skew. The cell is clean in DRC, LVS, extraction and LEF, and the guard check accepts both rings.
+
+## Results
+
+The figures are from `signoff sim signoff/flash4.toml clock_gen`, on the schematic and on the drawn cell extracted with its capacitance.
+
+| Corner | Sampling delay | Select delay | Phase skew | Channel skew | Power | Test mode errors |
+|---|---|---|---|---|---|---|
+| tt, schematic | 0.242 ns | 0.316 ns | 10.0 ps | 0.1 ps | 0.0441 mW | 0 |
+| ss, 85 C, schematic | 0.286 ns | 0.378 ns | 14.6 ps | 0.2 ps | 0.0449 mW | 0 |
+| ff, -40 C, schematic | 0.209 ns | 0.266 ns | 5.4 ps | 0.1 ps | 0.0431 mW | 0 |
+| sf, schematic | 0.245 ns | 0.313 ns | 6.8 ps | 0.1 ps | 0.0436 mW | 0 |
+| fs, schematic | 0.245 ns | 0.324 ns | 12.8 ps | 0.0 ps | 0.0446 mW | 0 |
+| tt, extracted | 0.461 ns | 0.474 ns | 23.5 ps | 34.9 ps | 0.0719 mW | 0 |
+| ss, 85 C, extracted | 0.552 ns | 0.558 ns | 27.4 ps | 43.7 ps | 0.0727 mW | 0 |
+| ff, -40 C, extracted | 0.391 ns | 0.403 ns | 21.1 ps | 28.8 ps | 0.0710 mW | 0 |
+| sf, extracted | 0.464 ns | 0.476 ns | 22.5 ps | 34.7 ps | 0.0714 mW | 0 |
+| fs, extracted | 0.465 ns | 0.479 ns | 25.0 ps | 35.6 ps | 0.0724 mW | 0 |
+
+The drawn cell's wiring roughly doubles every stage's load, and the two channels' routes differ, which sets the channel skew. Most of the skew is in the calibration phases. The crossings, on the drawn cell, are from `signoff sim signoff/characterise.toml clock_gen`.
+
+| Crossing | Sampling delay | Select delay | Phase skew | Channel skew | Power | Test mode errors |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 0.523 ns | 0.530 ns | 37.0 ps | 40.1 ps | 0.0712 mW | 0 |
+| ff, 85 C | 0.413 ns | 0.428 ns | 22.3 ps | 30.6 ps | 0.0758 mW | 0 |
+| ss, low R and C | 0.552 ns | 0.558 ns | 27.4 ps | 43.7 ps | 0.0727 mW | 0 |
+| ff, high R and C | 0.391 ns | 0.403 ns | 21.1 ps | 28.8 ps | 0.0710 mW | 0 |
+
+The bench takes about 22 CPU seconds on the schematic and 27 on the drawn cell, extraction included.
+
+## Bench
+
+`benches/clock_gen.sp` runs 15.8 periods at a 10 ps maximum step. `CAL` is low for the first 10 periods, over which the power is taken, and rises 2.25 periods before the four calibration edges that are measured. The test mode is then checked at eight operating points. A time that a measure cannot find voids the run. `tests/test_clock_gen.py` runs the deck on a stand-in whose outputs follow `PH` through lossless lines of known delay.
+
+# Tap selector
+
+`tap_select` puts one of the ladder's eight taps on `CALREF` in calibration mode. The calibration switches of all four track-and-hold sides sample `CALREF`, so that every branch on the selected tap sees its own transition level at its input. The select bits choose `TAP16` to `TAP23` in binary, code 0 for `TAP16`. Three inverters give the complements of the bits, eight three-input NAND gates decode them, and an inverter after each NAND gives the enable of one tap. Each tap reaches `CALREF` through a transmission gate, whose NMOS takes the enable and whose PMOS takes the NAND's output. The schematic is written by `schematics/generate.py` from the gate table `schematics/tap_select.toml`, and the layout is drawn from the same table by `blocks/flash4/logic.py`.
+
+| Port | Function |
+|---|---|
+| `TAP16` to `TAP23` | Ladder taps at 16/32 to 23/32 of VDD |
+| `S0`, `S1`, `S2` | Select bits, `S0` the least significant. Code k puts `TAP(16 + k)` on `CALREF` |
+| `CALREF` | The selected tap, to the calibration switches of the four sides |
+| `VDD`, `VSS` | 1.8 V and ground, also the bodies of the PMOS and NMOS devices |
+
+## Devices
+
+| Device | Model | Count | W/L (um) |
+|---|---|---|---|
+| Inverter and NAND NMOS | `nfet_01v8` | 35 | 0.42/0.15 |
+| Inverter and NAND PMOS | `pfet_01v8` | 35 | 0.84/0.15 |
+| Tap switch NMOS | `nfet_01v8_lvt` | 8 | 1.0/0.35 |
+| Tap switch PMOS | `pfet_01v8_lvt` | 8 | 1.0/0.35 |
+
+The taps lie between 0.9 V and 1.29 V, where both halves of a standard gate are weak. With its source at 0.9 V a standard NMOS has 0.9 V of gate drive against a threshold that the body effect raises to between 0.80 V and 1.03 V over the corners, and a standard PMOS has the same 0.9 V against its own raised threshold. A gate of standard devices 1 um wide reaches 28 kohm at ff and -40 C, and 157 kohm at ss and -40 C, a crossing of the plan. A low-threshold NMOS beside a standard PMOS still reaches 60 kohm there. With both halves of the low-threshold flavour at the PMOS's least length of 0.35 um, each switch stays between 3.5 kohm and 12.0 kohm at every tap, corner and crossing. The table gives both halves of a gate one length. The longer NMOS costs nothing where it matters, since the low-threshold NMOS's threshold is higher at its least length, and the worst switch reads 13.9 kohm with a 0.15 um NMOS. Both halves are 1.0 um wide, so that their overlap charges cancel as they switch.
+
+The switch resistance, small-signal at each tap's level, in kohm:
+
+| Corner | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.8 | 5.6 | 6.7 | 7.8 | 8.3 | 8.1 | 7.5 | 7.0 |
+| ss_hot | 6.3 | 7.3 | 8.6 | 9.8 | 10.3 | 10.0 | 9.4 | 8.7 |
+| ff_cold | 3.5 | 4.2 | 5.3 | 6.3 | 6.7 | 6.4 | 5.9 | 5.4 |
+| sf | 4.6 | 5.4 | 6.5 | 7.9 | 9.1 | 9.6 | 9.1 | 8.4 |
+| fs | 5.1 | 6.1 | 7.1 | 7.7 | 7.6 | 7.2 | 6.7 | 6.2 |
+| ss at -40 C | 6.4 | 8.6 | 11.1 | 12.0 | 11.0 | 9.7 | 8.6 | 7.7 |
+| ff at 85 C | 4.1 | 4.6 | 5.2 | 5.9 | 6.6 | 6.9 | 6.7 | 6.4 |
+
+The switches' size barely moves `calref_err` at the five corners, because the ladder sets it. In one-off runs of the schematic the committed switches read 0.92 mV to 0.99 mV, standard switches of 1 um 0.88 mV to 0.97 mV, standard switches of 2 um 0.77 mV to 0.83 mV, and a low-threshold NMOS of 0.42 um beside a standard PMOS of 0.42 um 1.00 mV to 1.07 mV. The size shows at ss and -40 C, where the one-tap steps read 0.12 mV with the committed switches, 1.28 mV with the standard ones of 1 um and 4.15 mV with the smallest.
+
+## Hand figures
+
+The selected switch settles `CALREF` long before a side's switch opens. On the schematic `CALREF` carries 72 fF at tt, 52 fF of it in the two tracking sides, each the block's 19.5 fF and 6.6 fF of its switches, and 20 fF of its own in the eight tap switches and the holding sides' calibration switches. Behind the worst switch that is at most 0.9 ns, so the 19 ns of tracking hold over 20 time constants.
+
+The error comes from the ladder. When the select bits change at the start of channel A's tracking, `CALREF` and A's two held nodes still hold the old tap, and they take a charge Q1, `CALREF`'s capacitance times the step, from the new tap. A samples 19 ns later. One period after the change, channel B's held nodes, which sampled the old tap, take a charge Q2, their own capacitance times the step, from the same tap. A's hold ends 19 ns after that, at the clock edge where B samples and the outputs are registered. If g(t) is a tap's move t after a unit of charge is taken from it, A's error against the tap at that edge is the step times C_B g(19 ns) less C_CALREF (g(19 ns) - g(39 ns)), where C_B is B's two held nodes. The two terms have opposite signs. B's charge, not yet back by the edge, moves the tap one way from the value that A sampled, and the part of the first charge that comes back between the two moments moves it the other way.
+
+g comes from the string's RC network, 32 units with the ladder's decoupling of 2.14 pF on each of the eight taps. Charge taken from one tap spreads over its neighbours' capacitors with time constants of 6 ns and 20 ns, and the group of taps then recovers through the string with 195 ns at tt, 252 ns at ss_hot and 146 ns at ff_cold. At tt g is 0.085 mV/fC at 19 ns and 0.050 mV/fC at 39 ns at `TAP23`, and 0.097 mV/fC and 0.062 mV/fC at `TAP16`. Nineteen nanoseconds after a dump a tap thus moves as though the charge sat on 10 pF to 12 pF, the decoupling of five taps.
+
+The table gives the figures for the steps between `TAP16` and `TAP23` (0.394 V) on the schematic, with `CALREF`'s capacitance from the bench's AC run. The simulated figures are those of channels A and B.
+
+| Corner | Worst switch | C_CALREF | Time constant | Q1 | Q2 | Slowest recovery | 16 to 23, hand | Simulated | 23 to 16, hand | Simulated |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.3 kohm | 72.0 fF | 0.60 ns | 28.4 fC | 20.6 fC | 195 ns | 0.77 mV | 0.69, 0.73 mV | -1.01 mV | -0.96, -0.97 mV |
+| ss_hot | 10.3 kohm | 73.5 fF | 0.76 ns | 28.9 fC | 20.8 fC | 252 ns | 0.83 mV | 0.73, 0.76 mV | -1.06 mV | -0.96, -0.98 mV |
+| ff_cold | 6.7 kohm | 70.1 fF | 0.47 ns | 27.6 fC | 20.3 fC | 146 ns | 0.70 mV | 0.63, 0.67 mV | -0.95 mV | -0.92, -0.93 mV |
+| sf | 9.6 kohm | 69.8 fF | 0.67 ns | 27.5 fC | 20.2 fC | 195 ns | 0.77 mV | 0.70, 0.74 mV | -1.00 mV | -0.96, -0.97 mV |
+| fs | 7.7 kohm | 72.9 fF | 0.56 ns | 28.7 fC | 20.7 fC | 195 ns | 0.77 mV | 0.67, 0.70 mV | -1.00 mV | -0.98, -0.99 mV |
+
+The hand figures lie within 16% of the simulated ones. On the extracted cells `CALREF` carries 94 fF to 101 fF, of which 37 fF to 41 fF is its own, and the hand figures of 0.58 mV to 0.71 mV and -0.83 mV to -0.94 mV stand against simulated ones of 0.40 mV to 0.50 mV and -0.90 mV to -0.96 mV. The hand network leaves out the extracted wiring of the ladder, and its figure for the rising steps reads up to 1.55 times the extracted one. A one-tap step is a seventh of the full one, 0.10 mV to 0.15 mV by hand, and the schematic reads 0.11 mV to 0.18 mV.
+
+## Bench
+
+`benches/tap_select.sp` instantiates the ladder, the selector and four `track_hold` sides in calibration mode, with their input switches open and `VIN` at VDD/4. Each held node also carries an ideal 19.5 fF for the block's input gate. Channel A's calibration phase is high for 19 ns from every 40 ns and channel B's from 20 ns later, with 100 ps edges, and both channels track at first so that the held nodes start at the tap. The select bits change at the start of a channel's tracking, from 16 to 23 and back on each channel, and by one tap from 19 to 20, 20 to 19 and 19 to 20, after a step from 16 to 19 that is not measured. The changes lie 160 ns to 320 ns apart, so that the taps have recovered from the step before. The transient runs 1.9 us at a maximum step of 200 ps, which moves the figure by under 0.1% against 50 ps at tt and at ss_hot on the schematic, and by 0.3% against 100 ps at tt on the extracted cells.
+
+| Figure | Meaning |
+|---|---|
+| `calref_err_mv` | Largest error of a held node against its tap after a change of tap, over the seven steps and both sides of the channel measured |
+| `calref_err_C_F_T_mv` | The same for the step from tap F to tap T on channel C, signed |
+| `tap_load_ff` | Capacitance that the selector puts on a tap with another tap selected, at 10 MHz, largest over the taps |
+| `tap_load_on_ff` | The same for the selected tap, with `CALREF`'s whole load behind its switch |
+
+A side's error is its held value at the end of the hold that follows its switch's opening, less the selected tap at that moment. The hold ends at the other channel's sampling edge, where the outputs are registered. The other channel's calibration switches kick `CALREF` by about 20 mV as they open, and the tap by up to 0.5 mV within the next nanosecond on the extracted cells, so a reading 1 ns later, as the side's own switch closes, would move the steps' errors by -0.1 mV to -0.5 mV. The held node's step across its own opening edge, the pedestal that `th_cal_match` holds, is taken out of the error. The AC runs drive each tap's pin through a 0 V source between the ladder and the selector, and the load is the imaginary part of the pin's current over its voltage.
+
+With the calibration sides on `CALREF` and the top code selected, the simulator's operating point can put the ladder's nodes at several volts, so the deck starts the taps at their levels with a `.nodeset`. It prints neither `calref_err_mv` nor the load figures when a tap starts more than 1% of VDD from its level, in the transient or in an AC run, or when the transient stops short, so that such a run fails.
+
+`tests/test_tap_select.py` runs the deck on the stand-ins of `tests/cases/benches/tap_select_rc.spice`, which put each tap through a known resistance on `CALREF` and the held nodes behind ideal switches. A step of seven taps then leaves the step times exp(-18.95 ns/RC), 1.454 mV for 86.7 kohm, just past the row. The tests also hold each step's sign, the slowest step and the slower side in either order, the largest tap load in either order and the selected tap's load behind its resistor, and they check that taps off their levels and a missing selector fail.
+
+## Layout
+
+The selector is drawn by the same engine as the clock generator (see Clock generator, Layout), 17.9 um by 23.7 um (424 um2). It is clean in DRC, LVS, extraction and LEF, and the guard check accepts both rings.
+
+## Results
+
+The figures come from `signoff sim signoff/flash4.toml tap_select` at each corner, on the schematic and on the extracted cells of the committed layouts, one thread each. A run takes about 19 CPU seconds on the schematic and 30 CPU seconds to 36 CPU seconds on the extracted cells.
+
+| Figure | Netlist | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| `calref_err_mv` | schematic | 0.970 | 0.975 | 0.929 | 0.967 | 0.988 |
+| `calref_err_mv` | extracted | 0.944 | 0.913 | 0.902 | 0.949 | 0.958 |
+| `tap_load_ff` | schematic | 1.11 | 1.20 | 1.01 | 1.07 | 1.14 |
+| `tap_load_ff` | extracted | 6.16 | 6.25 | 6.06 | 6.11 | 6.19 |
+| `tap_load_on_ff` | schematic | 72.0 | 73.5 | 70.1 | 70.4 | 73.0 |
+| `tap_load_on_ff` | extracted | 99.8 | 100.7 | 98.5 | 98.4 | 100.4 |
+
+`calref_err` is at most 0.99 mV against its row of 1.4 mV. The switches' own junctions and overlaps put about 1.1 fF on each tap, and the layout's wiring about 5 fF more, about 0.3% of the tap's decoupling. Most of that wiring couples to other nets. `TAP17` and `TAP18` couple to each other by 1.75 fF and `TAP18` to `CALREF` by 1.75 fF, and `TAP16`, `TAP19` and `TAP20` couple by 1.1 fF to 1.5 fF each to the enables of other taps' switches, which kick those taps as the code changes.
+
+## Crossings
+
+The bench was run once on the extracted cells at the four crossings of the plan, with `signoff sim signoff/characterise.toml tap_select`.
+
+| Figure | ss at -40 C, high R and C | ff at 85 C, low R and C | ss at 85 C, low R and C | ff at -40 C, high R and C |
+|---|---|---|---|---|
+| `calref_err_mv` | 27.4, and 0.935 with the mended track-and-hold | 0.949 | 0.788 | 1.026 |
+| `tap_load_ff` | 6.21 | 6.09 | 6.25 | 6.06 |
+| `tap_load_on_ff` | 98.3 | 99.5 | 100.7 | 98.5 |
+
+At ss and -40 C the steps down to `TAP16` first missed the row by twenty times, and the error was the track-and-hold's. Its calibration switch, then two fingers of standard devices 0.42 um wide, was 250 kohm at `TAP16` and 300 kohm at `TAP17` there, so a held node that started 0.39 V above `TAP16` was still 27 mV above `CALREF` when its switch opened, while the selector held `CALREF` within 1.2 mV of the tap. The input switch is the same device, and `th_sample` then read the tracking error only at VDD/4 and 3VDD/4, where one half of the gate is strong. Both switches now have low-threshold NMOS halves, and `th_sample` steps into the window as well (see Track-and-hold). With them `calref_err_mv` reads 0.935 mV at ss and -40 C. The steps by one tap, which the selector's own resistance sets at that crossing, read 0.06 mV.
 
 # Front-end budgets
 
@@ -723,7 +969,7 @@ A code width is the distance between two neighbouring transitions, so each contr
 | Temperature after calibration | `trip_drift` | 0.1 LSB | 0.2 LSB | 0.330 LSB | 0.66 LSB |
 | Ladder taps, systematic | `tap_err` | 0.05 LSB | 0.1 LSB | 0.0045 LSB | 0.009 LSB |
 | Ladder taps with mismatch | `tap_mc` | 0.1 LSB, taking in the above | 0.2 LSB | 0.065 LSB | 0.13 LSB |
-| Pedestal, common to both sides | `th_pedestal` | 2.8 mV | 0.1 LSB | 0.556 mV | 0.020 LSB |
+| Pedestal, common to both sides | `th_pedestal` | 2.8 mV | 0.1 LSB | 0.534 mV | 0.019 LSB |
 | Calibration path against input path | `th_cal_match` | 1.4 mV | 0.05 LSB | 0.0012 mV | 0.00004 LSB |
 | Kick on a held gate | `hold_kick` | 1 mV | 0.036 LSB | 0.762 mV | 0.027 LSB |
 | Tracking error | `th_track` | 1 mV | 0.036 LSB | 0.011 mV | 0.0004 LSB |
