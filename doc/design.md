@@ -528,7 +528,7 @@ The sizes were run once outside the sign-off, with `ladder_settle` at fs and the
 | 4 pF, ideal | 7.9 mV | 2.9 mV | 3.4 mV | 12.299 ns |
 | Two units of 23 um, drawn | 10.4 mV | 3.4 mV | 4.9 mV | 12.305 ns |
 
-With the drawn capacitors the taps stay within 4.9 mV (0.087 LSB) of their level at the end of every hold, against 4.4 mV by hand, and within 3.4 mV (0.061 LSB) at a code centre when the outputs are read 5 ns after the hold edge. The largest kick, 10.4 mV on tap 17/32, comes 1.8 ns after a full-scale step to a far end, where every output is far from its trip point. The kick falls much more slowly than the capacitance grows, since the charge reaches the other taps through the string's units, 1.8 kohm each, and a tap with more capacitance shares it with them more slowly. Twice the capacitance, 4 pF a tap, takes the kick at a code centre from 3.4 mV only to 2.9 mV, for another 8500 um2 of capacitor. The rest of the kick comes from the trim on tap 17/32, and a trim whose fingers hold less channel charge would cut it at its source.
+With the drawn capacitors the taps stay within 4.9 mV (0.087 LSB) of their level at the end of every hold, against a hand figure of 4.4 mV, and within 3.4 mV (0.061 LSB) at a code centre when the outputs are read 5 ns after the hold edge. The largest kick, 10.4 mV on tap 17/32, comes 1.8 ns after a full-scale step to a far end, where every output is far from its trip point. The kick falls much more slowly than the capacitance grows, since the charge reaches the other taps through the string's units, 1.8 kohm each, and a tap with more capacitance shares it with them more slowly. Twice the capacitance, 4 pF a tap, takes the kick at a code centre from 3.4 mV only to 2.9 mV, for another 8500 um2 of capacitor. The rest of the kick comes from the trim on tap 17/32, and a trim whose fingers hold less channel charge would cut it at its source.
 
 ## Settling on the ladder
 
@@ -601,7 +601,7 @@ Two other mends were weighed. Both halves low-threshold would need the PMOS at 0
 
 The calibration switch repeats the input switch device for device, with its own half-size dummies, so that both paths leave the same charge on `HOLD` at their sampling edges. The schematic generator and the layout refuse a sizing table whose `calibration_n` or `calibration_p` entry differs from `switch_n` or `switch_p`. The calibrated quantiser then sees only the difference between the two paths' steps at the sampling edge, which `th_cal_match` holds, and not the step itself.
 
-In normal operation the calibration switch is open and its dummies are on. It adds 2.85 fF at the input pin in tracking at ss_hot, and the channels of its dummies take about 1 fF of that by hand. The wiring couples `CALREF` into `HOLD` by 0.10 fF, as much as `VIN`.
+In normal operation the calibration switch is open and its dummies are on. It adds 2.85 fF at the input pin in tracking at ss_hot, and the hand figure for the channels of its dummies is about 1 fF of that. The wiring couples `CALREF` into `HOLD` by 0.10 fF, as much as `VIN`.
 
 ## Hand figures of the first design
 
@@ -879,7 +879,7 @@ The table gives the figures for the steps between `TAP16` and `TAP23` (0.394 V) 
 | sf | 9.6 kohm | 69.8 fF | 0.67 ns | 27.5 fC | 20.2 fC | 195 ns | 0.77 mV | 0.70, 0.74 mV | -1.00 mV | -0.96, -0.97 mV |
 | fs | 7.7 kohm | 72.9 fF | 0.56 ns | 28.7 fC | 20.7 fC | 195 ns | 0.77 mV | 0.67, 0.70 mV | -1.00 mV | -0.98, -0.99 mV |
 
-The hand figures lie within 16% of the simulated ones. On the extracted cells `CALREF` carries 94 fF to 101 fF, of which 37 fF to 41 fF is its own, and the hand figures of 0.58 mV to 0.71 mV and -0.83 mV to -0.94 mV stand against simulated ones of 0.40 mV to 0.50 mV and -0.90 mV to -0.96 mV. The hand network leaves out the extracted wiring of the ladder, and its figure for the rising steps reads up to 1.55 times the extracted one. A one-tap step is a seventh of the full one, 0.10 mV to 0.15 mV by hand, and the schematic reads 0.11 mV to 0.18 mV.
+The hand figures lie within 16% of the simulated ones. On the extracted cells `CALREF` carries 94 fF to 101 fF, of which 37 fF to 41 fF is its own, and the hand figures of 0.58 mV to 0.71 mV and -0.83 mV to -0.94 mV stand against simulated ones of 0.40 mV to 0.50 mV and -0.90 mV to -0.96 mV. The hand network leaves out the extracted wiring of the ladder, and its figure for the rising steps reads up to 1.55 times the extracted one. A one-tap step is a seventh of the full one, a hand figure of 0.10 mV to 0.15 mV, and the schematic reads 0.11 mV to 0.18 mV.
 
 ## Bench
 
