@@ -1,4 +1,7 @@
 import re
+import shutil
+import subprocess
+import sys
 
 import tomllib
 
@@ -203,3 +206,14 @@ def test_widest_decoupling_row_accepted(tmp_path):
     drawing = Ladder(sizes=write_sizes(tmp_path, side=23.795)).drawing()
 
     assert len([r for r in drawing.rects if r.layer == "capm"]) == 16
+
+
+def test_the_tap_short_fault_still_draws(tmp_path):
+    # The planted fault renames a node of the string, and its copy must still be drawn,
+    # since a fault whose build fails is no catch.
+    for folder in ("blocks", "riolay", "schematics", "tests/faults"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", "tests/faults/ladder_tap_short.patch"], cwd=tmp_path, check=True)
+    subprocess.run([sys.executable, "-c", "from blocks.flash4.ladder import Ladder; Ladder().write('out')"],
+                   cwd=tmp_path, check=True)
+    assert (tmp_path / "out" / "ladder.gds").stat().st_size > 0

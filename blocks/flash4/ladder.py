@@ -87,9 +87,11 @@ class Ladder(Cell):
                       key=lambda r: r.x1 - r.x0)[-2:]
         below, above = sorted(ring, key=lambda r: r.y0)
         middle = (below.y1 + above.y0) // 2
-        plates = [drawing.net_rects(f"TAP{node}", "met1")[0] for node in string.taps]
-        lower = [(p.net, p.x0, p.y0 - below.y0, p.x1, p.y1 - below.y0) for p in plates if p.y1 < middle]
-        upper = [(p.net, p.x0, above.y1 - p.y1, p.x1, above.y1 - p.y0) for p in plates if p.y0 > middle]
+        # Each tap's plate is found by the string's own node name, so that a renamed
+        # net elsewhere in the string cannot move a tap's capacitor.
+        plates = [(f"TAP{node}", drawn.net_rects(f"T{node}", "met1")[0]) for node in string.taps]
+        lower = [(net, p.x0, p.y0 - below.y0, p.x1, p.y1 - below.y0) for net, p in plates if p.y1 < middle]
+        upper = [(net, p.x0, above.y1 - p.y1, p.x1, above.y1 - p.y0) for net, p in plates if p.y0 > middle]
         centre = snap_down((below.x0 + below.x1) // 2)
         span = (below.x0, below.x1)
         drawing.add(self.decoupling(lower, centre, span), 0, below.y0)

@@ -904,18 +904,18 @@ The selector is drawn by the same engine as the clock generator (see Clock gener
 
 ## Results
 
-The figures come from `signoff sim signoff/flash4.toml tap_select` at each corner, on the schematic and on the extracted cells of the committed layouts, one thread each. A run takes about 19 CPU seconds on the schematic and 30 CPU seconds to 36 CPU seconds on the extracted cells.
+The schematic's figures come from `signoff sim signoff/flash4.toml tap_select --schematic` at each corner, one thread each, and the extracted ones from the sign-off run of `.ci/run` on a clean clone, with the track-and-hold's low-threshold switches. A run takes about 19 CPU seconds on the schematic and 30 CPU seconds to 36 CPU seconds on the extracted cells.
 
 | Figure | Netlist | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
 | `calref_err_mv` | schematic | 0.970 | 0.975 | 0.929 | 0.967 | 0.988 |
-| `calref_err_mv` | extracted | 0.944 | 0.913 | 0.902 | 0.949 | 0.958 |
+| `calref_err_mv` | extracted | 0.977 | 0.976 | 0.929 | 0.951 | 0.984 |
 | `tap_load_ff` | schematic | 1.11 | 1.20 | 1.01 | 1.07 | 1.14 |
 | `tap_load_ff` | extracted | 6.16 | 6.25 | 6.06 | 6.11 | 6.19 |
 | `tap_load_on_ff` | schematic | 72.0 | 73.5 | 70.1 | 70.4 | 73.0 |
-| `tap_load_on_ff` | extracted | 99.8 | 100.7 | 98.5 | 98.4 | 100.4 |
+| `tap_load_on_ff` | extracted | 99.1 | 100.0 | 97.8 | 98.0 | 99.7 |
 
-`calref_err` is at most 0.99 mV against its row of 1.4 mV. The switches' own junctions and overlaps put about 1.1 fF on each tap, and the layout's wiring about 5 fF more, about 0.3% of the tap's decoupling. Most of that wiring couples to other nets. `TAP17` and `TAP18` couple to each other by 1.75 fF and `TAP18` to `CALREF` by 1.75 fF, and `TAP16`, `TAP19` and `TAP20` couple by 1.1 fF to 1.5 fF each to the enables of other taps' switches, which kick those taps as the code changes.
+`calref_err` is at most 0.98 mV against its row of 1.4 mV. The switches' own junctions and overlaps put about 1.1 fF on each tap, and the layout's wiring about 5 fF more, about 0.3% of the tap's decoupling. Most of that wiring couples to other nets. `TAP17` and `TAP18` couple to each other by 1.75 fF and `TAP18` to `CALREF` by 1.75 fF, and `TAP16`, `TAP19` and `TAP20` couple by 1.1 fF to 1.5 fF each to the enables of other taps' switches, which kick those taps as the code changes.
 
 ## Crossings
 
@@ -971,7 +971,7 @@ A code width is the distance between two neighbouring transitions, so each contr
 | Ladder taps with mismatch | `tap_mc` | 0.1 LSB, taking in the above | 0.2 LSB | 0.065 LSB | 0.13 LSB |
 | Pedestal, common to both sides | `th_pedestal` | 2.8 mV | 0.1 LSB | 0.534 mV | 0.019 LSB |
 | Calibration path against input path | `th_cal_match` | 1.4 mV | 0.05 LSB | 0.0012 mV | 0.00004 LSB |
-| Kick on a held gate | `hold_kick` | 1 mV | 0.036 LSB | 0.762 mV | 0.027 LSB |
+| Kick on a held gate | `hold_kick` | 1 mV | 0.036 LSB | 0.536 mV | 0.019 LSB |
 | Tracking error | `th_track` | 1 mV | 0.036 LSB | 0.011 mV | 0.0004 LSB |
 | Pedestal mismatch between the sides | none, a one-off run | | | 0.66 mV, one sigma a side, first design | 0.017 LSB, one sigma |
 | Calibration path against input path, with mismatch | none, a one-off run | | | 0.79 mV, one sigma, at tap 16/32 | 0.020 LSB, one sigma |
