@@ -51,8 +51,8 @@ schematics-source:
 views: primitives
 	$(PYTHON) -m riolay.build build/primitives --views views
 
-# Each run prints its CPU time. The flash4 run of the trimmed blocks takes
-# about 6400 CPU seconds, over the 75 minutes that the plan's two workers
+# Each run prints its CPU time. The flash4 run with the front end's cells
+# takes about 7400 CPU seconds, over the 75 minutes that the plan's two workers
 # allow, so four workers keep CI within its hour on this machine until that
 # budget is planned again. OPEN exits 0 and only FAIL or ERROR stops the target.
 SIGNOFF_JOBS ?= 4
