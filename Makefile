@@ -52,7 +52,7 @@ views: primitives
 	$(PYTHON) -m riolay.build build/primitives --views views
 
 # Each run prints its CPU time. The flash4 run with the front end's cells
-# takes about 7400 CPU seconds, over the 75 minutes that the plan's two workers
+# takes about 6100 CPU seconds, over the 75 minutes that the plan's two workers
 # allow, so four workers keep CI within its hour on this machine until that
 # budget is planned again. OPEN exits 0 and only FAIL or ERROR stops the target.
 SIGNOFF_JOBS ?= 4

@@ -270,7 +270,7 @@ work is also a row of ``signoff/pending``.
      - The benches find the codes from DC sweeps of the held input over the
        taps, one sweep a bit and channel.
      - The search in ``benches/search.py``, used by the trip, drift and
-       settling decks. A search costs about 11 CPU seconds of the trip bench's 15 at tt on the extracted blocks. The trimmed blocks' transients are dearer, and the ``flash4`` run took 6392 CPU seconds against the plan's 4500, and 7378 in CI with the cells of step 4c and the decoupled ladder, so CI runs it with four workers until the budget is planned again. The front end's linearity and settling
+       settling decks. A search costs about 11 CPU seconds of the trip bench's 15 at tt on the extracted blocks. The trimmed blocks' transients are dearer, and the ``flash4`` run took 6392 CPU seconds against the plan's 4500, and 6097 in CI on a clean clone with the cells of step 4c and the decoupled ladder, so CI runs it with four workers until the budget is planned again. The front end's linearity and settling
        benches, step 6a, bring the rest of the budget.
      - open
    * - C3
