@@ -2,6 +2,8 @@
 
 `cmp_block_p` and `cmp_block_n` are the two halves of the quantiser's comparator array. Block P compares the held samples of `VINP` with the ladder taps at 16/32 to 23/32 of VDD and makes transitions 8 to 15. Block N compares the held samples of `VINN` with the taps at 17/32 to 23/32 and makes transitions 7 down to 1, and its outputs are inverted after the block. Both blocks are the same circuit with eight and seven branches.
 
+`VINP` and `VINN` must be balanced about a common mode of VDD/2. A common-mode error e at the held nodes moves block P's transitions by -2e and block N's by +2e at the differential input, so it changes the middle code's width by 4e, and the DNL row holds only while e stays within about 7 mV. The trimmed trip points take up to 0.25 LSB of the middle code under mismatch, twice the worst `trip_mc` figure of 0.127 LSB (see Results), and e may take a quarter of the 0.25 LSB that they leave, 28 mV at the differential input.
+
 Each block has two input transistors, one for the held node of channel A and one for channel B. Both conduct in both phases. Steering switches send the drain current of the holding channel into the mirror diode and that of the tracking channel into a dummy diode of the same size, so the held gate sees no terminal move at the hold edge. The diode's gate drives one PMOS mirror output in each branch. Each branch compares that mirrored current with the current of its NMOS reference, whose fixed part has its gate at the branch's ladder tap, and its output crosses VDD/2 when the held input equals the tap. Beside the fixed part, each branch has a binary trim of seven bits, which calibration sets once so that the branch trips at its tap on both channels.
 
 The schematics in `schematics/` are written by `schematics/generate.py` from the sizing table `schematics/cmp_block.toml`, and `make schematics` netlists them with xschem into `build/schematics/`. Every finger is its own instance. The layouts are drawn from the same table by `blocks/flash4/cmp_block.py` (`make blocks` writes `build/blocks/`), and every row below holds on the extracted netlists.
@@ -116,6 +118,8 @@ The hand figure reads 17% to 19% under the sweep, as the untrimmed trip points' 
 The search is a successive approximation from bit 6 down. Each decision reads the branch's output at a DC operating point with the held input at the branch's tap, keeps the bit if the output is high, and clears it if not, so the code found is the largest whose trip point lies below the tap. Its residual is one-sided, between zero and one step below the tap, so the step rather than half of it sets the residual, and `trip_err` holds it.
 
 The two input devices of a block differ by 0.08 LSB to 0.10 LSB (one sigma, in the 40-sample run of the untrimmed schematic), and the branch trims are shared by both channels. Each branch's code is therefore the mean of the codes found on channel A and on channel B, rounded up, and each channel keeps half of the difference, 0.04 LSB to 0.05 LSB (one sigma). The DNL budget below carries it.
+
+The search starts only after the taps have settled, at least 1.5 us after VDD reaches 1.8 V. After the supply rises, each tap's decoupling of 2.14 pF charges through the string, and the taps' slowest recovery has a time constant of 252 ns at ss_hot (see Tap selector, Hand figures). A tap that starts at 0 V comes within a tenth of an LSB of its level, 5.6 mV at the tap, after ln(1.29 V / 5.6 mV) = 5.4 of those time constants, 1.37 us. A search that starts sooner decides its first bits against taps below their levels and keeps the codes it finds.
 
 The trim's own fingers add spread. Bit 6 is four units of 0.42 um by 3.5 um, 5.9 um2 of gate at an overdrive of about 0.4 V, so its current spreads by about 1.1% in the sign-off set, 0.7 steps of its 64. The carry into bit 6 then reads up to about 2.5 steps wide in one sample of a hundred, and the residual of a code just below it up to that. The other carries spread less.
 
@@ -314,7 +318,7 @@ The outputs cross VDD/2, while the mirror diode sits at its VSG, 0.59 V at the m
 
 What remains follows the skew between the devices. At fs the diode's VSG falls to 0.41 V at the middle tap and the outputs trip early, and at sf it rises to 0.76 V and they trip late. On the extracted blocks the error reaches 0.400 LSB at sf and 0.345 LSB at fs, against 0.07 LSB or less at tt, ss_hot and ff_cold. The sf-to-fs spread of the top branch alone is 0.74 LSB, so no width centres it within 0.37 LSB. Budgets gives the mechanism and a hand figure of the spread at each tap.
 
-The trip bench also reads where the first shaping inverter's output crosses VDD/2, as figures without a row. The inverter's own threshold moves with the same skew: it is lower at sf, where the branch trips late, and higher at fs, where it trips early. On the extracted blocks the inverter transitions lie within 0.055 LSB of their levels at sf and 0.163 LSB at fs, against 0.400 LSB and 0.345 LSB at the branch outputs, and within 0.070 LSB, 0.098 LSB and 0.116 LSB at tt, ss_hot and ff_cold. The rows and the locked linearity definition judge the branch outputs at VDD/2, so this gain does not count towards them.
+The trip bench also reads where the first shaping inverter's output crosses VDD/2, as figures without a row. The inverter's own threshold moves with the same skew: it is lower at sf, where the branch trips late, and higher at fs, where it trips early. On the extracted blocks the inverter transitions lie within 0.055 LSB of their levels at sf and 0.163 LSB at fs, against 0.400 LSB and 0.345 LSB at the branch outputs, and within 0.070 LSB, 0.098 LSB and 0.116 LSB at tt, ss_hot and ff_cold. The rows judge the branch outputs at VDD/2, so this gain does not count towards them.
 
 ### Settling
 
@@ -959,7 +963,7 @@ The track-and-holds and the tap selector draw no static current. The charge of t
 
 ## DNL
 
-A code width is the distance between two neighbouring transitions, so each contribution below enters with the worst sum of its effect on both. The middle code, between the blocks, also takes every error common to the held nodes four times over.
+A code width is the distance between two neighbouring transitions, so each contribution below enters with the worst sum of its effect on both. The middle code, between the blocks, also takes every error common to the held nodes four times over, which is why the input common mode must stay near VDD/2 (see Comparator blocks).
 
 | Contribution | Row | Limit | Worst effect on a code width | Measured | Effect |
 |---|---|---|---|---|---|
