@@ -2,7 +2,7 @@
 
 `cmp_block_p` and `cmp_block_n` are the two halves of the quantiser's comparator array. Block P compares the held samples of `VINP` with the ladder taps at 16/32 to 23/32 of VDD and makes transitions 8 to 15. Block N compares the held samples of `VINN` with the taps at 17/32 to 23/32 and makes transitions 7 down to 1, and its outputs are inverted after the block. Both blocks are the same circuit with eight and seven branches.
 
-`VINP` and `VINN` must be balanced about a common mode of VDD/2. A common-mode error e at the held nodes moves block P's transitions by -2e and block N's by +2e at the differential input, so it changes the middle code's width by 4e, and the DNL row holds only while e stays within about 7 mV. The trimmed trip points take up to 0.25 LSB of the middle code under mismatch, twice the worst `trip_mc` figure of 0.127 LSB (see Results), and e may take a quarter of the 0.25 LSB that they leave, 28 mV at the differential input.
+`VINP` and `VINN` must be balanced about a common mode of VDD/2. A common-mode error e at the held nodes moves block P's transitions by -2e and block N's by +2e at the differential input, so it changes the middle code's width by 4e, and the DNL row holds only while e stays within about 7 mV. The trimmed trip points take up to 0.25 LSB of the middle code under mismatch, twice the worst `trip_mc` figure under Results, and e may take a quarter of the 0.25 LSB that they leave, 28 mV at the differential input.
 
 Each block has two input transistors, one for the held node of channel A and one for channel B. Both conduct in both phases. Steering switches send the drain current of the holding channel into the mirror diode and that of the tracking channel into a dummy diode of the same size, so the held gate sees no terminal move at the hold edge. The diode's gate drives one PMOS mirror output in each branch. Each branch compares that mirrored current with the current of its NMOS reference, whose fixed part has its gate at the branch's ladder tap, and its output crosses VDD/2 when the held input equals the tap. Beside the fixed part, each branch has a binary trim of seven bits, which calibration sets once so that the branch trips at its tap on both channels.
 
@@ -119,7 +119,7 @@ The search is a successive approximation from bit 6 down. Each decision reads th
 
 The two input devices of a block differ by 0.08 LSB to 0.10 LSB (one sigma, in the 40-sample run of the untrimmed schematic), and the branch trims are shared by both channels. Each branch's code is therefore the mean of the codes found on channel A and on channel B, rounded up, and each channel keeps half of the difference, 0.04 LSB to 0.05 LSB (one sigma). The DNL budget below carries it.
 
-The search starts only after the taps have settled, at least 1.5 us after VDD reaches 1.8 V. After the supply rises, each tap's decoupling of 2.14 pF charges through the string, and the taps' slowest recovery has a time constant of 252 ns at ss_hot (see Tap selector, Hand figures). A tap that starts at 0 V comes within a tenth of an LSB of its level, 5.6 mV at the tap, after ln(1.29 V / 5.6 mV) = 5.4 of those time constants, 1.37 us. A search that starts sooner decides its first bits against taps below their levels and keeps the codes it finds.
+The search starts only after the taps have settled, at least 1.5 us after VDD reaches 1.8 V. After the supply rises, each tap's decoupling charges through the string, and the taps' slowest recovery has a time constant of 252 ns at ss_hot (see Tap selector, Hand figures). A tap that starts at 0 V comes within a tenth of an LSB of its level, 5.6 mV at the tap, after ln(1.29 V / 5.6 mV) = 5.4 of those time constants, 1.37 us. A search that starts sooner decides its first bits against taps below their levels and keeps the codes it finds.
 
 The trim's own fingers add spread. Bit 6 is four units of 0.42 um by 3.5 um, 5.9 um2 of gate at an overdrive of about 0.4 V, so its current spreads by about 1.1% in the sign-off set, 0.7 steps of its 64. The carry into bit 6 then reads up to about 2.5 steps wide in one sample of a hundred, and the residual of a code just below it up to that. The other carries spread less.
 
